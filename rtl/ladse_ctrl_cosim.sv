@@ -1,12 +1,15 @@
-// ladse_ctrl_cosim: ladse_ctrl with one input vector and one output vector, for ngspice's d_cosim.
-// Bit order follows the d_cosim port lists in benches/ladse_logic.sp.
+// ladse_ctrl_cosim: ladse_ctrl with its ports gathered into vectors, for ngspice's d_cosim.
+// Bit order follows the d_cosim port lists in benches/ladse_logic.sp (most significant first).
+// The outputs are split into two vectors of at most 32 bits: with one 38-bit vector, ngspice's
+// Icarus bridge passed no output to the circuit (see Ladse design failures, logic).
 `timescale 1ns/1ps
 module ladse_ctrl_cosim (
     input  logic [5:0]  i,   // clk rst_n pd sigma_sel[1] sigma_sel[0] cmp
-    output logic [37:0] o    // trk_top trk_in drv_en cmp_en_n dac[9:0] dout[12:0] raw[9:0] drdy
+    output logic [13:0] oa,  // trk_top trk_in drv_en cmp_en_n dac[9:0]
+    output logic [23:0] ob   // dout[12:0] raw[9:0] drdy
 );
   ladse_ctrl u_ctrl (
       .clk(i[5]), .rst_n(i[4]), .pd(i[3]), .sigma_sel(i[2:1]), .cmp(i[0]),
-      .trk_top(o[37]), .trk_in(o[36]), .drv_en(o[35]), .cmp_en_n(o[34]), .dac(o[33:24]),
-      .dout(o[23:11]), .raw(o[10:1]), .drdy(o[0]));
+      .trk_top(oa[13]), .trk_in(oa[12]), .drv_en(oa[11]), .cmp_en_n(oa[10]), .dac(oa[9:0]),
+      .dout(ob[23:11]), .raw(ob[10:1]), .drdy(ob[0]));
 endmodule

@@ -1,0 +1,132 @@
+"""The logic's power and leakage from OpenSTA, for the pd and power benches.
+
+Synthesises rtl/ladse_ctrl.sv to the kit's standard cells at the typical Liberty (yosys, flow/synth.tcl),
+runs the RTL's activity testbench (rtl/tb/ladse_ctrl_activity_tb.sv, whole conversions) in Icarus on
+that netlist with the kit's cell models, and has OpenSTA report power at 6.4 MHz with the VCD
+(read_vcd). The testbench runs on the netlist, not on the RTL, because OpenSTA's read_vcd annotates
+pins: with the RTL's VCD it found only the 44 port bits and gave every inner net a default activity
+(25 uW instead of 11). Every pin must be annotated, or it stops. Every step runs in the work folder
+given; a step that fails, or a report line that can't be read, stops it with an error (no figure).
+
+The kit's cell models carry specify paths that Icarus refuses ("ifnone with an edge-sensitive
+path"); a copy without those lines is made in the work folder (timing is not simulated here).
+
+This is an estimate from synthesis, not from the routed block: the routed block adds fill cells
+(plain fill, no decap: Ladse architecture, section 6) and clock buffers. It says so where printed.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+TYP_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CLOCK_PERIOD_NS = 156.25
+CONVERSIONS = 20
+
+
+class PowerError(Exception):
+    """A tool failed or its report could not be read."""
+
+
+def run(cmd, cwd, env=None, timeout=600):
+    try:
+        p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise PowerError(f"{cmd[0]}: {e}") from e
+    if p.returncode != 0:
+        raise PowerError(f"{' '.join(cmd)} exited {p.returncode}: {(p.stdout + p.stderr)[-2000:]}")
+    return p.stdout + p.stderr
+
+
+def parse_power_report(text):
+    """(total, leakage) in watts from OpenSTA's report_power: the 'Total' row gives internal,
+    switching, leakage and total power."""
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 5 and f[0] == "Total":
+            try:
+                internal, switching, leakage, total = (float(x) for x in f[1:5])
+            except ValueError as e:
+                raise PowerError(f"unreadable Total row: {line!r}") from e
+            if abs(internal + switching + leakage - total) > 0.02 * abs(total) + 1e-15:
+                raise PowerError(f"Total row does not add up: {line!r}")
+            return total, leakage
+    raise PowerError("report_power has no Total row")
+
+
+def logic_power(workdir):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise PowerError("PDK_ROOT is not set")
+    lib = os.path.join(pdk, "ihp-sg13g2", TYP_LIB)
+    if not os.path.isfile(lib):
+        raise PowerError(f"no Liberty {lib}")
+    os.makedirs(workdir, exist_ok=True)
+    netlist = os.path.join(workdir, "ladse_ctrl_syn.v")
+    env = dict(os.environ, LIB=lib, OUT=netlist, TMPDIR="/tmp")
+    log = run(["yosys", "-c", os.path.join(ROOT, "flow", "synth.tcl")], ROOT, env)
+    ncells = re.search(r"(\d+)\s+\S+\s+cells\s*$", log, re.M)
+    if not ncells:
+        raise PowerError("yosys printed no cell count")
+    vdir = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    cells = os.path.join(workdir, "cells.v")
+    with open(os.path.join(vdir, "sg13g2_stdcell.v"), encoding="ascii") as f:
+        lines = f.read().split("\n")
+    kept, skip = [], False
+    for line in lines:
+        if skip:
+            skip = False
+            continue
+        if line.strip() == "ifnone":
+            skip = True        # drop the ifnone and the path it governs
+            continue
+        kept.append(line)
+    with open(cells, "w", encoding="ascii") as f:
+        f.write("\n".join(kept))
+    sim = os.path.join(workdir, "activity.vvp")
+    run(["iverilog", "-g2012", f"-Pladse_ctrl_activity_tb.CONVERSIONS={CONVERSIONS}", "-o", sim,
+         os.path.join(ROOT, "rtl/tb/ladse_ctrl_activity_tb.sv"), netlist, cells,
+         os.path.join(vdir, "sg13g2_udp.v")], workdir)
+    run(["vvp", "-n", sim], workdir)
+    if not os.path.isfile(os.path.join(workdir, "activity.vcd")):
+        raise PowerError("the RTL simulation wrote no VCD")
+    tcl = os.path.join(workdir, "power.tcl")
+    with open(tcl, "w", encoding="ascii") as f:
+        f.write(f"""read_liberty {lib}
+read_verilog {netlist}
+link_design ladse_ctrl
+create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+read_vcd -scope ladse_ctrl_activity_tb/dut activity.vcd
+report_activity_annotation
+report_power -digits 6
+exit
+""")
+    text = run(["sta", "-no_init", "-no_splash", "-exit", tcl], workdir)
+    unannotated = re.search(r"^unannotated\s+(\d+)", text, re.M)
+    if not unannotated or int(unannotated.group(1)) != 0:
+        raise PowerError("OpenSTA left pins without activity from the VCD")
+    total, leakage = parse_power_report(text)
+    return {"logic_power_uw": total * 1e6, "logic_leakage_na": leakage / 1.2 * 1e9,
+            "logic_cells": int(ncells.group(1))}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("workdir")
+    a = ap.parse_args(argv)
+    try:
+        fig = logic_power(a.workdir)
+    except PowerError as e:
+        print(f"logic_power: {e}", file=sys.stderr)
+        return 1
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

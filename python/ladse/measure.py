@@ -1,0 +1,294 @@
+"""Measurements of the whole-converter benches (convert, static, wakeup), from an ngspice wrdata file.
+
+The bench writes one file with `set wr_singlescale` and `set wr_vecnames`: a header of vector names,
+then one row a time point. The vectors this module reads, by name:
+
+    clk          the clock pin
+    tt, ti       TRK_TOP and TRK_IN at the logic's output
+    cmp          CMP at the logic's input (the SR latch after the comparator, through a kit buffer)
+    drdy         DRDY
+    r9 .. r0     RAW[9:0]
+    o12 .. o0    DOUT[12:0]
+    vheld        the differential voltage held on the arrays, (V_botP - V_topP) - (V_botN - V_topN)
+    vsrc         the differential source voltage, before the source resistors
+    pd           the PD pin (wakeup only)
+
+Conversion n starts at the rising clock edge on which TRK_TOP rises (cycle 0). Its decisions are
+taken at rising edges 7 to 16, its fifteen LSB repeats counted at rising edges 17 to 31 (CMP is read
+2 ns before each edge), and its RAW and DOUT appear with the DRDY pulse of the next cycle 0
+(Ladse architecture, sections 4 and 8). The held input is read 2 ns before TRK_IN falls, when every
+bottom plate has settled to the input node and the top plates have been open since TRK_TOP fell.
+
+Transistor runs are noiseless, so the rows judge the plain code RAW + 1/2 (bin centre c - 511.5 LSB);
+DOUT's error and the count of conversions whose DOUT differs from clamp(8 (RAW | 1) + T[k]) are
+printed beside it.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import DOUT_MAX, FRAC
+from .table import tables
+
+EDGE_GUARD_S = 2e-9        # read CMP and the held input this long before the edge that takes them
+CODE_READ_S = 20e-9        # read RAW and DOUT this long after DRDY rises
+SAMPLE_DELAY_MAX_S = 20e-9  # the widest tracking lag fitted between source and held input
+
+
+class MeasureError(Exception):
+    """The record can't be measured: a missing vector, a garbled line, too few conversions."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file with a header of names; return {name: array}."""
+    try:
+        with open(path, encoding="ascii") as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        if len(ln) != len(names):
+            raise MeasureError(f"{path}:{i}: {len(ln)} fields, header has {len(names)}")
+        try:
+            rows.append([float(x) for x in ln])
+        except ValueError as e:
+            raise MeasureError(f"{path}:{i}: {e}") from e
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    out = {}
+    for j, name in enumerate(names):
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        out[key] = data[:, j]
+    if "time" not in out:
+        raise MeasureError(f"{path}: no time column")
+    if np.any(np.diff(out["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return out
+
+
+def need(data, *names):
+    missing = [n for n in names if n not in data]
+    if missing:
+        raise MeasureError("missing vectors: " + " ".join(missing))
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), interpolated linearly."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def word(data, prefix, width, times, vdd):
+    """The unsigned value of the bits PREFIX{width-1} .. PREFIX0 read at each of times."""
+    t = data["time"]
+    value = np.zeros(len(times), dtype=int)
+    for b in range(width):
+        bit = np.interp(times, t, data[f"{prefix}{b}"]) > vdd / 2
+        value += bit.astype(int) << b
+    return value
+
+
+def conversions(data, vdd):
+    """Every whole conversion in the record: its start, sampling instant, held input, k, RAW and DOUT."""
+    need(data, "time", "clk", "tt", "ti", "cmp", "drdy", "vheld", "vsrc")
+    need(data, *[f"r{b}" for b in range(10)], *[f"o{b}" for b in range(13)])
+    t = data["time"]
+    half = vdd / 2
+    clk_r = crossings(t, data["clk"], half)
+    tt_r = crossings(t, data["tt"], half)
+    tt_f = crossings(t, data["tt"], half, rising=False)
+    ti_f = crossings(t, data["ti"], half, rising=False)
+    drdy_r = crossings(t, data["drdy"], half)
+    pd_edges = []
+    if "pd" in data:
+        pd_edges = np.sort(np.concatenate([crossings(t, data["pd"], half),
+                                           crossings(t, data["pd"], half, rising=False)]))
+    out = []
+    for start in tt_r:
+        e0 = np.searchsorted(clk_r, start, side="right") - 1
+        if e0 < 0 or e0 + 32 >= len(clk_r):
+            continue
+        edges = clk_r[e0:e0 + 33]             # rising edges 0 .. 31, and the next conversion's 0
+        after = drdy_r[drdy_r > edges[31]]
+        fall_top = tt_f[tt_f > start]
+        fall_in = ti_f[ti_f > start]
+        if not len(after) or not len(fall_top) or not len(fall_in):
+            continue
+        if after[0] > edges[32] + 5e-9:      # DRDY rises with the edge that ends cycle 31
+            continue
+        t_code = after[0] + CODE_READ_S
+        if t_code > t[-1]:
+            continue
+        cut = any(start < e < after[0] for e in pd_edges)
+        t_held = fall_in[0] - EDGE_GUARD_S
+        k = int(np.sum(np.interp(edges[17:32] - EDGE_GUARD_S, t, data["cmp"]) > half))
+        out.append({
+            "start": start,
+            "t_sample": fall_top[0],
+            "held_v": float(np.interp(t_held, t, data["vheld"])),
+            "src_v": float(np.interp(fall_top[0], t, data["vsrc"])),
+            "k": k,
+            "raw": int(word(data, "r", 10, [t_code], vdd)[0]),
+            "dout": int(word(data, "o", 13, [t_code], vdd)[0]),
+            "drdy": after[0],
+            "cut": cut,
+        })
+    return out
+
+
+def expected_dout(raw, k, sigma_sel):
+    """DOUT that the logic must give for RAW and k: clamp(8 (RAW | 1) + T[k], 0, 8191)."""
+    return min(max(FRAC * (raw | 1) + tables()[sigma_sel][k], 0), DOUT_MAX)
+
+
+def plain_error_lsb(raw, vin_v, lsb_v):
+    """Error of the plain code RAW + 1/2 against an input, in LSB: bin centre of c is c - 511.5."""
+    return (raw - 511.5) - vin_v / lsb_v
+
+
+def dout_error_lsb(dout, vin_v, lsb_v):
+    """Error of DOUT against an input, in LSB: DOUT / 8 - 512 is the input in LSB."""
+    return (dout / FRAC - 512.0) - vin_v / lsb_v
+
+
+def fit_delay(data, convs, lsb_v):
+    """The tracking lag d (0 .. 20 ns) that best explains the held inputs as source(t_sample - d);
+    returns (d, worst deviation in LSB at that d)."""
+    t = data["time"]
+    best = None
+    for d in np.arange(0.0, SAMPLE_DELAY_MAX_S + 1e-12, 0.1e-9):
+        dev = max(abs(c["held_v"] - np.interp(c["t_sample"] - d, t, data["vsrc"])) for c in convs)
+        if best is None or dev < best[1]:
+            best = (d, dev)
+    return best[0], best[1] / lsb_v
+
+
+def judge(convs, reference, lsb_v, sigma_sel):
+    """Figures common to every whole-converter bench; reference names the input judged against."""
+    errors = [plain_error_lsb(c["raw"], c[reference], lsb_v) for c in convs]
+    derrs = [dout_error_lsb(c["dout"], c[reference], lsb_v) for c in convs]
+    mism = sum(c["dout"] != expected_dout(c["raw"], c["k"], sigma_sel) for c in convs)
+    return {
+        "max_error_lsb": max(abs(e) for e in errors),
+        "dout_max_error_lsb": max(abs(e) for e in derrs),
+        "dout_mismatches": mism,
+        "conversions": len(convs),
+        "k_min": min(c["k"] for c in convs),
+        "k_max": max(c["k"] for c in convs),
+    }
+
+
+def measure_convert(data, vdd, vref, sigma_sel, expect):
+    """convert: each conversion against the voltage held on the arrays; the held voltage against the
+    source delayed by the fitted tracking lag is a figure of its own."""
+    convs = [c for c in conversions(data, vdd) if not c["cut"]]
+    if len(convs) < expect:
+        raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
+    lsb = vref / 512
+    fig = judge(convs, "held_v", lsb, sigma_sel)
+    delay, dev = fit_delay(data, convs, lsb)
+    fig["held_dev_lsb"] = dev
+    fig["held_delay_ns"] = delay * 1e9
+    fig["held_min_v"] = min(c["held_v"] for c in convs)
+    fig["held_max_v"] = max(c["held_v"] for c in convs)
+    return fig, convs
+
+
+def measure_static(data, vdd, vref, sigma_sel, expect):
+    """static: each conversion against the DC source voltage at its sampling instant."""
+    convs = [c for c in conversions(data, vdd) if not c["cut"]]
+    if len(convs) < expect:
+        raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
+    lsb = vref / 512
+    fig = judge(convs, "src_v", lsb, sigma_sel)
+    fig["held_error_lsb"] = max(abs(plain_error_lsb(c["raw"], c["held_v"], lsb)) for c in convs)
+    fig["sampling_error_lsb"] = max(abs(c["held_v"] - c["src_v"]) for c in convs) / lsb
+    return fig, convs
+
+
+def measure_wakeup(data, vdd, vref, sigma_sel, expect):
+    """wakeup: the first conversion started after each PD release against the steady-state code (the
+    last whole conversion of the record, at the same DC input); DRDY after a cut conversion counts."""
+    need(data, "pd")
+    t = data["time"]
+    half = vdd / 2
+    allc = conversions(data, vdd)
+    convs = [c for c in allc if not c["cut"]]
+    if len(convs) < expect:
+        raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
+    releases = list(crossings(t, data["pd"], half, rising=False))
+    if data["pd"][0] > half:
+        releases.insert(0, t[0])
+    if not releases:
+        raise MeasureError("PD is never released")
+    steady = convs[-1]
+    lsb = vref / 512
+    firsts = []
+    for rel in releases:
+        later = [c for c in convs if c["start"] > rel]
+        if len(later) < 2:
+            raise MeasureError(f"no steady conversion after the release at {rel * 1e9:.1f} ns")
+        firsts.append(later[0])
+    errors = [abs(f["raw"] - steady["raw"]) for f in firsts]
+    fig = judge(convs, "src_v", lsb, sigma_sel)
+    fig["first_error_lsb"] = max(errors)
+    for i, e in enumerate(errors):
+        fig[f"first_error_{i}_lsb"] = e
+    drdy_r = crossings(t, data["drdy"], half)
+    good = {round(c["drdy"] * 1e12) for c in convs}
+    fig["false_drdy"] = sum(round(d * 1e12) not in good for d in drdy_r)
+    return fig, convs
+
+
+MEASURES = {"convert": measure_convert, "static": measure_static, "wakeup": measure_wakeup}
+
+
+def env_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set and no value was given")
+    return float(value)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("bench", choices=sorted(MEASURES))
+    ap.add_argument("file", help="the wrdata file; relative to $SIGNOFF_DIR when that is set")
+    ap.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    ap.add_argument("--vref", type=float, help="reference (default: $SIGNOFF_VREF)")
+    ap.add_argument("--sigma-sel", type=int, default=1, choices=range(4))
+    ap.add_argument("--expect", type=int, required=True, help="whole conversions the bench runs")
+    ap.add_argument("--list", action="store_true", help="also print each conversion")
+    a = ap.parse_args(argv)
+    try:
+        vdd = a.vdd if a.vdd is not None else env_float("SIGNOFF_VDD")
+        vref = a.vref if a.vref is not None else env_float("SIGNOFF_VREF")
+        path = a.file
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        fig, convs = MEASURES[a.bench](read_wrdata(path), vdd, vref, a.sigma_sel, a.expect)
+    except MeasureError as e:
+        print(f"measure {a.bench}: {e}", file=sys.stderr)
+        return 1
+    if a.list:
+        for c in convs:
+            print(f"# start {c['start'] * 1e6:9.4f} us held {c['held_v']:+.5f} V src {c['src_v']:+.5f} V "
+                  f"k {c['k']:2d} raw {c['raw']:4d} dout {c['dout']:5d}")
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
