@@ -228,8 +228,6 @@ def measure_wakeup(data, vdd, vref, sigma_sel, expect):
     if len(convs) < expect:
         raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
     releases = list(crossings(t, data["pd"], half, rising=False))
-    if data["pd"][0] > half:
-        releases.insert(0, t[0])
     if not releases:
         raise MeasureError("PD is never released")
     steady = convs[-1]

@@ -1,0 +1,235 @@
+* drv_settle: P-side CDAC (ladse_cdac) with its 11 bottom-plate drivers (ladse_drv),
+* one conversion-like sequence.  Prints:
+*   drv_settle.settle_ns      MSB bottom plate (B9) within 0.2 mV of its final value,
+*                             worst of the EN-on step (0.5 -> 1.0 V) and the MSB's
+*                             1.0 -> 0 V step (limit 60 ns at slow_cold)
+*   drv_settle.settle_en_ns, settle_msb_ns   the two separately
+*   drv_settle.top_err_uv     worst |V(TOP) 78 ns after a code step - final|, over the
+*                             10 SAR steps; top_err_lsb the same in LSB at the top plate
+*                             (1 LSB = VREF/1024 x C_array/(C_array + C_top parasitic));
+*                             it includes a numerical drift of the floating top plate
+*                             (~12 uV/us at tt, see benches/cdac_drift.sp)
+*   drv_settle.lsb_top_uv     top-plate step of the B0 unit (the LSB at the top plate)
+*   drv_settle.top_par_pct    top-plate parasitic in % of the array, from that step
+*   drv_settle.qref_fc, eref_fj   charge and energy drawn from VREF over the sequence
+*   drv_settle.evdd_fj        energy from VDD (gate logic + the 22 kit buffers) over it
+*   drv_settle.iref_hold_na   mean VREF current in the quiet LSB-repeat cycle (leakage)
+*   drv_settle.crowbar_ua     peak over all drivers of min(|I_P|, |I_N|) of the two
+*                             reference devices (current through both at once)
+* Sequence (cycle tc = 156.25 ns): track until t0 (VG high, EN low: BOT = SIN = 0.5 V),
+* VG low at t0 (TRK_IN opens), EN high one cycle later (ts) with the MSB test code,
+* then one SAR step a cycle: the codes a SAR makes for a final code of 0111111111
+* (MSB tried and dropped while B8 is tried: the largest step), one LSB-repeat cycle,
+* EN low at toff, VG high a cycle later.  The P dummy BD stays at VSS (D = 0).
+* Top plate: held at VCM = 0.5 V (1 kOhm source) through an NMOS switch that opens a
+* cycle before VG falls, loaded with the comparator input (~30 fF estimate) and the top
+* switch's junction (~10 fF estimate) on top of the array's own 50 fF wire estimate.
+.param tc=156.25n t0=200n ts={t0+tc} toff={ts+11*tc} tend={toff+2*tc}
+
+VDD vdd 0 {vdd}
+* VREF through 50 Ohm from 1.0 V (as the macro's bench drives it)
+VREFS vrs 0 {vref}
+RREF vrs vref 50
+* input side: SIN through 1 kOhm from 0.5 V (stands in for the source and main switch)
+VIN vins 0 0.5
+RIN vins sin 1k
+* top plate: VCM 0.5 V through a kit NMOS switch that opens a cycle before VG falls
+* (TRK_TOP before TRK_IN, as in the macro); gate a plain pulse at the bootstrapped
+* level 0.5 + vdd.  Loads: comparator input (~30 fF estimate) and the real top switch
+* with its bootstrap devices (~10 fF estimate), beyond the array's own 50 fF wire.
+VCM vcms 0 0.5
+RCM vcms vcm 1k
+XMTOP top vgt vcm 0 sg13_lv_nmos w=2u l=0.13u
+VVGT vgt 0 PWL(0 {0.5+vdd} {t0-tc} {0.5+vdd} {t0-tc+1n} 0 {toff+tc} 0 {toff+tc+1n} {0.5+vdd})
+CCMP top 0 30f
+CSW top 0 10f
+
+* VG: plain pulse standing in for the bootstrapped gate.  High level 0.5 + vdd, what the
+* bootstrap gives at VIN = 0.5 V (Vgs = VDD); 1 ns edges.  Low (hold) from t0 to toff+tc.
+VVG vg 0 PWL(0 {0.5+vdd} {t0} {0.5+vdd} {t0+1n} 0 {toff+tc} 0 {toff+tc+1n} {0.5+vdd})
+
+* EN and D from kit buffers (as in the macro), their inputs with 1 ns edges
+VEN ens 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+* MSB: tried at ts, dropped at ts+tc
+VD9 d9s 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {ts+tc} {vdd} {ts+tc+1n} 0)
+* B8 .. B0: tried (and kept) at ts + k tc
+VD8 d8s 0 PWL(0 0 {ts+1*tc} 0 {ts+1*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD7 d7s 0 PWL(0 0 {ts+2*tc} 0 {ts+2*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD6 d6s 0 PWL(0 0 {ts+3*tc} 0 {ts+3*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD5 d5s 0 PWL(0 0 {ts+4*tc} 0 {ts+4*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD4 d4s 0 PWL(0 0 {ts+5*tc} 0 {ts+5*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD3 d3s 0 PWL(0 0 {ts+6*tc} 0 {ts+6*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD2 d2s 0 PWL(0 0 {ts+7*tc} 0 {ts+7*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD1 d1s 0 PWL(0 0 {ts+8*tc} 0 {ts+8*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+VD0 d0s 0 PWL(0 0 {ts+9*tc} 0 {ts+9*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+* dummy: P side always at VSS
+VDD_D dds 0 0
+
+XBD9 d9 d9s vdd 0 sg13g2_buf_1
+XBD8 d8 d8s vdd 0 sg13g2_buf_1
+XBD7 d7 d7s vdd 0 sg13g2_buf_1
+XBD6 d6 d6s vdd 0 sg13g2_buf_1
+XBD5 d5 d5s vdd 0 sg13g2_buf_1
+XBD4 d4 d4s vdd 0 sg13g2_buf_1
+XBD3 d3 d3s vdd 0 sg13g2_buf_1
+XBD2 d2 d2s vdd 0 sg13g2_buf_1
+XBD1 d1 d1s vdd 0 sg13g2_buf_1
+XBD0 d0 d0s vdd 0 sg13g2_buf_1
+XBDD dd dds vdd 0 sg13g2_buf_1
+* one EN buffer per driver, as in the macro
+XBE9 en9 ens vdd 0 sg13g2_buf_1
+XBE8 en8 ens vdd 0 sg13g2_buf_1
+XBE7 en7 ens vdd 0 sg13g2_buf_1
+XBE6 en6 ens vdd 0 sg13g2_buf_1
+XBE5 en5 ens vdd 0 sg13g2_buf_1
+XBE4 en4 ens vdd 0 sg13g2_buf_1
+XBE3 en3 ens vdd 0 sg13g2_buf_1
+XBE2 en2 ens vdd 0 sg13g2_buf_1
+XBE1 en1 ens vdd 0 sg13g2_buf_1
+XBE0 en0 ens vdd 0 sg13g2_buf_1
+XBED end ens vdd 0 sg13g2_buf_1
+
+* the array
+XCDAC top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 ladse_cdac
+
+* the drivers, sized per group (table in circuits/ladse_drv.sp)
+XDRV9 b9 sin vg d9 en9 vref vdd 0 ladse_drv wp=2u wn=1u ws=4u ls=0.13u
+XDRV8 b8 sin vg d8 en8 vref vdd 0 ladse_drv wp=1u wn=0.5u ws=2u ls=0.13u
+XDRV7 b7 sin vg d7 en7 vref vdd 0 ladse_drv wp=0.5u wn=0.3u ws=1.1u ls=0.13u
+XDRV6 b6 sin vg d6 en6 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.6u ls=0.13u
+XDRV5 b5 sin vg d5 en5 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.3u ls=0.13u
+XDRV4 b4 sin vg d4 en4 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.2u
+XDRV3 b3 sin vg d3 en3 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.37u
+XDRV2 b2 sin vg d2 en2 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.64u
+XDRV1 b1 sin vg d1 en1 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.95u
+XDRV0 b0 sin vg d0 en0 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=1.3u
+XDRVD bd sin vg dd end vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=1.3u
+
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(top) v(b9) v(vrs) v(vdd) i(vrefs) i(vdd)
++ @n.xdrv9.xmp.nsg13_lv_pmos[ids] @n.xdrv9.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv8.xmp.nsg13_lv_pmos[ids] @n.xdrv8.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv7.xmp.nsg13_lv_pmos[ids] @n.xdrv7.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv6.xmp.nsg13_lv_pmos[ids] @n.xdrv6.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv5.xmp.nsg13_lv_pmos[ids] @n.xdrv5.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv4.xmp.nsg13_lv_pmos[ids] @n.xdrv4.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv3.xmp.nsg13_lv_pmos[ids] @n.xdrv3.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv2.xmp.nsg13_lv_pmos[ids] @n.xdrv2.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv1.xmp.nsg13_lv_pmos[ids] @n.xdrv1.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv0.xmp.nsg13_lv_pmos[ids] @n.xdrv0.xmn.nsg13_lv_nmos[ids]
++ @n.xdrvd.xmp.nsg13_lv_pmos[ids] @n.xdrvd.xmn.nsg13_lv_nmos[ids]
+tran 0.1n 2387.5n 0 0.2n
+if length(time) < 1000
+  echo "drv_settle: transient failed"
+  quit 1
+end
+* same times as the .param line (the control language cannot read .param)
+let tc = 156.25e-9
+let ts = 200e-9 + tc
+let toff = ts + 11*tc
+let vr = v(vrs)[0]
+* --- MSB settling to 0.2 mV: EN-on step (k = 0) and the MSB's 1 -> 0 step (k = 1);
+* the last time |v(b9) - final| > 0.2 mV in the cycle, from the code edge ---
+let stl = vector(2)
+let k = 0
+while k < 2
+  let tk = ts + k*tc
+  let tf = tk + tc - 1e-9
+  meas tran vfin find v(b9) at=$&tf
+  let out = (time gt tk) and (time lt tf) and (abs(v(b9) - vfin) gt 2e-4)
+  let stl[k] = (vecmax(time*out) - tk)*1e9
+  let k = k + 1
+end
+let settle_ns = vecmax(stl)
+let settle_en_ns = stl[0]
+let settle_msb_ns = stl[1]
+echo "settle_ns = $&settle_ns"
+echo "settle_en_ns = $&settle_en_ns"
+echo "settle_msb_ns = $&settle_msb_ns"
+* --- top plate: error 78 ns after each of the 10 code steps against the value 1 ns
+* before the next step (meas rounds to 0.1 uV) ---
+let fin = vector(10)
+let err = vector(10)
+let k = 0
+while k < 10
+  let ta = ts + k*tc + 78e-9
+  let tf = ts + (k+1)*tc - 1e-9
+  meas tran va find v(top) at=$&ta
+  meas tran vb find v(top) at=$&tf
+  let fin[k] = vb
+  let err[k] = abs(va - vb)
+  let k = k + 1
+end
+* the last step switches B0 (one unit): the top plate's LSB, attenuation included
+let lsb_top_uv = abs(fin[9] - fin[8])*1e6
+let top_err_uv = vecmax(err)*1e6
+let top_err_lsb = top_err_uv/lsb_top_uv
+* attenuation a = Cp/(Carr+Cp) from that step; top parasitic in % of the array
+let att = 1 - lsb_top_uv*1e-6/(vr/1024)
+let top_par_pct = 100*att/(1 - att)
+echo "lsb_top_uv = $&lsb_top_uv"
+echo "top_err_uv = $&top_err_uv"
+echo "top_err_lsb = $&top_err_lsb"
+echo "top_par_pct = $&top_par_pct"
+* --- charge and energy from VREF, energy from VDD, EN-on to a cycle after EN-off ---
+let t1 = ts - 2e-9
+let t2 = toff + tc
+let iref = -i(vrefs)
+let pvdd = -i(vdd)*v(vdd)
+meas tran qref integ iref from=$&t1 to=$&t2
+meas tran evdd integ pvdd from=$&t1 to=$&t2
+let qref_fc = qref*1e15
+let eref_fj = qref*vr*1e15
+let evdd_fj = evdd*1e15
+echo "qref_fc = $&qref_fc"
+echo "eref_fj = $&eref_fj"
+echo "evdd_fj = $&evdd_fj"
+* static VREF current in the quiet LSB-repeat cycle (leakage of the off devices)
+let t3 = ts + 10*tc + 20e-9
+let t4 = ts + 11*tc - 1e-9
+meas tran iq avg iref from=$&t3 to=$&t4
+let iref_hold_na = iq*1e9
+echo "iref_hold_na = $&iref_hold_na"
+* --- crowbar: the current through both reference devices of a driver at once,
+* min(|I_P|, |I_N|), peak over the run and the 11 drivers ---
+let cbmax = 0
+let a = abs(@n.xdrv9.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv9.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv8.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv8.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv7.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv7.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv6.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv6.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv5.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv5.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv4.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv4.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv3.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv3.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv2.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv2.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv1.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv1.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrv0.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv0.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let a = abs(@n.xdrvd.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrvd.xmn.nsg13_lv_nmos[ids])
+let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
+let crowbar_ua = cbmax*1e6
+echo "crowbar_ua = $&crowbar_ua"
+.endc
+.end

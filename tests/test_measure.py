@@ -1,0 +1,143 @@
+"""Tests of python/ladse/measure.py on synthetic records with known answers."""
+
+import os
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from ladse import measure
+from ladse.measure import MeasureError
+import synth_record as sr
+
+LSB = 1.0 / 512
+
+
+def conv(raw, err_lsb, k, sigma_sel=1, dout=None):
+    """A conversion whose plain code RAW + 1/2 is err_lsb above the held input."""
+    held = ((raw - 511.5) - err_lsb) * LSB
+    if dout is None:
+        dout = measure.expected_dout(raw, k, sigma_sel)
+    return {"raw": raw, "held": held, "k": k, "dout": dout}
+
+
+def test_plain_error_known_answer():
+    # code 700 is the bin centred at +188.5 LSB; 0.3 LSB more input gives -0.3 LSB of error
+    assert measure.plain_error_lsb(700, (188.5 + 0.3) * LSB, LSB) == pytest.approx(-0.3, abs=1e-9)
+    assert measure.dout_error_lsb(8 * 700 + 4, 188.5 * LSB, LSB) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_expected_dout_table_and_clamp():
+    # 0.55 table: T[0] = -10, T[15] = +10 (1/8 LSB); t = RAW | 1
+    assert measure.expected_dout(700, 0, 1) == 8 * 701 - 10
+    assert measure.expected_dout(700, 15, 1) == 8 * 701 + 10
+    assert measure.expected_dout(0, 0, 3) == 0            # clamped below
+    assert measure.expected_dout(1023, 15, 3) == 8191     # clamped above
+
+
+def test_convert_record_known_answer(tmp_path):
+    convs = [conv(700, 0.4, 15), conv(300, -0.9, 0), conv(512, 0.1, 7)]
+    rec = sr.make(convs)
+    fig, got = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=3)
+    assert [c["raw"] for c in got] == [700, 300, 512]
+    assert [c["k"] for c in got] == [15, 0, 7]
+    assert fig["max_error_lsb"] == pytest.approx(0.9, abs=1e-6)
+    assert fig["dout_mismatches"] == 0
+    assert fig["conversions"] == 3
+
+
+@pytest.mark.parametrize("errs", [(0.4, -1.7), (-1.7, 0.4)])
+def test_worst_in_both_orders(errs):
+    rec = sr.make([conv(600, errs[0], 3), conv(400, errs[1], 12)])
+    fig, _ = measure.measure_static(dict(rec, vsrc=rec["vheld"]), sr.VDD, 1.0, 1, expect=2)
+    assert fig["max_error_lsb"] == pytest.approx(1.7, abs=1e-6)
+
+
+def test_dout_mismatch_counted():
+    bad = conv(600, 0.0, 3, dout=measure.expected_dout(600, 3, 1) + 1)
+    rec = sr.make([conv(600, 0.0, 3), bad])
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=2)
+    assert fig["dout_mismatches"] == 1
+
+
+def test_k_counts_edges_17_to_31_only():
+    # a one at the MSB decisions (edges 7..16) must not count: only the repeats do
+    rec = sr.make([conv(600, 0.0, 4)])
+    e0 = 9
+    edges = sr.FIRST_EDGE + sr.PERIOD * np.arange(e0, e0 + 17)
+    t = rec["time"]
+    for e in edges[7:17]:
+        rec["cmp"][(t > e - 20e-9) & (t < e + 1e-9)] = sr.VDD
+    fig, got = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert got[0]["k"] == 4
+
+
+def test_static_judges_source_not_held():
+    # the arrays held 10 LSB less than the source gave: the static figure must show it
+    c = conv(973, 0.0, 0)
+    rec = sr.make([c])
+    rec["vsrc"] = rec["vheld"] + 10 * LSB
+    fig, _ = measure.measure_static(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["max_error_lsb"] == pytest.approx(10.0, abs=1e-6)
+    assert fig["held_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fit_delay_known_lag():
+    # held = source 4 ns before the sampling instant
+    f, a = 90625.0, 0.8913
+    src = lambda t: a * np.sin(2 * np.pi * f * t)
+    rec = sr.make([conv(500, 0, 0), conv(500, 0, 0), conv(500, 0, 0)], vsrc=src)
+    convs = measure.conversions(rec, sr.VDD)
+    for c in convs:
+        c["held_v"] = float(src(c["t_sample"] - 4e-9))
+    d, dev = measure.fit_delay(rec, convs, LSB)
+    assert d == pytest.approx(4e-9, abs=0.15e-9)
+    assert dev < 0.05
+
+
+def test_too_few_conversions_fails():
+    rec = sr.make([conv(600, 0.0, 3)])
+    with pytest.raises(MeasureError):
+        measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=2)
+
+
+def test_missing_vector_fails():
+    rec = sr.make([conv(600, 0.0, 3)])
+    del rec["vheld"]
+    with pytest.raises(MeasureError):
+        measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_ragged.txt"))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_wrdata_round_trip_and_cli(tmp_path, capsys):
+    rec = sr.make([conv(700, 0.25, 15), conv(320, -0.5, 0)])
+    path = tmp_path / "convert.txt"
+    sr.write(rec, path)
+    assert measure.main(["convert", str(path), "--vdd", "1.2", "--vref", "1.0", "--expect", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "max_error_lsb = 0.5" in out
+    assert measure.main(["convert", str(path), "--vdd", "1.2", "--vref", "1.0", "--expect", "3"]) == 1
+
+
+def test_wakeup_first_against_steady_and_false_drdy():
+    # PD high at the start (released before conversion 0), and a pulse that cuts conversion 1
+    # (edges 41 .. 73); conversion 2 is the first after that release and is 13 codes off
+    rec = sr.make([conv(973, 0, 15), conv(973, 0, 15), conv(960, 0, 15), conv(973, 0, 15),
+                   conv(973, 0, 15)])
+    t = rec["time"]
+    e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
+    rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
+    rec["pd"][(t > e(50.5)) & (t < e(50.8))] = sr.VDD
+    fig, _ = measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=4)
+    assert fig["first_error_0_lsb"] == 0
+    assert fig["first_error_1_lsb"] == 13
+    assert fig["first_error_lsb"] == 13
+    assert fig["false_drdy"] == 1
