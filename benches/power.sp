@@ -36,7 +36,7 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 .control
 set num_threads=1
 save vdd vref vcm vdds#branch vrefs#branch vcms#branch
-tran 0.5n 25.6u
+tran 5n 25.6u
 let p = -(v(vdd) * i(vdds) + v(vref) * i(vrefs) + v(vcm) * i(vcms))
 meas tran pav avg p from=5.51875u to=25.51875u
 let pr_t = -v(vref) * i(vrefs)

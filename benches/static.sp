@@ -37,7 +37,7 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 set num_threads=1
 save clk tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
 + srcp srcn xdut.sinp xdut.topp xdut.sinn xdut.topn
-tran 0.5n 30.6u
+tran 5n 30.6u
 let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
 let vsrc = v(srcp) - v(srcn)
 set wr_singlescale

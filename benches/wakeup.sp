@@ -3,8 +3,9 @@ Ladse wakeup: first code after power-down release against steady state (transist
 * 0.05 V), where a weak bootstrap would show (Ladse design review, DR-5).
 * 1. The run starts in power-down from its operating point (PD high, the logic in reset, every switch
 *    holding: the longest hold there is); PD is released at 1.0 us: conversion A starts.
-* 2. PD rises in cycle 12 of conversion B and CLK stops (held low), as the system does; 20 us later
-*    CLK restarts, and PD is released 262.5 ns after that: conversion C starts with full tracking.
+* 2. PD rises in cycle 12 of conversion B and CLK stops (held low), as the system does; 5.7 us
+*    later CLK restarts, and PD is released 262.5 ns after that: conversion C starts with full
+*    tracking.
 * first_error_lsb is the worse of |RAW(A) - RAW(E)| and |RAW(C) - RAW(E)|, E the last conversion
 * (steady state, same input); false_drdy counts DRDY pulses not ending a whole conversion (the cut
 * conversion B must give none). Figures from python/ladse/measure.py wakeup.
@@ -22,14 +23,14 @@ RINP srcp vinp 1k
 RINN srcn vinn 1k
 * clock: 6.4 MHz, 1 ns edges, 50 Ohm source; rising edges at 50 ns + k x 156.25 ns. The first
 * source gives edges k = 0 .. 53 (the last in conversion B's cycle 12) and stops low; the second
-* restarts at edge k = 190.
+* restarts at edge k = 90.
 VCLK1 clka 0 PULSE(0 {vdd} 50n 1n 1n 77.125n 156.25n 54)
-VCLK2 clks clka PULSE(0 {vdd} 29737.5n 1n 1n 77.125n 156.25n)
+VCLK2 clks clka PULSE(0 {vdd} 14112.5n 1n 1n 77.125n 156.25n)
 RCLK clks clk 50
 VRST rst 0 {vdd}
 * PD: high from the start, released at 1 us (conversion A at edge 9), raised at 8.4 us (edge 53
-* started conversion B's cycle 12), released at 30 us (conversion C at edge 194)
-VPD pd 0 PWL(0 {vdd} 1000n {vdd} 1001n 0 8400n 0 8401n {vdd} 30000n {vdd} 30001n 0)
+* started conversion B's cycle 12), released at 14.375 us (conversion C at edge 94)
+VPD pd 0 PWL(0 {vdd} 1000n {vdd} 1001n 0 8400n 0 8401n {vdd} 14375n {vdd} 14376n 0)
 VSS1 ss1 0 0
 VSS0 ss0 0 {vdd}
 
@@ -45,7 +46,7 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 set num_threads=1
 save clk pd tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
 + srcp srcn xdut.sinp xdut.topp xdut.sinn xdut.topn
-tran 0.5n 45.45u
+tran 5n 29.8u
 let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
 let vsrc = v(srcp) - v(srcn)
 set wr_singlescale

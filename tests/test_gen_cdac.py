@@ -26,4 +26,4 @@ def test_unit_counts_and_no_m():
         assert group == net
         per[group] = per.get(group, 0) + 1
     assert per == {**{f"B{b}": 1 << b for b in range(10)}, "BD": 1}
-    assert not re.search(r"\bm\s*=", text)
+    assert not re.search(r"^[^*].*\bm\s*=", text, re.M)    # no m= on any element line

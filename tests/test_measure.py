@@ -141,3 +141,15 @@ def test_wakeup_first_against_steady_and_false_drdy():
     assert fig["first_error_1_lsb"] == 13
     assert fig["first_error_lsb"] == 13
     assert fig["false_drdy"] == 1
+
+
+def test_held_read_after_trk_top_not_trk_in():
+    # the held value changes when TRK_IN falls (a cycle later): the conversion must keep the value
+    # just after TRK_TOP fell
+    rec = sr.make([conv(700, 0.0, 15)])
+    t = rec["time"]
+    e0 = 9
+    t_in = sr.FIRST_EDGE + sr.PERIOD * (e0 + 5)
+    rec["vheld"][(t > t_in - 20e-9) & (t < t_in + 100e-9)] += 3 * LSB
+    fig, got = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["max_error_lsb"] == pytest.approx(0.0, abs=1e-6)

@@ -16,8 +16,10 @@ then one row a time point. The vectors this module reads, by name:
 Conversion n starts at the rising clock edge on which TRK_TOP rises (cycle 0). Its decisions are
 taken at rising edges 7 to 16, its fifteen LSB repeats counted at rising edges 17 to 31 (CMP is read
 2 ns before each edge), and its RAW and DOUT appear with the DRDY pulse of the next cycle 0
-(Ladse architecture, sections 4 and 8). The held input is read 2 ns before TRK_IN falls, when every
-bottom plate has settled to the input node and the top plates have been open since TRK_TOP fell.
+(Ladse architecture, sections 4 and 8). The held input is read 2 ns after TRK_TOP falls, once the
+top plates are open: the charge that they hold then is what the conversion digitises. (Read later,
+just before TRK_IN falls, it would be off by the input's move over that cycle times the top-plate
+parasitic's share, about 5 %: 2 LSB near a -1 dBFS sine's zero crossing.)
 
 Transistor runs are noiseless, so the rows judge the plain code RAW + 1/2 (bin centre c - 511.5 LSB);
 DOUT's error and the count of conversions whose DOUT differs from clamp(8 (RAW | 1) + T[k]) are
@@ -33,7 +35,8 @@ import numpy as np
 from . import DOUT_MAX, FRAC
 from .table import tables
 
-EDGE_GUARD_S = 2e-9        # read CMP and the held input this long before the edge that takes them
+EDGE_GUARD_S = 2e-9        # read CMP this long before the edge that takes it
+HELD_AFTER_S = 2e-9        # read the held input this long after TRK_TOP falls
 CODE_READ_S = 20e-9        # read RAW and DOUT this long after DRDY rises
 SAMPLE_DELAY_MAX_S = 20e-9  # the widest tracking lag fitted between source and held input
 
@@ -131,7 +134,7 @@ def conversions(data, vdd):
         if t_code > t[-1]:
             continue
         cut = any(start < e < after[0] for e in pd_edges)
-        t_held = fall_in[0] - EDGE_GUARD_S
+        t_held = fall_top[0] + HELD_AFTER_S
         k = int(np.sum(np.interp(edges[17:32] - EDGE_GUARD_S, t, data["cmp"]) > half))
         out.append({
             "start": start,

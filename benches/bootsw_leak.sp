@@ -1,0 +1,46 @@
+* bootsw_leak: hold leakage of ladse_bootsw (TRK low, static, so a DC operating point is the
+* hold state) from VOUT, with VIN and VOUT forced: the brief's worst case (VIN 0 V, VOUT 1.0 V and
+* VIN 1.0 V, VOUT 0 V) and the top-plate case (VIN = VCM 0.5 V, VOUT = 0.5 V +- 10 mV, and +-250 mV as
+* in the first decisions). Also the
+* supply current of the switch in that state. Drift of 2.2 pF over 4 us = I * 1.82 mV/nA.
+VDDB vddb 0 {vdd}
+VDDL vddl 0 {vdd}
+VCK ck 0 DC 0
+XBUF trk ck vddl 0 sg13g2_buf_1
+VIN vin 0 DC 0
+VO vout 0 DC 1.0
+X1 vin vout vg trk vddb 0 ladse_bootsw
+* no legs: VG's load does not matter in DC, and their junctions are not this block's leakage
+.control
+set num_threads=1
+op
+let i01 = -i(vo)*1e12
+let id01 = -i(vddb)*1e9
+let vg01 = v(vg)
+echo "leak_vin0_vout1_pa = $&i01"
+echo "hold_supply_na = $&id01"
+echo "hold_vg_v = $&vg01"
+alter vin dc = 1.0
+alter vo dc = 0
+op
+let i10 = i(vo)*1e12
+echo "leak_vin1_vout0_pa = $&i10"
+alter vin dc = 0.5
+alter vo dc = 0.51
+op
+let icp = -i(vo)*1e12
+echo "leak_top_plus10mv_pa = $&icp"
+alter vo dc = 0.49
+op
+let icm = i(vo)*1e12
+echo "leak_top_minus10mv_pa = $&icm"
+alter vo dc = 0.75
+op
+let i25 = -i(vo)*1e12
+echo "leak_top_plus250mv_pa = $&i25"
+alter vo dc = 0.25
+op
+let i25m = i(vo)*1e12
+echo "leak_top_minus250mv_pa = $&i25m"
+.endc
+.end
