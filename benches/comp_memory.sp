@@ -136,5 +136,10 @@ echo "thr_rep15_mv = $&thr_r15_mv"
 echo "top_cm_drift_mv = $&top_cm_drift_mv"
 echo "mem_shift_mv = $&mem_shift_mv"
 echo "drift_mv = $&drift_mv"
+* magnitudes, for the rows (a shift of either sign counts)
+let mem_shift_abs_mv = abs(mem_shift_mv)
+let drift_abs_mv = abs(drift_mv)
+echo "mem_shift_abs_mv = $&mem_shift_abs_mv"
+echo "drift_abs_mv = $&drift_abs_mv"
 .endc
 .end

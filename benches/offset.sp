@@ -3,10 +3,11 @@ Ladse offset: input-referred offset of the front end (sampling switches, compara
 * NOR2 cells and the kit buffers, the arrays lumped as two cap_cmim halves a side (26.9 um square,
 * 1.09 pF each, about 512 units) with their wire loads and two MSB-size drivers a side, so the
 * comparator's inputs see the arrays' capacitance and the switches' charge injection as in a
-* conversion. Each trial tracks a DC differential input VD, samples it (TRK_TOP falls at 400 ns,
-* TRK_IN at 450 ns), drives the MSB test code (P: half A at VREF, half B at VSS; N the complement,
-* so the test threshold is 0 V), and lets the comparator decide once (CLK low 550 to 628 ns); CMP
-* is read at 690 ns. Bisection on VD over +-20 mV, 16 steps (0.6 uV); offset_mv is the threshold.
+* conversion. Each trial starts tracking a DC differential input VD from the operating point (so
+* the arrays already hold it), samples it (TRK_TOP falls at 30 ns, TRK_IN at 50 ns), drives the
+* MSB test code (P: half A at VREF, half B at VSS; N the complement, so the test threshold is 0 V)
+* at 70 ns, and lets the comparator decide once (CLK low 100 to 178 ns); CMP is read at 220 ns.
+* Bisection on VD over +-20 mV, 9 steps (80 uV, 2 % of the 5 mV row); offset_mv is the threshold.
 * One run is one mismatch sample: signoff runs 30 fixed-seed samples and takes the sigma.
 .param vd = 0
 VDDS vdd 0 {vdd}
@@ -19,11 +20,11 @@ VSRCN srcn 0 {vref/2 - vd/2}
 RINP srcp vinp 1k
 RINN srcn vinn 1k
 * control lines at logic level with 1 ns edges, through kit buffers as in the macro
-VTT tt 0 PWL(0 {vdd} 400n {vdd} 401n 0)
-VTI ti 0 PWL(0 {vdd} 450n {vdd} 451n 0)
-VEN en 0 PWL(0 0 500n 0 501n {vdd})
-VCE cen 0 PWL(0 {vdd} 500n {vdd} 501n 0)
-VCK clks 0 PWL(0 {vdd} 550n {vdd} 551n 0 628n 0 629n {vdd})
+VTT tt 0 PWL(0 {vdd} 30n {vdd} 31n 0)
+VTI ti 0 PWL(0 {vdd} 50n {vdd} 51n 0)
+VEN en 0 PWL(0 0 70n 0 71n {vdd})
+VCE cen 0 PWL(0 {vdd} 70n {vdd} 71n 0)
+VCK clks 0 PWL(0 {vdd} 100n {vdd} 101n 0 178n 0 179n {vdd})
 RCK clks clk 50
 XBTT trkt tt vdd 0 sg13g2_buf_2
 XBTI trki ti vdd 0 sg13g2_buf_2
@@ -74,19 +75,19 @@ save cmp vdd
 let lo = -0.02
 let hi = 0.02
 let step = 0
-while step < 16
+while step < 9
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 0.2n 700n
-  let c = -1
-  meas tran c find v(cmp) at=690n
-  if c < 0
+  tran 1n 230n
+  let dcmp = -1
+  meas tran dcmp find v(cmp) at=220n
+  if dcmp < 0
     echo "offset: the decision could not be read"
     quit 1
   end
   set dec = 0
-  if c > v(vdd)[0] / 2
+  if dcmp > v(vdd)[0] / 2
     set dec = 1
   end
   * back to the constants plot, where lo, hi, mid and step live

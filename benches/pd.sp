@@ -3,9 +3,9 @@ Ladse pd: power-down supply current of the whole macro with CLK low (transistors
 * reset state, every switch holds, the drivers and the comparator are off. The analog current is
 * IVDD + IVREF + IVCM averaged over 2 to 3 us of a transient (not the operating point); the post
 * adds the logic's library leakage from OpenSTA (python/ladse/logic_power.py) and prints
-* current_na. Inputs at 0.5 V each. A second figure with CLK running is reported, not judged
-* (clk_running_na). rshunt's own current (every node's voltage over 1 TOhm) is printed as
-* shunt_na from the operating point and stays in the total (it overstates the current).
+* current_na. Inputs at 0.5 V each. A second figure with CLK running (from 3.05 us, averaged
+* over 8 whole cycles) is reported, not judged (clk_running_na). rshunt's own current stays in
+* the figure and overstates it: about 2,500 nodes at 1.2 V at most over 1 TOhm, under 3 nA.
 .include ../circuits/ladse.sp
 .include ladse_logic.sp
 
@@ -18,9 +18,8 @@ VSRCP srcp 0 {vref/2}
 VSRCN srcn 0 {vref/2}
 RINP srcp vinp 1k
 RINN srcn vinn 1k
-* CLK low (tclk beyond the run); the second run starts it at 50 ns
-.param tclk = 1
-VCLKS clks 0 PULSE(0 {vdd} {tclk} 1n 1n 77.125n 156.25n)
+* CLK low until 3.05 us; then running (the second, reported figure)
+VCLKS clks 0 PULSE(0 {vdd} 3.05u 1n 1n 77.125n 156.25n)
 RCLK clks clk 50
 VRST rst 0 {vdd}
 VPD pd 0 {vdd}
@@ -38,7 +37,7 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 .control
 set num_threads=1
 save vdds#branch vrefs#branch vcms#branch
-tran 1n 3u
+tran 1n 4.31u
 meas tran ivdd avg i(vdds) from=2u to=3u
 meas tran ivref avg i(vrefs) from=2u to=3u
 meas tran ivcm avg i(vcms) from=2u to=3u
@@ -48,15 +47,10 @@ let iv = -ivdd * 1e9
 let ir = -ivref * 1e9
 echo "vdd_current_na = $&iv"
 echo "vref_current_na = $&ir"
-op
-print all > pd_op.txt
-* the same with CLK running (reported, not judged), averaged over 8 whole cycles
-alterparam tclk = 50n
-reset
-tran 1n 3u
-meas tran jvdd avg i(vdds) from=1.5u to=2.75u
-meas tran jvref avg i(vrefs) from=1.5u to=2.75u
-meas tran jvcm avg i(vcms) from=1.5u to=2.75u
+* CLK running from 3.05 us, PD still high: reported, not judged; 8 whole cycles
+meas tran jvdd avg i(vdds) from=3.05u to=4.3u
+meas tran jvref avg i(vrefs) from=3.05u to=4.3u
+meas tran jvcm avg i(vcms) from=3.05u to=4.3u
 let ja = -(jvdd + jvref + jvcm) * 1e9
 echo "clk_running_na = $&ja"
 .endc

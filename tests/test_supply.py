@@ -26,18 +26,6 @@ def test_deck_figure_missing_or_twice_fails():
         supply.deck_figure("x = 1\nx = 2\n", "x")
 
 
-def test_shunt_current_known():
-    # nodes 1.2 + 1.0 + 0.5 + |-0.2| = 2.9 V over 1 TOhm = 2.9 pA; branches are not nodes
-    assert supply.shunt_current_na(read("pd_op_sample.txt")) == pytest.approx(2.9e-3, rel=1e-9)
-
-
-def test_shunt_current_garbled_fails():
-    with pytest.raises(supply.SupplyError):
-        supply.shunt_current_na(read("pd_op_garbled.txt"))
-    with pytest.raises(supply.SupplyError):
-        supply.shunt_current_na("")
-
-
 REPORT = """Group                    Internal    Switching      Leakage        Total
                             Power        Power        Power        Power (Watts)
 ------------------------------------------------------------------------

@@ -77,3 +77,26 @@ def test_noise_map_worst_in_both_orders():
     other = sar.noise_map([0.55], [-0.5], conversions=3000)[1][0]
     assert a[1][0][1] == max(one[1], other[1])
     assert a[1][0][2] == min(one[2], other[2])
+
+
+def test_windows_known_answer():
+    found = {0: [(0.3, 0.35, 4.0), (0.4, 0.30, 6.0), (0.5, 0.38, 5.5), (0.6, 0.45, 5.2)],
+             1: [(0.3, 0.50, 1.0)]}
+    assert sar.windows(found) == {0: (0.4, 0.5), 1: None}
+    # the order of the rows does not matter
+    found[0] = list(reversed(found[0]))
+    assert sar.windows(found) == {0: (0.4, 0.5), 1: None}
+
+
+def test_windows_not_contiguous_fails():
+    found = {0: [(0.3, 0.30, 6.0), (0.4, 0.45, 6.0), (0.5, 0.30, 6.0)]}
+    with pytest.raises(ValueError):
+        sar.windows(found)
+
+
+def test_sigma_sel_rule_picks_the_widest_margin_in_both_orders():
+    wins = {0: (0.45, 0.60), 1: (0.45, 0.80), 2: (0.55, 0.85), 3: None}
+    rule = dict(sar.sigma_sel_rule(wins, [0.5, 0.7, 0.9, 0.3], cold=0.9, hot=1.1))
+    assert rule == {0.5: 0, 0.7: 2, 0.9: None, 0.3: None}   # a tie goes to the lower SIGMA_SEL
+    wins2 = {2: (0.55, 0.85), 1: (0.45, 0.80), 0: (0.45, 0.60)}
+    assert dict(sar.sigma_sel_rule(wins2, [0.7], cold=0.9, hot=1.1)) == {0.7: 2}

@@ -58,3 +58,71 @@ def noise_map(sigmas, offsets, conversions=20000, seed=1):
             rows.append((float(sigma), max(noise), min(gain)))
         found[sel] = rows
     return found
+
+
+NOISE_MAX_LSB = 0.40       # the specification's output-noise row
+GAIN_MIN_DB = 5.0          # ... and its gain over plain SAR
+# sigma over temperature against sigma at 27 C, from the comparator's .noise estimate at tt,
+# -40 C and 125 C (comp_noise bench, this cut: 0.217, 0.240 and 0.256 LSB)
+SPREAD_COLD, SPREAD_HOT = 0.217 / 0.240, 0.256 / 0.240
+
+
+def windows(found, noise_max=NOISE_MAX_LSB, gain_min=GAIN_MIN_DB):
+    """For each table, the (lowest, highest) actual sigma of the map at which the worst noise and the
+    worst gain over the offsets both pass, or None; the passing sigmas must be contiguous."""
+    out = {}
+    for sel, rows in found.items():
+        ok = [s for s, noise, gain in sorted(rows) if noise <= noise_max and gain >= gain_min]
+        if not ok:
+            out[sel] = None
+            continue
+        grid = [s for s, _, _ in sorted(rows)]
+        i, j = grid.index(ok[0]), grid.index(ok[-1])
+        if grid[i:j + 1] != ok:
+            raise ValueError(f"table {sel}: the passing sigmas are not contiguous: {ok}")
+        out[sel] = (ok[0], ok[-1])
+    return out
+
+
+def sigma_sel_rule(wins, sigmas27, cold=SPREAD_COLD, hot=SPREAD_HOT):
+    """SIGMA_SEL for each sigma measured at 27 C: the table whose window holds sigma27 x cold and
+    sigma27 x hot with the widest margin (as a ratio; a tie goes to the lower SIGMA_SEL), or None
+    where no table holds both."""
+    rule = []
+    for s in sigmas27:
+        lo, hi = s * cold, s * hot
+        best = None
+        for sel, w in sorted(wins.items()):
+            if w is None or lo < w[0] or hi > w[1]:
+                continue
+            margin = min(lo / w[0], w[1] / hi)
+            if best is None or margin > best[1]:
+                best = (sel, margin)
+        rule.append((s, None if best is None else best[0]))
+    return rule
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="The estimator's noise map and the SIGMA_SEL rule it gives.")
+    ap.add_argument("--conversions", type=int, default=20000)
+    a = ap.parse_args(argv)
+    sigmas = [round(0.30 + 0.05 * i, 2) for i in range(15)]
+    offsets = [round(-1.0 + 0.25 * i, 2) for i in range(9)]
+    found = noise_map(sigmas, offsets, a.conversions)
+    print(f"# worst over comparator offsets {offsets[0]} .. {offsets[-1]} LSB, {a.conversions} "
+          "conversions a point, seed 1 (ideal SAR, zero input)")
+    print("# table  sigma  noise_lsb  gain_db")
+    for sel, rows in found.items():
+        for s, noise, gain in rows:
+            print(f"{SIGMAS[sel]:5.2f}  {s:5.2f}  {noise:9.3f}  {gain:7.2f}")
+    wins = windows(found)
+    for sel, w in wins.items():
+        print(f"window of table {SIGMAS[sel]}: " + ("none" if w is None else f"{w[0]:.2f} .. {w[1]:.2f} LSB"))
+    print(f"# rule: sigma at 27 C -> SIGMA_SEL, holding sigma x {SPREAD_COLD:.3f} .. x {SPREAD_HOT:.3f}")
+    for s, sel in sigma_sel_rule(wins, [round(0.30 + 0.01 * i, 2) for i in range(71)]):
+        print(f"{s:4.2f} -> {'none' if sel is None else sel}")
+
+
+if __name__ == "__main__":
+    main()

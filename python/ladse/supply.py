@@ -2,8 +2,6 @@
 OpenSTA figure (python/ladse/logic_power.py), run in the bench's own folder.
 
 pd:    current_na = analog_current_na (IVDD + IVREF + IVCM, transient, CLK low) + the logic's leakage.
-       shunt_na is rshunt's share of the analog figure: every node's operating-point voltage over
-       the 1 TOhm that the deck's rshunt option adds (read from pd_op.txt, `print all`).
 power: power_uw = analog_power_uw (VDD, VREF and VCM power over four conversions) + the logic's power.
 """
 
@@ -14,7 +12,6 @@ import sys
 
 from .logic_power import PowerError, logic_power
 
-RSHUNT_OHM = 1e12
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -28,26 +25,6 @@ def deck_figure(log_text, name):
     if len(found) != 1:
         raise SupplyError(f"the deck printed {name} {len(found)} times, not once")
     return float(found[0])
-
-
-def shunt_current_na(op_text):
-    """Sum of |V| / RSHUNT over every node of an ngspice 'print all' listing, in nA.
-    Branch currents (name#branch) and device quantities (@...) are not nodes."""
-    total, nodes = 0.0, 0
-    for line in op_text.splitlines():
-        if not line.strip():
-            continue
-        m = re.match(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$", line)
-        if not m:
-            raise SupplyError(f"unreadable operating-point line: {line!r}")
-        name = m.group(1)
-        if "#" in name or name.startswith("@"):
-            continue
-        total += abs(float(m.group(2)))
-        nodes += 1
-    if nodes == 0:
-        raise SupplyError("no node voltages in the operating-point listing")
-    return total / RSHUNT_OHM * 1e9
 
 
 def read(path):
@@ -72,9 +49,8 @@ def main(argv=None):
         logic = logic_power(os.path.join(d, "logic"))
         if a.bench == "pd":
             analog = deck_figure(log, "analog_current_na")
-            shunt = shunt_current_na(read(os.path.join(d, "pd_op.txt")))
             fig = {"current_na": analog + logic["logic_leakage_na"],
-                   "logic_leakage_na": logic["logic_leakage_na"], "shunt_na": shunt}
+                   "logic_leakage_na": logic["logic_leakage_na"]}
         else:
             analog = deck_figure(log, "analog_power_uw")
             fig = {"power_uw": analog + logic["logic_power_uw"],
