@@ -7,7 +7,8 @@ Ladse offset: input-referred offset of the front end (sampling switches, compara
 * the arrays already hold it), samples it (TRK_TOP falls at 30 ns, TRK_IN at 50 ns), drives the
 * MSB test code (P: half A at VREF, half B at VSS; N the complement, so the test threshold is 0 V)
 * at 70 ns, and lets the comparator decide once (CLK low 100 to 178 ns); CMP is read at 220 ns.
-* Bisection on VD over +-20 mV, 9 steps (80 uV, 2 % of the 5 mV row); offset_mv is the threshold.
+* Bisection on VD over +-50 mV, 10 steps (98 uV, 2 % of the 5 mV row); offset_mv is the threshold
+* (+-20 mV left one of 30 samples at tt on its edge).
 * One run is one mismatch sample: signoff runs 30 fixed-seed samples and takes the sigma.
 .param vd = 0
 VDDS vdd 0 {vdd}
@@ -72,10 +73,10 @@ XBCM cmp q vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save cmp vdd
-let lo = -0.02
-let hi = 0.02
+let lo = -0.05
+let hi = 0.05
 let step = 0
-while step < 9
+while step < 10
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
