@@ -33,7 +33,8 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 * rshunt: the floating top and bottom plates (only capacitors and OSDI transistor gates and
 * junctions, which carry no gmin) leave the operating point singular; 1 TOhm from each node to
 * ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion). xtrtol = 7:
-* the truncation-error tolerance that XSPICE would cut to 1 for its bridges stays at SPICE's default
+* the truncation-error tolerance that XSPICE would cut to 1 for its bridges stays at SPICE's
+* default, a third fewer time points (at slow_cold it then stops with 'timestep too small')
 .options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 Ladse power: power at 200 kS/s, four whole conversions of a -1 dBFS sine (transistors, logic in d_cosim)
-* VDD x IVDD + VREF x IVREF + VCM x IVCM averaged over conversions 1 to 4 (0.51875 to 20.51875 us,
+* VDD x IVDD + VREF x IVREF + VCM x IVCM averaged over conversions 2 to 5 (5.51875 to 25.51875 us,
 * from one TRK_TOP rise to another), as analog_power_uw; the post adds the logic's OpenSTA power
 * with activity from the RTL's activity testbench run on its synthesised netlist
 * (python/ladse/logic_power.py) and prints power_uw. The logic itself draws nothing in this deck
@@ -31,17 +31,16 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 
 * rshunt: the floating top and bottom plates (only capacitors and OSDI transistor gates and
 * junctions, which carry no gmin) leave the operating point singular; 1 TOhm from each node to
-* ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion). xtrtol = 7:
-* the truncation-error tolerance that XSPICE would cut to 1 for its bridges stays at SPICE's default
-.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7
+* ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save vdd vref vcm vdds#branch vrefs#branch vcms#branch
-tran 5n 20.6u
+tran 5n 25.6u
 let p = -(v(vdd) * i(vdds) + v(vref) * i(vrefs) + v(vcm) * i(vcms))
-meas tran pav avg p from=0.51875u to=20.51875u
+meas tran pav avg p from=5.51875u to=25.51875u
 let pr_t = -v(vref) * i(vrefs)
-meas tran pvref avg pr_t from=0.51875u to=20.51875u
+meas tran pvref avg pr_t from=5.51875u to=25.51875u
 let pa = pav * 1e6
 let pr = pvref * 1e6
 echo "analog_power_uw = $&pa"

@@ -6,7 +6,7 @@ Ladse wakeup: first code after power-down release against steady state (transist
 * 2. PD rises in cycle 12 of conversion B and CLK stops (held low), as the system does; 5.7 us
 *    later CLK restarts, and PD is released 262.5 ns after that: conversion C starts with full
 *    tracking.
-* first_error_lsb is the worse of |RAW(A) - RAW(D)| and |RAW(C) - RAW(D)|, D the last conversion
+* first_error_lsb is the worse of |RAW(A) - RAW(E)| and |RAW(C) - RAW(E)|, E the last conversion
 * (steady state, same input); false_drdy counts DRDY pulses not ending a whole conversion (the cut
 * conversion B must give none). Figures from python/ladse/measure.py wakeup.
 .include ../circuits/ladse.sp
@@ -40,14 +40,13 @@ XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0
 
 * rshunt: the floating top and bottom plates (only capacitors and OSDI transistor gates and
 * junctions, which carry no gmin) leave the operating point singular; 1 TOhm from each node to
-* ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion). xtrtol = 7:
-* the truncation-error tolerance that XSPICE would cut to 1 for its bridges stays at SPICE's default
-.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7
+* ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save clk pd tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
 + srcp srcn xdut.sinp xdut.topp xdut.sinn xdut.topn
-tran 5n 24.8u
+tran 5n 29.8u
 let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
 let vsrc = v(srcp) - v(srcn)
 set wr_singlescale

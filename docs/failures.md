@@ -135,3 +135,20 @@ conflict: two design points were tried (0.72 mV noise with 11 mV offset; 0.42 mV
 Open: PMOS stage-2 input devices (2.2 against 3.9 mV um), or a cascode that isolates the pair's
 drain capacitance. The estimator's noise rows (model) are not built yet; the comparator's sigma
 stands in the project's pending list.
+
+## Whole converter: codes off by up to 3 LSB on a sine (not met)
+Symptom: convert at tt, 8 conversions of a -1 dBFS sine: the plain code is up to 2.63 LSB from
+the held input (4.20 LSB at fast_hot), while the six static inputs are within 1 LSB.
+Cause, as far as found: a DC input at the voltage of the worst conversion (-0.87869 V, code 62)
+repeats the error, so it is not a sampling or tracking effect. Reading the top plates 1 ns before
+each evaluation shows the DAC where it should be (the differential top voltage is 0.97 to 0.99
+of the ideal residue at every step), but at test code 60 the comparator decided "below" with
++4.12 mV on its inputs, and at code 59 "above" with +6.0 mV: its threshold sits near +5 mV in
+that history, where its nominal offset is -0.02 mV (comp_offset without mismatch) and the memory
+bench, which only visits inputs near the threshold, shows 0.7 uV. First trial: the stage-1 tail node floats during reset, so each evaluation starts from a node left
+by the last one; resetting it to VDD (a 0.3u PMOS clocked by CLK, in a scratch copy, not in the
+design) brought the DC case at -0.06276 V from 2.63 to 0.63 LSB but left the case at -0.87869 V at
+2.61 LSB, so it is not the cause, or not the only one. Open.
+Also: with xtrtol = 7 (fewer time points) the same decks gave codes one to two steps further off
+than with the default, and slow_cold stopped with "timestep too small"; the static and wakeup
+benches keep the default.
