@@ -61,6 +61,20 @@ The table is written by `python3 -m ladse.results` from the sign-off's report; i
 <!-- results:begin -->
 <!-- results:end -->
 
+Recorded outside CI (schematic, typical corner unless named; each with the command that made it):
+
+| Figure | Value | Run |
+|---|---|---|
+| comparator noise, referred to the converter input (estimate from .noise) | 0.217 LSB at -40 C, 0.240 at 27 C, 0.256 at 125 C (0.382, 0.422, 0.450 mV) | `signoff sim signoff/ladse.toml comp_noise --corner tt --at temp=-40,125`, 2026-12-23 |
+| comparator offset alone, 30 samples | 4.3 mV sigma | comp_offset with --samples 30, during design, 2026-12-23 |
+| comparator decision time for 0.2 mV, energy a decision | 5.4 / 5.8 / 6.2 ns, 126 / 86 / 215 fJ (tt / slow_cold / fast_hot) | comp_tran, during design, 2026-12-23 |
+| input switch on-resistance, worst over 0 to 1.0 V | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | bootsw_ron, 2026-12-23 |
+| MSB group settling to 0.2 mV | 16.6 / 22.2 / 12.7 ns (tt / slow_cold / fast_hot) | drv_settle, during design, 2026-12-23 |
+| estimator window, 0.55 table, offsets -1 to +1 LSB | sigma 0.45 to 0.80 LSB (model: ideal SAR) | `PYTHONPATH=python python3 -m ladse.sar` (docs/estimator_map.txt) |
+
+The block benches during design ran these decks and blocks in a private configuration of the same
+corners; `signoff sim signoff/ladse.toml BENCH --corner CORNER` runs each of them here.
+
 ## Set-up
 
 `signoff` is a tool that this project needs: it is the project's sign-off, and only a last line of

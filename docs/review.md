@@ -9,14 +9,14 @@ run that made each figure is named in the README's table of results.
 
 | Finding | What answers it | State |
 |---|---|---|
-| DR-1 MSB decision before the DAC was driven | rtl/ladse_ctrl.sv moves the sampling sequence by whole cycles (TRK_TOP low at rising 4, TRK_IN at 5, drivers at 6, MSB at falling 6); the convert and static benches convert inputs in both halves of the range (a -1 dBFS sine, and codes 10 to 1014) | answered by convert_tt and static_error at tt |
+| DR-1 MSB decision before the DAC was driven | rtl/ladse_ctrl.sv moves the sampling sequence by whole cycles (TRK_TOP low at rising 4, TRK_IN at 5, drivers at 6, MSB at falling 6); the convert and static benches convert inputs in both halves of the range (a -1 dBFS sine, and codes 10 to 1014) | static_error met at all three corners (within 1 LSB); convert_tt not met (2.63 LSB at tt) for a comparator cause that does not come from the sequence (Ladse design failures, whole converter) |
 | DR-2 noiseless runs measured the estimator's saturation | python/ladse/measure.py judges RAW + 1/2 and counts conversions whose DOUT differs from clamp(8 (RAW or 1) + T[k]); the rows dout_agrees_convert and dout_agrees_static hold that count at 0; DC inputs at bin centres (c - 511.5) LSB (tests/test_measure.py, tests/test_table.py: the noiseless SAR puts 188.8 LSB in code 700) | answered |
 | DR-3 convert's reference included the tracking lag | the convert post script judges each conversion against the voltage held on the arrays just after TRK_TOP falls; tests/test_measure.py recovers a known 4 ns lag and reads the held value after TRK_TOP, not after TRK_IN | answered |
-| DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); the planted fault tests/faults/comparator_inputs_swapped.patch swaps it and must fail convert_tt; tests/test_table.py: a positive offset raises the code | answered |
+| DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); the planted fault tests/faults/comparator_inputs_swapped.patch swaps it and must fail static_error; tests/test_table.py: a positive offset raises the code | answered |
 | DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state: -0.81 mV of Vgs at tt); the wakeup bench starts from the power-down operating point with an input near 1.0 V a side | answered at tt; the corners run in CI |
 | DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | not met: sigma is 0.24 LSB at tt (0.22 at -40 C, 0.26 at 125 C, estimates from .noise), under the 0.45 LSB low end; listed in signoff/pending |
 | DR-7 logic near the power-down budget | the pd bench adds the logic's OpenSTA leakage (synthesis, typical Liberty) to the macro's transient current: 55 nA at tt (43 nA of it logic) | answered for the synthesised logic; the routed block's fill cells come with the flow (pending) |
-| DR-8 offset budget from device figures | the offset bench: front end with switches, comparator and latch, bisection, 30 fixed-seed samples at every corner | not met on the schematic (about 6.9 mV sigma in a 3-sample trial at tt); the row is judged extracted; listed |
+| DR-8 offset budget from device figures | the offset bench: front end with switches, comparator and latch, bisection, 30 fixed-seed samples at every corner | not met on the schematic (5.02 mV sigma over 30 samples at tt, bisection over +-20 mV); the row is judged extracted, and the front end is not drawn yet; listed |
 | DR-9 logic power line low | the power bench adds the logic's OpenSTA power with activity from the RTL's testbench run on the synthesised netlist: 11.3 uW, of which the flip-flops 9.7 uW (OpenSTA's sequential group) | answered; the split by register group is not printed yet |
 
 ## Second review of the plan
