@@ -59,7 +59,42 @@ kit buffers (sg13g2_buf_*, _inv_1, tie cells) sit between the logic's pins and t
 The table is written by `python3 -m ladse.results` from the sign-off's report; it is not typed.
 
 <!-- results:begin -->
+Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit 6ca9d96, 2026-12-23, in a clean clone with an empty HOME, 5403 s; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
+
+| Row | Result (signoff's words) | State |
+|---|---|---|
+| static_error | 1 LSB (at most 2) at tt; 3 values from 0 to 1 | met |
+| noise | there is no [[bench]] named model yet | not built yet |
+| noise_gain | there is no [[bench]] named model yet | not built yet |
+| sndr | there is no [[bench]] named sndr yet | not built yet |
+| offset | 6.838672 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 5.0792 to 6.8387, 3 outside | not met |
+| pd_current | 54.9777 nA (at most 100) at tt | met |
+| wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
+| power | 13.2278 uW (at most 30) at tt | met |
+| convert_tt | 2.63403 LSB (at most 2) at tt | not met |
+| convert | 1 of 3 runs gave no value: at slow_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.01328e-05, timestep = 6.25e-21: cause unrecorded., tran simulation(s) aborted and 1 more; see build/signoff/ladse/spec/convert/slow_cold/run.log | not measured |
+| agreement | there is no [[bench]] named agreement yet | not built yet |
+| logic_bench | there is no [[bench]] named logic yet | not built yet |
+| logic_reset | there is no [[bench]] named reset yet | not built yet |
+| flow_violations | there is no [[bench]] named flow yet | not built yet |
+| flow_setup | there is no [[bench]] named flow yet | not built yet |
+| flow_hold | there is no [[bench]] named flow yet | not built yet |
+| convert_held | 0.0127238 LSB (at most 1) at tt | met |
+| dout_agrees_convert | 0 (at most 0) at tt | met |
+| dout_agrees_static | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| wakeup_false_drdy | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| comp_sigma_low | 0.216733 LSB (at least 0.45) at slow_cold; 3 values from 0.21673 to 0.25592, 3 outside | not met |
+| comp_sigma_high | 0.255921 LSB (at most 0.75) at fast_hot; 3 values from 0.21673 to 0.25592 | met |
+| comp_memory | 0.00073266 mV (at most 0.1) at tt | met |
+| comp_drift | 0 mV (at most 0.1) at tt | met |
 <!-- results:end -->
+
+In the same run, the convert bench's post script printed 2.63 LSB at tt and 4.20 LSB at fast_hot
+(the row's worst is not printed because slow_cold stopped); the fault check planted
+tests/faults/comparator_inputs_swapped.patch and static_error failed, as it must. CI took 5403 s
+(90 minutes, against a 30-minute target: not met; the whole-converter transients at three corners,
+run after the static bench by the order of the rows, and the fault's rerun of static dominate).
+signoff/pending gives the reason for every row that is not met or not built.
 
 Recorded outside CI (schematic, typical corner unless named; each with the command that made it):
 

@@ -16,7 +16,7 @@ run that made each figure is named in the README's table of results.
 | DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state: -0.81 mV of Vgs at tt); the wakeup bench starts from the power-down operating point with an input near 1.0 V a side | answered at tt; the corners run in CI |
 | DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | not met: sigma is 0.24 LSB at tt (0.22 at -40 C, 0.26 at 125 C, estimates from .noise), under the 0.45 LSB low end; listed in signoff/pending |
 | DR-7 logic near the power-down budget | the pd bench adds the logic's OpenSTA leakage (synthesis, typical Liberty) to the macro's transient current: 55 nA at tt (43 nA of it logic) | answered for the synthesised logic; the routed block's fill cells come with the flow (pending) |
-| DR-8 offset budget from device figures | the offset bench: front end with switches, comparator and latch, bisection, 30 fixed-seed samples at every corner | not met on the schematic (5.02 mV sigma over 30 samples at tt, bisection over +-20 mV); the row is judged extracted, and the front end is not drawn yet; listed |
+| DR-8 offset budget from device figures | the offset bench: front end with switches, comparator and latch, bisection, 30 fixed-seed samples at every corner | not met on the schematic (5.08 to 6.84 mV sigma over 30 samples a corner, worst fast_hot); the row is judged extracted, and the front end is not drawn yet; listed |
 | DR-9 logic power line low | the power bench adds the logic's OpenSTA power with activity from the RTL's testbench run on the synthesised netlist: 11.3 uW, of which the flip-flops 9.7 uW (OpenSTA's sequential group) | answered; the split by register group is not printed yet |
 
 ## Second review of the plan
