@@ -39,8 +39,11 @@ The cases held for the plan; in the project's own words:
 3. **Comparator memory over the 15 repeats.** No bench showed a threshold that follows the last
    decision or drifts over the repeats. comp_memory measures, on floating 2.2 pF top plates, the
    threshold after a one against after a zero and at the 15th repeat against the 1st: 0.7 uV and
-   below 0.25 uV at tt (rows comp_memory and comp_drift, at most 0.1 mV). State: fixed at tt; the
-   shifts at each corner go into the model, which is not built yet.
+   below 0.25 uV at tt (rows comp_memory and comp_drift, at most 0.1 mV). State: still open. The
+   whole converter shows a history-dependent threshold of about 4 mV (Ladse design failures,
+   whole converter) that this bench, which only visits inputs near the threshold, does not see;
+   it stands in the pending list under convert_tt and convert. The shifts at each corner go into
+   the model, which is not built yet.
 4. **Noise gain at zero offset only.** With zero offset, zero input sits on the MSB threshold and
    the plain code toggles, which flatters the gain. The map now takes the worst over comparator
    offsets from -1 to +1 LSB: the 0.55 table holds the noise and gain rows for sigma 0.45 to 0.80
