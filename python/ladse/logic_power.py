@@ -23,6 +23,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TYP_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+TYP_VDD_V = 1.20           # the supply of that Liberty, to turn its leakage power into a current
 CLOCK_PERIOD_NS = 156.25
 CONVERSIONS = 20
 
@@ -92,7 +93,7 @@ def logic_power(workdir):
          os.path.join(vdir, "sg13g2_udp.v")], workdir)
     run(["vvp", "-n", sim], workdir)
     if not os.path.isfile(os.path.join(workdir, "activity.vcd")):
-        raise PowerError("the RTL simulation wrote no VCD")
+        raise PowerError("the activity simulation wrote no VCD")
     tcl = os.path.join(workdir, "power.tcl")
     with open(tcl, "w", encoding="ascii") as f:
         f.write(f"""read_liberty {lib}
@@ -110,7 +111,7 @@ exit
     if not unannotated or int(unannotated.group(1)) != 0:
         raise PowerError("OpenSTA left pins without activity from the VCD")
     total, leakage = parse_power_report(text)
-    return {"logic_power_uw": total * 1e6, "logic_leakage_na": leakage / 1.2 * 1e9,
+    return {"logic_power_uw": total * 1e6, "logic_leakage_na": leakage / TYP_VDD_V * 1e9,
             "logic_cells": int(ncells.group(1))}
 
 

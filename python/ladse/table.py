@@ -11,6 +11,7 @@ and the table entry is T[k] = round(8 E(r | k)), in 1/8 LSB. T is antisymmetric,
 T[15 - k] = -T[k] (Ladse architecture, section 5).
 """
 
+import functools
 import math
 
 import numpy as np
@@ -57,9 +58,10 @@ def table(sigma, repeats=REPEATS):
     return [-v for v in reversed(half)] + half
 
 
+@functools.lru_cache(maxsize=None)
 def tables():
-    """The four tables, by SIGMA_SEL."""
-    return [table(s) for s in SIGMAS]
+    """The four tables, by SIGMA_SEL (computed once: the measurements look them up per conversion)."""
+    return tuple(tuple(table(s)) for s in SIGMAS)
 
 
 def rom_sv(path=None):
