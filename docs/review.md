@@ -2,8 +2,11 @@
 
 Each finding of the Ladse design review (DR-1 to DR-9) and of the second review of the plan (cases
 1 to 4), with the test or bench run that answers it in this cut, or why it is not answered yet.
-Bench figures are schematic simulations at the typical corner unless a row says otherwise; the
-run that made each figure is named in the README's table of results.
+Every figure is a schematic simulation at the typical corner unless a row says otherwise. Row
+figures (static, wakeup, pd, power, offset, comp_noise, comp_memory, convert) come from the CI run
+`bash .ci/run` on commit 6ca9d96, 2026-12-23, named in the README's table of results; block figures
+(bootsw_wake) from that bench's design run of 2026-12-23; the estimator window from the model run
+in docs/estimator_map.txt (ideal SAR).
 
 ## Design review
 
