@@ -1,56 +1,55 @@
 Ladse wakeup: first code after power-down release against steady state (transistors, logic in d_cosim)
-* DC input at code 973's bin centre, (c - 511.5) LSB = +0.90 V: each side near a rail (0.95 V and
-* 0.05 V), where a weak bootstrap would show (Ladse design review, DR-5).
-* 1. The run starts in power-down from its operating point (PD high, the logic in reset, every switch
-*    holding: the longest hold there is); PD is released at 1.0 us: conversion A starts.
-* 2. PD rises in cycle 12 of conversion B and CLK stops (held low), as the system does; 5.7 us
-*    later CLK restarts, and PD is released 262.5 ns after that: conversion C starts with full
-*    tracking.
-* first_error_lsb is the worse of |RAW(A) - RAW(E)| and |RAW(C) - RAW(E)|, E the last conversion
-* (steady state, same input); false_drdy counts DRDY pulses not ending a whole conversion (the cut
-* conversion B must give none). Figures from python/ladse/measure.py wakeup.
-.include ../circuits/ladse.sp
-.include ladse_logic.sp
+* Two DC inputs at this DAC's bin centres, each converted first after a power-down release and then
+* again (its steady state), so a wrong first decision near a threshold shows (review of the first
+* cut, R-8):
+*   code 895, +383.5 LSB (+0.749 V; sides 0.875 V and 0.125 V): next to the major threshold at
+*     +384 LSB, where the eight low bits all change, and near the rails, where a weak bootstrap
+*     would show (Ladse design review, DR-5);
+*   code 512, +0.5 LSB: the bin centre next to 0 V, on the MSB threshold's side where every later
+*     test says "below".
+* 1. The run starts in power-down from its operating point (PD high, the logic in reset, every
+*    switch holding: the longest hold there is), input code 895; PD is released at 1.0 us:
+*    conversion 1 (edge 9, the first) and conversion 2 (edge 41, steady state).
+* 2. PD rises in cycle 12 of conversion 3 (edge 73) and CLK stops (held low), as the system does;
+*    the input moves to code 512 while PD is high; CLK restarts at edge 96 and PD is released
+*    262.5 ns later: conversion 4 (edge 100, the first) and conversion 5 (edge 132, steady state).
+* first_error_lsb is the worse of |RAW(1) - RAW(2)| and |RAW(4) - RAW(5)|; false_drdy counts DRDY
+* pulses not ending a whole conversion (the cut conversion 3 must give none). The decision counts
+* (bad_decisions, repeat_misses) are printed as in every whole-converter bench. Figures from
+* python/ladse/measure.py wakeup.
+.include ladse_tb.inc
 
-VDDS vdd 0 {vdd}
-VREFS vrefs 0 {vref}
-RREF vrefs vref 50
-VCMS vcms 0 {vref/2}
-RCM vcms vcm 1k
-VSRCP srcp 0 {vref/2 + (973 - 511.5)*vref/1024}
-VSRCN srcn 0 {vref/2 - (973 - 511.5)*vref/1024}
-RINP srcp vinp 1k
-RINN srcn vinn 1k
+.param vp895 = {vref/2 + (895 - 511.5)*vref/1024} vn895 = {vref/2 - (895 - 511.5)*vref/1024}
+.param vp512 = {vref/2 + (512 - 511.5)*vref/1024} vn512 = {vref/2 - (512 - 511.5)*vref/1024}
+VSRCP srcp 0 PWL(0 {vp895} 14000n {vp895} 14010n {vp512})
+VSRCN srcn 0 PWL(0 {vn895} 14000n {vn895} 14010n {vn512})
 * clock: 6.4 MHz, 1 ns edges, 50 Ohm source; rising edges at 50 ns + k x 156.25 ns. The first
-* source gives edges k = 0 .. 53 (the last in conversion B's cycle 12) and stops low; the second
-* restarts at edge k = 90.
-VCLK1 clka 0 PULSE(0 {vdd} 50n 1n 1n 77.125n 156.25n 54)
-VCLK2 clks clka PULSE(0 {vdd} 14112.5n 1n 1n 77.125n 156.25n)
-RCLK clks clk 50
+* source gives edges k = 0 .. 85 (the last starts conversion 3's cycle 12) and stops low; the
+* second restarts at edge k = 96.
+VCLK1 clka 0 PULSE(0 {vdd} 50n 1n 1n 77.125n 156.25n 86)
+VCLK2 clks clka PULSE(0 {vdd} 15050n 1n 1n 77.125n 156.25n)
 VRST rst 0 {vdd}
-* PD: high from the start, released at 1 us (conversion A at edge 9), raised at 8.4 us (edge 53
-* started conversion B's cycle 12), released at 14.375 us (conversion C at edge 94)
-VPD pd 0 PWL(0 {vdd} 1000n {vdd} 1001n 0 8400n 0 8401n {vdd} 14375n {vdd} 14376n 0)
-VSS1 ss1 0 0
-VSS0 ss0 0 {vdd}
+* PD: high from the start, released at 1 us, raised at 13.4 us (68.75 ns after edge 85, while CLK
+* is high), released at 15.3125 us (between edges 97 and 98)
+VPD pd 0 PWL(0 {vdd} 1000n {vdd} 1001n 0 13400n 0 13401n {vdd} 15312.5n {vdd} 15313.5n 0)
 
-XLOG clk rst pd ss1 ss0 cmp tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 drdy ladse_logic
-XDUT vinp vinn vcm vref clk tt ti en cen d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0 ladse
-
-* rshunt: the floating top and bottom plates (only capacitors and OSDI transistor gates and
-* junctions, which carry no gmin) leave the operating point singular; 1 TOhm from each node to
-* ground gives them a DC level (0.5 pA at 0.5 V: 1 uV on 2.2 pF over a conversion)
-.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save clk pd tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
 + srcp srcn xdut.sinp xdut.topp xdut.sinn xdut.topn
-tran 5n 29.8u
++ xdut.xcmp.dp xdut.xcmp.dn xdut.xcmp.xp xdut.xcmp.xn xdut.outp xdut.outn
+tran 5n 25.72u
 let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
 let vsrc = v(srcp) - v(srcn)
+* the comparator's stage-1 outputs, latch nodes and outputs, for the decision checks
+let cdp = v(xdut.xcmp.dp)
+let cdn = v(xdut.xcmp.dn)
+let cxp = v(xdut.xcmp.xp)
+let cxn = v(xdut.xcmp.xn)
+let coutp = v(xdut.outp)
+let coutn = v(xdut.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt clk pd tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 vheld vsrc
+wrdata wakeup.txt clk pd tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 vheld vsrc cdp cdn cxp cxn coutp coutn
 .endc
 .end

@@ -9,9 +9,10 @@ FIRST_EDGE = 50e-9
 DT = 1e-9
 
 
-def make(convs, t_end=None, delay_logic=0.3e-9, vsrc=None):
+def make(convs, t_end=None, delay_logic=0.3e-9, vsrc=None, faults=None):
     """convs: list of dicts with raw, dout, k, held (volts); conversion n starts at clock edge
-    9 + 32 n. Returns {name: array} with time."""
+    9 + 32 n. Returns {name: array} with time. The comparator's vectors (comparator()) follow CMP;
+    faults maps (conversion, falling edge) to 'against' or 'unresolved'."""
     n_edges = 9 + 32 * len(convs) + 4
     t_end = t_end or FIRST_EDGE + n_edges * PERIOD
     t = np.arange(0.0, t_end, DT)
@@ -39,7 +40,34 @@ def make(convs, t_end=None, delay_logic=0.3e-9, vsrc=None):
             rec[f"r{b}"][t >= d0] = VDD * ((c["raw"] >> b) & 1)
         for b in range(13):
             rec[f"o{b}"][t >= d0] = VDD * ((c["dout"] >> b) & 1)
+    comparator(rec, edges, len(convs), faults or {})
     return rec
+
+
+def comparator(rec, edges, n_convs, faults, dpdn=10e-3):
+    """DP, DN, XP, XN, OUTP, OUTN of every evaluation (falling edges 6 .. 30 of each conversion): the
+    decision is the CMP level just before the next rising edge; the latch starts 2 ns after the
+    falling edge, its winner ramps to VDD over 2 ns; DP - DN is +-dpdn for a one / zero. A fault
+    'against' turns DP - DN the wrong way; 'unresolved' keeps both latch nodes and outputs low."""
+    t = rec["time"]
+    for name in ("cdp", "cdn", "cxp", "cxn", "coutp", "coutn"):
+        rec[name] = np.zeros_like(t)
+    rec["cdp"][:] = rec["cdn"][:] = VDD
+    for m in range(n_convs):
+        e0 = 9 + 32 * m
+        for n in range(6, 31):
+            fall, rise = edges[e0 + n] + PERIOD / 2, edges[e0 + n + 1]
+            one = np.interp(rise - 2e-9, t, rec["cmp"]) > VDD / 2
+            fault = faults.get((m, n))
+            w = (t >= fall) & (t < rise)
+            sign = (1 if one else -1) * (-1 if fault == "against" else 1)
+            rec["cdp"][w] = 0.6 + sign * dpdn / 2
+            rec["cdn"][w] = 0.6 - sign * dpdn / 2
+            if fault == "unresolved":
+                continue
+            ramp = np.clip((t - fall - 2e-9) / 2e-9, 0, 1) * VDD
+            rec["cxp" if one else "cxn"][w] = ramp[w]
+            rec["coutp" if one else "coutn"][w & (t >= fall + 4e-9)] = VDD
 
 
 def write(rec, path, names=None):

@@ -128,19 +128,98 @@ def test_wrdata_round_trip_and_cli(tmp_path, capsys):
 
 
 def test_wakeup_first_against_steady_and_false_drdy():
-    # PD high at the start (released before conversion 0), and a pulse that cuts conversion 1
-    # (edges 41 .. 73); conversion 2 is the first after that release and is 13 codes off
-    rec = sr.make([conv(973, 0, 15), conv(973, 0, 15), conv(960, 0, 15), conv(973, 0, 15),
+    # PD high at the start (released before conversion 0, whose steady state is conversion 1), and a
+    # pulse that cuts conversion 2 (edges 73 .. 105); conversion 3 is the first after that release
+    # and is 13 codes off its steady state, conversion 4
+    rec = sr.make([conv(973, 0, 15), conv(973, 0, 15), conv(973, 0, 15), conv(960, 0, 15),
                    conv(973, 0, 15)])
     t = rec["time"]
     e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
     rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
-    rec["pd"][(t > e(50.5)) & (t < e(50.8))] = sr.VDD
+    rec["pd"][(t > e(82.5)) & (t < e(82.8))] = sr.VDD
     fig, _ = measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=4)
     assert fig["first_error_0_lsb"] == 0
     assert fig["first_error_1_lsb"] == 13
     assert fig["first_error_lsb"] == 13
     assert fig["false_drdy"] == 1
+
+
+def test_wakeup_steady_is_the_next_conversion_not_the_last():
+    # two inputs, each converted after its own release: the last conversion (another input) must
+    # not stand as the first input's steady state
+    rec = sr.make([conv(511, 0, 0), conv(511, 0, 0), conv(511, 0, 0), conv(767, 0, 15),
+                   conv(757, 0, 15)])
+    t = rec["time"]
+    e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
+    rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
+    rec["pd"][(t > e(82.5)) & (t < e(82.8))] = sr.VDD
+    fig, _ = measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=4)
+    assert fig["first_error_0_lsb"] == 0
+    assert fig["first_error_1_lsb"] == 10
+
+
+def test_wakeup_without_steady_conversion_fails():
+    rec = sr.make([conv(511, 0, 0)])
+    t = rec["time"]
+    rec["pd"] = np.where(t < sr.FIRST_EDGE + sr.PERIOD * 8.5, sr.VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=1)
+
+
+def consistent(raw, residue_lsb, k):
+    """A conversion whose held residue against its LSB test (threshold (RAW | 1) - 512) is given."""
+    held = (((raw | 1) - 512) + residue_lsb) * LSB
+    return {"raw": raw, "held": held, "k": k, "dout": measure.expected_dout(raw, k, 1)}
+
+
+def test_decisions_that_follow_stage1_count_zero():
+    rec = sr.make([consistent(701, 0.6, 15), consistent(300, -0.6, 0)])
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=2)
+    assert fig["bad_decisions"] == 0
+    assert fig["repeat_misses"] == 0
+    assert fig["min_stage1_mv"] == pytest.approx(10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("where", [(0, 6), (1, 30), (0, 17)])
+def test_decision_against_stage1_counted(where):
+    # the first SAR decision, the last repeat, a middle repeat: each turned against DP - DN
+    rec = sr.make([consistent(701, 0.6, 15), consistent(300, -0.6, 0)], faults={where: "against"})
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=2)
+    assert fig["bad_decisions"] == 1
+    assert fig["decisions_against_stage1"] == 1
+    assert fig["unresolved_decisions"] == 0
+
+
+def test_unresolved_decision_counted():
+    rec = sr.make([consistent(701, 0.6, 15)], faults={(0, 12): "unresolved"})
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["bad_decisions"] == 1
+    assert fig["unresolved_decisions"] == 1
+
+
+@pytest.mark.parametrize("raw,k,misses", [(701, 12, 3), (300, 2, 2), (701, 15, 0), (300, 0, 0)])
+def test_repeat_misses_against_the_lsb_decision(raw, k, misses):
+    # RAW's bit 0 is the LSB decision: 701 took a one, so every zero among the repeats is a miss
+    rec = sr.make([consistent(raw, 0.6 if raw & 1 else -0.6, k)])
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["repeat_misses"] == misses
+
+
+def test_repeats_near_the_threshold_are_not_held():
+    # residue 0.05 LSB: within 0.1 LSB, a noiseless tie may split the repeats
+    rec = sr.make([consistent(701, 0.05, 8)])
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["repeat_misses"] == 0
+    rec = sr.make([consistent(701, 0.15, 8)])
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["repeat_misses"] == 7
+
+
+def test_missing_comparator_vector_fails():
+    rec = sr.make([consistent(701, 0.6, 15)])
+    del rec["cxn"]
+    with pytest.raises(MeasureError):
+        measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
 
 
 def test_held_read_after_trk_top_not_trk_in():
@@ -153,3 +232,44 @@ def test_held_read_after_trk_top_not_trk_in():
     rec["vheld"][(t > t_in - 20e-9) & (t < t_in + 100e-9)] += 3 * LSB
     fig, got = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
     assert fig["max_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def eval_window(n, conversion=0):
+    """(falling edge, next rising edge) of evaluation n of a conversion in a synthetic record."""
+    e0 = 9 + 32 * conversion
+    return sr.FIRST_EDGE + sr.PERIOD * (e0 + n) + sr.PERIOD / 2, sr.FIRST_EDGE + sr.PERIOD * (e0 + n + 1)
+
+
+def test_stage1_sign_read_at_the_trigger_not_before_or_after():
+    # evaluation 16, the first repeat, decides a one (k = 15; the latch starts 2 ns after the falling
+    # edge and passes 5 mV of split just after); DP - DN is wrong
+    # before the trigger (a kick that stage 1 outgrows) and wrong again after it (the latch's swing
+    # kicking DP and DN): neither counts, only the sign at the trigger does
+    rec = sr.make([consistent(701, 0.6, 15)])
+    t = rec["time"]
+    fall, rise = eval_window(16)
+    early = (t >= fall) & (t < fall + 1.5e-9)
+    late = (t >= fall + 3e-9) & (t < rise)
+    for w in (early, late):
+        rec["cdp"][w], rec["cdn"][w] = 0.59, 0.61
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["bad_decisions"] == 0
+    # the same sign turned at the trigger itself must count
+    at = (t >= fall + 1.5e-9) & (t < fall + 3e-9)
+    rec["cdp"][at], rec["cdn"][at] = 0.59, 0.61
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["decisions_against_stage1"] == 1
+
+
+def test_latch_that_flips_after_starting_right_is_counted():
+    # review of the first cut, R-1: the latch leaves +1.45 mV the right way, then one long step
+    # puts it at -73.6 mV; DP - DN stays +10 mV (a one), the outputs show a zero
+    rec = sr.make([consistent(701, 0.6, 15)])
+    t = rec["time"]
+    fall, rise = eval_window(20)
+    w = (t >= fall) & (t < rise)
+    rec["cxp"][w] = np.where(t[w] < fall + 3e-9, 1.45e-3, 0.0)
+    rec["cxn"][w] = np.where(t[w] < fall + 3e-9, 0.0, sr.VDD)
+    rec["coutp"][w], rec["coutn"][w] = 0.0, np.where(t[w] > fall + 5e-9, sr.VDD, 0.0)
+    fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
+    assert fig["decisions_against_stage1"] == 1

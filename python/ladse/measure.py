@@ -12,6 +12,9 @@ then one row a time point. The vectors this module reads, by name:
     vheld        the differential voltage held on the arrays, (V_botP - V_topP) - (V_botN - V_topN)
     vsrc         the differential source voltage, before the source resistors
     pd           the PD pin (wakeup only)
+    cdp, cdn     the comparator's stage-1 outputs DP and DN
+    cxp, cxn     its stage-2 latch nodes XP and XN (low in reset; XP rises for a one)
+    coutp, coutn its outputs OUTP and OUTN (low in reset; OUTP high for a one)
 
 Conversion n starts at the rising clock edge on which TRK_TOP rises (cycle 0). Its decisions are
 taken at rising edges 7 to 16, its fifteen LSB repeats counted at rising edges 17 to 31 (CMP is read
@@ -24,6 +27,21 @@ parasitic's share, about 5 %: 2 LSB near a -1 dBFS sine's zero crossing.)
 Transistor runs are noiseless, so the rows judge the plain code RAW + 1/2 (bin centre c - 511.5 LSB);
 DOUT's error and the count of conversions whose DOUT differs from clamp(8 (RAW | 1) + T[k]) are
 printed beside it.
+
+Two counts check that the simulator can be trusted with each decision (review of the first cut,
+R-1 and R-2); both must be 0:
+  bad_decisions    evaluations (falling edges 6 to 30 of each whole conversion) that do not resolve
+                   within their half cycle (exactly one of OUTP and OUTN high just before the next
+                   rising edge), or that resolve against the sign of DP - DN at the latch trigger.
+                   The trigger is the start of the latch's last growth: the last time before the
+                   decision is read at which |XP - XN| rises through 5 mV. From there the latch
+                   regenerates (a growing mode that one long integration step can flip), and soon
+                   after its swing kicks DP and DN, so the sign of stage 1 is read there and not
+                   later. DP - DN > 0 there means OUTP must win.
+  repeat_misses    noiseless repeats of the LSB test (decisions taken at rising edges 17 to 31)
+                   that disagree with the LSB decision (RAW's bit 0, taken at rising edge 16), in
+                   conversions whose held residue against the LSB test's threshold,
+                   held / LSB - ((RAW | 1) - 512), exceeds 0.1 LSB in magnitude.
 """
 
 import argparse
@@ -39,6 +57,9 @@ EDGE_GUARD_S = 2e-9        # read CMP this long before the edge that takes it
 HELD_AFTER_S = 2e-9        # read the held input this long after TRK_TOP falls
 CODE_READ_S = 20e-9        # read RAW and DOUT this long after DRDY rises
 SAMPLE_DELAY_MAX_S = 20e-9  # the widest tracking lag fitted between source and held input
+TRIGGER_SPLIT_V = 5e-3     # the latch trigger: |XP - XN| rises through this for the last time
+RESIDUE_MIN_LSB = 0.1      # repeats are held to the LSB decision where the residue exceeds this
+COMPARATOR_VECTORS = ("cdp", "cdn", "cxp", "cxn", "coutp", "coutn")
 
 
 class MeasureError(Exception):
@@ -146,8 +167,65 @@ def conversions(data, vdd):
             "dout": int(word(data, "o", 13, [t_code], vdd)[0]),
             "drdy": after[0],
             "cut": cut,
+            "edges": edges,
         })
     return out
+
+
+def last_rise(t, v, level, t0, t1):
+    """The last time in [t0, t1] at which v rises through level (or t0 if it is above level from the
+    start and never falls below it), or None if v stays below level."""
+    i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1, side="right")
+    seg = v[i0:i1]
+    if not len(seg) or not np.any(seg >= level):
+        return None
+    up = crossings(t[i0:i1], seg, level)
+    if len(up):
+        return up[-1]
+    return t[i0]
+
+
+def decision_checks(data, vdd, convs, lsb_v):
+    """The two trust counts of every whole-converter bench (module docstring): bad decisions and
+    repeat misses, with the smallest |DP - DN| met at a trigger (mV) and the unresolved count."""
+    need(data, *COMPARATOR_VECTORS)
+    t = data["time"]
+    half = vdd / 2
+    split = np.abs(data["cxp"] - data["cxn"])
+    clk_f = crossings(t, data["clk"], half, rising=False)
+    against = unresolved = misses = 0
+    smallest = None
+    for c in convs:
+        edges = c["edges"]
+        for n in range(6, 31):                 # evaluations on falling edges 6 .. 30
+            falls = clk_f[(clk_f > edges[n]) & (clk_f < edges[n + 1])]
+            if len(falls) != 1:
+                raise MeasureError(f"no single falling clock edge in cycle {n} of the conversion "
+                                   f"at {c['start'] * 1e6:.4f} us")
+            t_read = edges[n + 1] - EDGE_GUARD_S
+            outp = np.interp(t_read, t, data["coutp"]) > half
+            outn = np.interp(t_read, t, data["coutn"]) > half
+            trig = last_rise(t, split, TRIGGER_SPLIT_V, falls[0], t_read)
+            if outp == outn or trig is None:
+                unresolved += 1
+                continue
+            dpdn = float(np.interp(trig, t, data["cdp"]) - np.interp(trig, t, data["cdn"]))
+            smallest = abs(dpdn) if smallest is None else min(smallest, abs(dpdn))
+            if (dpdn > 0) != outp:
+                against += 1
+        lsb_bit = c["raw"] & 1
+        residue = c["held_v"] / lsb_v - ((c["raw"] | 1) - 512)
+        if abs(residue) > RESIDUE_MIN_LSB:
+            misses += c["k"] if lsb_bit == 0 else 15 - c["k"]
+    fig = {
+        "bad_decisions": against + unresolved,
+        "unresolved_decisions": unresolved,
+        "decisions_against_stage1": against,
+        "repeat_misses": misses,
+    }
+    if smallest is not None:
+        fig["min_stage1_mv"] = smallest * 1e3
+    return fig
 
 
 def expected_dout(raw, k, sigma_sel):
@@ -177,12 +255,12 @@ def fit_delay(data, convs, lsb_v):
     return best[0], best[1] / lsb_v
 
 
-def judge(convs, reference, lsb_v, sigma_sel):
+def judge(data, vdd, convs, reference, lsb_v, sigma_sel):
     """Figures common to every whole-converter bench; reference names the input judged against."""
     errors = [plain_error_lsb(c["raw"], c[reference], lsb_v) for c in convs]
     derrs = [dout_error_lsb(c["dout"], c[reference], lsb_v) for c in convs]
     mism = sum(c["dout"] != expected_dout(c["raw"], c["k"], sigma_sel) for c in convs)
-    return {
+    fig = {
         "max_error_lsb": max(abs(e) for e in errors),
         "dout_max_error_lsb": max(abs(e) for e in derrs),
         "dout_mismatches": mism,
@@ -190,6 +268,8 @@ def judge(convs, reference, lsb_v, sigma_sel):
         "k_min": min(c["k"] for c in convs),
         "k_max": max(c["k"] for c in convs),
     }
+    fig.update(decision_checks(data, vdd, convs, lsb_v))
+    return fig
 
 
 def measure_convert(data, vdd, vref, sigma_sel, expect):
@@ -199,7 +279,7 @@ def measure_convert(data, vdd, vref, sigma_sel, expect):
     if len(convs) < expect:
         raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
     lsb = vref / 512
-    fig = judge(convs, "held_v", lsb, sigma_sel)
+    fig = judge(data, vdd, convs, "held_v", lsb, sigma_sel)
     delay, dev = fit_delay(data, convs, lsb)
     fig["held_dev_lsb"] = dev
     fig["held_delay_ns"] = delay * 1e9
@@ -214,15 +294,16 @@ def measure_static(data, vdd, vref, sigma_sel, expect):
     if len(convs) < expect:
         raise MeasureError(f"{len(convs)} whole conversions, the bench runs {expect}")
     lsb = vref / 512
-    fig = judge(convs, "src_v", lsb, sigma_sel)
+    fig = judge(data, vdd, convs, "src_v", lsb, sigma_sel)
     fig["held_error_lsb"] = max(abs(plain_error_lsb(c["raw"], c["held_v"], lsb)) for c in convs)
     fig["sampling_error_lsb"] = max(abs(c["held_v"] - c["src_v"]) for c in convs) / lsb
     return fig, convs
 
 
 def measure_wakeup(data, vdd, vref, sigma_sel, expect):
-    """wakeup: the first conversion started after each PD release against the steady-state code (the
-    last whole conversion of the record, at the same DC input); DRDY after a cut conversion counts."""
+    """wakeup: the first conversion started after each PD release against the steady-state code of
+    the same input, the whole conversion that follows it (the bench moves its input only while PD is
+    high); DRDY after a cut conversion counts."""
     need(data, "pd")
     t = data["time"]
     half = vdd / 2
@@ -233,16 +314,15 @@ def measure_wakeup(data, vdd, vref, sigma_sel, expect):
     releases = list(crossings(t, data["pd"], half, rising=False))
     if not releases:
         raise MeasureError("PD is never released")
-    steady = convs[-1]
     lsb = vref / 512
-    firsts = []
-    for rel in releases:
-        later = [c for c in convs if c["start"] > rel]
+    errors = []
+    for i, rel in enumerate(releases):
+        nxt = releases[i + 1] if i + 1 < len(releases) else np.inf
+        later = [c for c in convs if rel < c["start"] < nxt]
         if len(later) < 2:
             raise MeasureError(f"no steady conversion after the release at {rel * 1e9:.1f} ns")
-        firsts.append(later[0])
-    errors = [abs(f["raw"] - steady["raw"]) for f in firsts]
-    fig = judge(convs, "src_v", lsb, sigma_sel)
+        errors.append(abs(later[0]["raw"] - later[1]["raw"]))
+    fig = judge(data, vdd, convs, "src_v", lsb, sigma_sel)
     fig["first_error_lsb"] = max(errors)
     for i, e in enumerate(errors):
         fig[f"first_error_{i}_lsb"] = e
@@ -252,7 +332,9 @@ def measure_wakeup(data, vdd, vref, sigma_sel, expect):
     return fig, convs
 
 
-MEASURES = {"convert": measure_convert, "static": measure_static, "wakeup": measure_wakeup}
+# power converts the same sine as convert; its post reads the conversions for the decision counts
+MEASURES = {"convert": measure_convert, "static": measure_static, "wakeup": measure_wakeup,
+            "power": measure_convert}
 
 
 def env_float(name):
