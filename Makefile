@@ -3,7 +3,7 @@ PY       ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all rtl check-table check-cdac test convert signoff check clean
+.PHONY: all rtl check-table check-cdac test convert signoff check halfstep crossings clean
 
 all: rtl
 
@@ -37,6 +37,17 @@ convert: rtl
 # The sign-off: every bench at every corner of the limits; only SIGNOFF PASS is signed off.
 signoff: rtl
 	signoff run signoff/ladse.toml
+
+# Outside CI (results recorded in the README): one conversion a corner rerun with every step in the
+# decisions at most half as long, decisions compared (review of the first cut, R-1) ...
+halfstep: rtl
+	mkdir -p $(BUILD)/halfstep
+	sweeps/halfstep.sh $(BUILD)/halfstep tt slow_cold fast_hot
+
+# ... and each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml).
+crossings: rtl
+	signoff sim sweeps/crossings.toml bootsw_ron cdac_drift drv_settle comp_tran comp_noise \
+	  --corner ss_cold,ff_hot_lowv,ss_bcs,ff_wcs --out $(BUILD)/crossings
 
 # The README's test command (CI): the unit tests, then the sign-off.
 check: test signoff

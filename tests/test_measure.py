@@ -273,3 +273,22 @@ def test_latch_that_flips_after_starting_right_is_counted():
     rec["coutp"][w], rec["coutn"][w] = 0.0, np.where(t[w] > fall + 5e-9, sr.VDD, 0.0)
     fig, _ = measure.measure_convert(rec, sr.VDD, 1.0, 1, expect=1)
     assert fig["decisions_against_stage1"] == 1
+
+
+def test_halfstep_identical_runs_agree_and_a_changed_decision_counts():
+    a = sr.make([consistent(701, 0.6, 15)])
+    fig, _ = measure.measure_halfstep(a, sr.make([consistent(701, 0.6, 15)]), sr.VDD, 1.0, 1)
+    assert fig["decisions_differ"] == 0
+    # the second run's last three repeats came out zero, and its RAW differs too
+    b = sr.make([{**consistent(701, 0.6, 12), "raw": 700}])
+    fig, _ = measure.measure_halfstep(a, b, sr.VDD, 1.0, 1)
+    assert fig["decisions_differ"] == 4
+    fig, _ = measure.measure_halfstep(b, a, sr.VDD, 1.0, 1)
+    assert fig["decisions_differ"] == 4
+
+
+def test_halfstep_needs_one_conversion_a_run():
+    a = sr.make([consistent(701, 0.6, 15)])
+    with pytest.raises(MeasureError):
+        measure.measure_halfstep(a, sr.make([consistent(701, 0.6, 15), consistent(701, 0.6, 15)]),
+                                 sr.VDD, 1.0, 1)

@@ -332,6 +332,26 @@ def measure_wakeup(data, vdd, vref, sigma_sel, expect):
     return fig, convs
 
 
+def measure_halfstep(data, other, vdd, vref, sigma_sel):
+    """halfstep (outside CI): the same conversion run twice, the second with every step in the
+    decisions at most half the first's longest; the 25 decisions (CMP just before rising edges 7 to
+    31) and RAW must be identical. Prints decisions_differ and each run's decision counts."""
+    lsb = vref / 512
+    runs = []
+    for rec in (data, other):
+        convs = [c for c in conversions(rec, vdd) if not c["cut"]]
+        if len(convs) != 1:
+            raise MeasureError(f"{len(convs)} whole conversions, the bench runs 1 a run")
+        c = convs[0]
+        cmp = np.interp(c["edges"][7:32] - EDGE_GUARD_S, rec["time"], rec["cmp"]) > vdd / 2
+        runs.append((c, cmp, decision_checks(rec, vdd, convs, lsb)))
+    (ca, da, fa), (cb, db, fb) = runs
+    fig = {"decisions_differ": int(np.sum(da != db)) + int(ca["raw"] != cb["raw"]),
+           "raw_a": ca["raw"], "raw_b": cb["raw"],
+           "bad_decisions_a": fa["bad_decisions"], "bad_decisions_b": fb["bad_decisions"]}
+    return fig, [ca, cb]
+
+
 # power converts the same sine as convert; its post reads the conversions for the decision counts
 MEASURES = {"convert": measure_convert, "static": measure_static, "wakeup": measure_wakeup,
             "power": measure_convert}
@@ -346,21 +366,29 @@ def env_float(name):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=sorted(MEASURES))
+    ap.add_argument("bench", choices=sorted(MEASURES) + ["halfstep"])
     ap.add_argument("file", help="the wrdata file; relative to $SIGNOFF_DIR when that is set")
     ap.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     ap.add_argument("--vref", type=float, help="reference (default: $SIGNOFF_VREF)")
     ap.add_argument("--sigma-sel", type=int, default=1, choices=range(4))
     ap.add_argument("--expect", type=int, required=True, help="whole conversions the bench runs")
     ap.add_argument("--list", action="store_true", help="also print each conversion")
+    ap.add_argument("--other", help="halfstep: the second run's wrdata file")
     a = ap.parse_args(argv)
     try:
         vdd = a.vdd if a.vdd is not None else env_float("SIGNOFF_VDD")
         vref = a.vref if a.vref is not None else env_float("SIGNOFF_VREF")
-        path = a.file
-        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-        fig, convs = MEASURES[a.bench](read_wrdata(path), vdd, vref, a.sigma_sel, a.expect)
+        def place(path):
+            if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+                return os.path.join(os.environ["SIGNOFF_DIR"], path)
+            return path
+        if a.bench == "halfstep":
+            if not a.other:
+                raise MeasureError("halfstep needs --other, the second run's file")
+            fig, convs = measure_halfstep(read_wrdata(place(a.file)), read_wrdata(place(a.other)),
+                                          vdd, vref, a.sigma_sel)
+        else:
+            fig, convs = MEASURES[a.bench](read_wrdata(place(a.file)), vdd, vref, a.sigma_sel, a.expect)
     except MeasureError as e:
         print(f"measure {a.bench}: {e}", file=sys.stderr)
         return 1

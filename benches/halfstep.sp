@@ -1,0 +1,55 @@
+Ladse halfstep: one conversion, with the step as ngspice takes it or capped (outside CI)
+* Review of the first cut, R-1: a latch's regeneration is a growing mode that one long integration
+* step can flip, so a decision that depends on the step is a simulator artefact. sweeps/halfstep.sh
+* runs this deck twice at a corner: first with the step as ngspice takes it (tmax_ns = 0), which
+* prints the longest step taken while the comparator evaluated and had not yet decided (its clock
+* XDUT.CCLK high, OUTP and OUTN both low); then
+* with the step capped at half of that (`--at tmax_ns=...`, tran's tmax); and compares the 25
+* decisions (CMP before rising edges 7 to 31) and RAW of the two runs (python/ladse/measure.py
+* halfstep): decisions_differ must be 0. The post prints each run's decision counts.
+* Input: -0.87869 V (sides 0.06066 V and 0.93934 V), the DC case that the first cut's xtrtol = 7
+* turned into a wrong decision at test code 60.
+.include ladse_tb.inc
+.param tmax_ns = 0
+.csparam tmax_cs = {tmax_ns}
+
+VSRCP srcp 0 {vref/2 - 0.87869/2}
+VSRCN srcn 0 {vref/2 + 0.87869/2}
+* clock: 6.4 MHz, 1 ns edges, 50 Ohm source
+VCLKS clks 0 PULSE(0 {vdd} 50n 1n 1n 77.125n 156.25n)
+VRST rst 0 PWL(0 0 200n 0 201n {vdd})
+VPD pd 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
++ vdd srcp srcn xdut.sinp xdut.topp xdut.sinn xdut.topn xdut.cclk
++ xdut.xcmp.dp xdut.xcmp.dn xdut.xcmp.xp xdut.xcmp.xn xdut.outp xdut.outn
+if tmax_cs > 0
+  let tmax = tmax_cs * 1e-9
+  tran 5n 5.6u 0 $&tmax
+else
+  tran 5n 5.6u
+end
+let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
+let vsrc = v(srcp) - v(srcn)
+let cdp = v(xdut.xcmp.dp)
+let cdn = v(xdut.xcmp.dn)
+let cxp = v(xdut.xcmp.xp)
+let cxn = v(xdut.xcmp.xn)
+let coutp = v(xdut.outp)
+let coutn = v(xdut.outn)
+wrdata halfstep.txt clk tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 vheld vsrc cdp cdn cxp cxn coutp coutn
+* the longest step taken while the comparator evaluated and had not yet decided (its clock high,
+* both outputs still low): integration and regeneration ('gt', 'lt': a bare '>' redirects here)
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let half = v(vdd)[0] / 2
+let during = (v(xdut.cclk)[1,n-1] gt half) * (v(xdut.outp)[1,n-1] lt half) * (v(xdut.outn)[1,n-1] lt half)
+let dtmax = vecmax(dt * during)
+let dtmax_ns = dtmax * 1e9
+echo "eval_step_max_ns = $&dtmax_ns"
+.endc
+.end

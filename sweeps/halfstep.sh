@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Outside CI (review of the first cut, R-1): at each corner, one conversion (benches/halfstep.sp)
+# with the step as ngspice takes it, then the same conversion with tran's tmax at half the longest
+# step that the first run took while the comparator evaluated; the 25 decisions and RAW of the two
+# runs are compared (python/ladse/measure.py halfstep: decisions_differ must be 0).
+# Usage: sweeps/halfstep.sh OUT CORNER...
+set -euo pipefail
+out=$1; shift
+status=0
+for corner in "$@"; do
+  a=$out/$corner/a b=$out/$corner/b
+  signoff sim signoff/ladse.toml halfstep --corner "$corner" -j 1 --out "$a" | tee "$out/$corner.a.log"
+  step=$(sed -n 's/.*eval_step_max_ns=\([0-9.eE+-]*\).*/\1/p' "$out/$corner.a.log" | head -1)
+  [ -n "$step" ] || { echo "halfstep: no eval_step_max_ns at $corner" >&2; exit 1; }
+  half=$(python3 -c "print(float('$step') / 2)")
+  signoff sim signoff/ladse.toml halfstep --corner "$corner" -j 1 --at "tmax_ns=$half" --out "$b" | tee "$out/$corner.b.log"
+  fa=$(find "$a" -name halfstep.txt | head -1) fb=$(find "$b" -name halfstep.txt | head -1)
+  echo "halfstep $corner: longest decision step ${step} ns, rerun with tmax ${half} ns"
+  PYTHONPATH=python python3 -m ladse.measure halfstep "$fa" --other "$fb" --expect 1 \
+    --vdd "$(sed -n "s/.*run at .*, \([0-9.]*\) V.*/\1/p" "$(dirname "$fa")/run.sp" | head -1)" --vref 1.0 || status=1
+done
+exit $status

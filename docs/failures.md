@@ -136,19 +136,21 @@ Open: PMOS stage-2 input devices (2.2 against 3.9 mV um), or a cascode that isol
 drain capacitance. The estimator's noise rows (model) are not built yet; the comparator's sigma
 stands in the project's pending list.
 
-## Whole converter: codes off by up to 3 LSB on a sine (not met)
-Symptom: convert at tt, 8 conversions of a -1 dBFS sine: the plain code is up to 2.63 LSB from
-the held input (4.20 LSB at fast_hot), while the six static inputs are within 1 LSB.
-Cause, as far as found: a DC input at the voltage of the worst conversion (-0.87869 V, code 62)
-repeats the error, so it is not a sampling or tracking effect. Reading the top plates 1 ns before
-each evaluation shows the DAC where it should be (the differential top voltage is 0.97 to 0.99
-of the ideal residue at every step), but at test code 60 the comparator decided "below" with
-+4.12 mV on its inputs, and at code 59 "above" with +6.0 mV: its threshold sits near +5 mV in
-that history, where its nominal offset is -0.02 mV (comp_offset without mismatch) and the memory
-bench, which only visits inputs near the threshold, shows 0.7 uV. First trial: the stage-1 tail node floats during reset, so each evaluation starts from a node left
-by the last one; resetting it to VDD (a 0.3u PMOS clocked by CLK, in a scratch copy, not in the
-design) brought the DC case at -0.06276 V from 2.63 to 0.63 LSB but left the case at -0.87869 V at
-2.61 LSB, so it is not the cause, or not the only one. Open.
-Also: with xtrtol = 7 (fewer time points) the same decks gave codes one to two steps further off
-than with the default, and slow_cold stopped with "timestep too small"; the static and wakeup
-benches keep the default.
+## Whole converter: codes off by up to 3 LSB on a sine (a simulator artefact)
+Symptom: convert at tt, 8 conversions of a -1 dBFS sine: the plain code was up to 2.63 LSB from
+the held input (4.20 LSB at fast_hot), while the six static inputs were within 1 LSB; a DC input at
+the worst conversion's voltage (-0.87869 V, code 62 came out 59) repeated it, with the comparator
+deciding "below" at test code 60 with +4.12 mV on its inputs. The first cut's note called it a
+history-dependent threshold of the comparator; that note is withdrawn.
+Cause (review of the first cut, R-1, traced by reruns of the composed decks): the convert deck set
+`xtrtol = 7`, so the transient took longer steps; at test code 60 one accepted 0.90 ns step took
+the latch from +1.45 mV to -73.6 mV while DP - DN stood at +10.5 mV for "above". A latch's
+regeneration is a growing mode (time constant about 0.2-0.3 ns at tt) that a gear-2 step much
+longer than it damps and can flip. With default step control, reltol 1e-5, or the step capped at
+0.1-0.2 ns, that conversion gives RAW 61, and the whole convert bench 0.74 LSB at tt and 0.78 at
+fast_hot. The slow_cold stop ("timestep too small" at 20.1 us) came with the same option.
+Fix: no deck that decides loosens step control (benches/ladse_tb.inc, shared by every
+whole-converter deck, sets none); every whole-converter bench counts decisions against the sign
+of DP - DN at the latch trigger, unresolved decisions, and repeats against the LSB decision
+(rows at every corner, python/ladse/measure.py); outside CI, `make halfstep` reruns one
+conversion a corner with every decision step at most half as long and compares the decisions.
