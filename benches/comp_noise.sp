@@ -1,32 +1,86 @@
-ladse_comp input-referred noise (estimate from .noise at the integration operating point)
-* ngspice has no periodic noise and its devices are silent in transient, so this is an ESTIMATE:
-* 1. Transient of the real comparator (CLK from a kit NOR2 of the 6.4 MHz chip clock, inputs through
-*    100 kOhm with 2.2 pF, SR latch of kit NOR2 as load), input +0.5 mV. Integration time
-*    Tint = start of integration to the second stage switching (latch node XP crossing VDD/2). The
-*    integration starts when the precharge opens (internal CLKD at VDD/2, a designed delay after the
-*    CLK rise, printed as tpre_delay_ns: until then DP/DN are held at VDD while the tail turns on).
-*    At tmid = start + Tint/2 read the stage-1 output common mode Vd = (V(DP)+V(DN))/2 and the
-*    tail current.
-* 2. .noise on the stage-1 subcircuit ladse_comp_s1 (the very devices of the block) biased there:
-*    CLK = CLKD = VDD (tail on, precharge off), INN = 0.5 V, INP = 0.5 V + AC, DP and DN held at Vd by
-*    voltage sources whose currents are the outputs (noiseless H sources). The replica's tail current
-*    is printed next to the transient's as a check of the bias point.
-*    S = input-referred PSD (one-sided, V^2/Hz) at 100 MHz, in the white region.
-* 3. White noise integrated over Tint (box filter): sigma^2 = S / (2 Tint).
-*    sigma_fl_mv also weights the whole spectrum (flicker included) with sinc^2(pi f Tint).
-*    Stage-2 noise, the time variation of gm during integration and the latch are not included.
-* sigma_lsb = sigma_mv / (1.953 x 0.9): referred to the converter input (top-plate attenuation 0.9).
+ladse_comp input-referred noise, referred to the converter input (ESTIMATE from .noise)
+* ngspice has no periodic noise and its devices are silent in transient, so sigma is an ESTIMATE:
+* three parts added in power, each referred to the comparator input, then to the converter input.
+* Surroundings as in the macro: each comparator input is a top plate of a real ladse_cdac array
+* (its capacitance and wire loads), held by a ladse_bootsw top switch in hold (gate at VSS,
+* to VCM through 1 kOhm); all bottom plates of a side are tied and driven by one source through
+* 10 Ohm (the arrays lumped, see below). CLK from a kit NOR2 of the chip clock (1 ns edges); SR
+* latch of two kit NOR2 as the load.
+* The first evaluation after the operating point (reset) is the one used: it starts at the CLK rise.
+* 1. Trigger (late input step). The top plates start at +A0 = 0.5 mV (INP above INN, .ic). The late
+*    step is applied as the current it makes in the pair, gm x 10 mV (gm from an AC run of the
+*    stage-1 replica at mid-window), injected at time ts into the stage-1 outputs (x1.dn, x1.dp)
+*    against the decision: a gate step cannot be used, because the pair's gate-to-drain
+*    transcapacitance (Ct 10-18 fF, printed) moves DP/DN at once against the step by about the whole
+*    window's signal (fast_hot: a 10 mV gate step at the start of integration no longer flipped).
+*    A step early in the evaluation flips the decision (OUTN wins); one after the latch has taken
+*    over does not. Bisection on ts (12 steps) between t_start and XP crossing VDD/2 gives t_trig,
+*    the latest ts that still flips (20x A0: about 95 % of the input's weight is taken by then).
+*    Integration starts when the precharge has let go: the falling D common mode, extrapolated
+*    linearly back to its peak (the tail's turn-on lifts D a little above VDD), gives t_start.
+*    Tint = t_trig - t_start.
+* 2. Stage 1: .noise on the stage-1 subcircuit ladse_comp_s1 (the very devices of the block) biased
+*    at the integration operating point: CLK = CLKD = VDD (tail on, precharge off), both inputs at
+*    the top plates' common mode at mid-window, DP and DN held at the mid-window stage-1 output common
+*    mode by sources whose currents are the output (noiseless H sources). The output current noise
+*    over the low-frequency gm (1 MHz) is the input-referred PSD S1; it is weighted with
+*    sinc^2(pi f Tint) (a box filter over Tint) from 1 MHz up (slower noise is common to the 15
+*    repeats, 2.3 us: an offset to them): sig_s1. sig_s1_white_mv = sqrt(S1(100 MHz) / (2 Tint)) and
+*    sigma_fl_mv (from 1 kHz up) are printed as checks.
+* 3. Reset kT/C of DP/DN, sampled as the precharge opens: 2 kT / C_D differential, referred to the
+*    input by the stage-1 gain at the trigger, A1 = (DP - DN)/(INP - INN) at t_trig in the run with
+*    no step. C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current over the node's slope:
+*    every capacitance on the node, stage-2 gates included).
+* 4. Stage 2: .noise on ladse_comp_s2 (its very devices) biased with DP = DN at the stage-1 output
+*    common mode at t_trig and XP, XN held at their common mode then (sources, H-sensed output
+*    currents), CLKB = 0 (tail on); S2 = PSD referred to the D difference at 100 MHz; box filter over
+*    T2 = the time XP/XN's common mode takes from 2 % to 25 % of VDD (the latch NMOS threshold) in
+*    the run with no step: sig_s2^2 = S2 / (2 T2) / A1^2.
+* 5. Attenuation: a run with a small step (+1.0 mV differential on the bottom plates, same sign as
+*    A0) at mid-window; atten = change of V(INP) - V(INN) over the change of the bottom plates'
+*    difference, 0.3 ns after the edge: the array against its top plate's total (wire, top switch,
+*    comparator input in evaluation), simulated.
+* sigma_mv = sqrt(sig_s1^2 + sig_reset^2 + sig_s2^2) at the comparator input;
+* sigma_lsb = sigma_mv / atten / (VREF/512 in mV): referred to the converter input.
+.param ts = 100n
+.param a0 = 0.5m
+.param dbot = 0
+.param iinj = 0
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
-VCK ck 0 PULSE({vdd} 0 10n 1n 1n 77.125n 156.25n)
+* constants for the control section: reference and temperature as node voltages
+VREFX vrefx 0 {vref}
+BTK tk 0 V=temper
+VCK ck 0 PWL(0 {vdd} 2n {vdd} 3n 0)
 VEN en 0 0
 XCK clk ck en vdd 0 sg13g2_nor2_1
-VIP ip 0 0.50025
-VIN in 0 0.49975
-RIP ip inp 100k
-RIN in inn 100k
-CIP inp 0 2.2p
-CIN inn 0 2.2p
+* top plates: arrays, top switches in hold, VCM through 1 kOhm
+VCMS vcms 0 {vref/2}
+RCM vcms vcm 1k
+VTRK trk 0 0
+XSTP vcm inp vgtp trk vdd 0 ladse_bootsw
+XSTN vcm inn vgtn trk vdd 0 ladse_bootsw
+* arrays lumped as two cap_cmim halves a side (26.9 um square, 1.09 pF each: 2.18 pF, as the 1024
+* units of ladse_cdac to 0.2 %), with ladse_cdac's estimated wire loads (50 fF top plate, 0.65 fF a
+* unit of bottom plate and 6 fF of route a group, lumped)
+XCPA inp bp cap_cmim w=26.9u l=26.9u
+XCPB inp bp cap_cmim w=26.9u l=26.9u
+XCNA inn bn cap_cmim w=26.9u l=26.9u
+XCNB inn bn cap_cmim w=26.9u l=26.9u
+XWTP inp 0 cparasitic c=50f
+XWTN inn 0 cparasitic c=50f
+XWBP bp 0 cparasitic c=730f
+XWBN bn 0 cparasitic c=730f
+* bottom plates: DBOT = -1 mV, the small step of the attenuation run (0 otherwise)
+VBP bps 0 PWL(0 {vref/2} {ts} {vref/2} {ts+20p} {vref/2 - dbot/2})
+VBN bns 0 PWL(0 {vref/2} {ts} {vref/2} {ts+20p} {vref/2 + dbot/2})
+RBP bps bp 10
+RBN bns bn 10
+* the late step's current, injected at the stage-1 outputs (nodes x1.dp, x1.dn of the instance):
+* DN falls slower and DP faster by IINJ, against the decision of +A0
+IIDN 0 x1.dn PWL(0 0 {ts} 0 {ts+20p} {iinj})
+IIDP x1.dp 0 PWL(0 0 {ts} 0 {ts+20p} {iinj})
+.ic v(inp)={vref/2 + a0/2} v(inn)={vref/2 - a0/2}
 X1 inp inn clk outp outn vddc 0 ladse_comp
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
@@ -40,59 +94,315 @@ VDP ndp 0 0.6
 VDN ndn 0 0.6
 HP hp 0 VDP 1e5
 HN hn 0 VDN 1e5
+* ---- stage-2 replica for .noise (bias at the trigger)
+VSD2P sdp 0 DC 0.6
+VSD2N sdn 0 DC 0.6 AC 1
+VSCB scb 0 0
+VSVD svd 0 {vdd}
+XN2 sdp sdn scb sxp sxn svd 0 ladse_comp_s2
+VXP sxp 0 0.1
+VXN sxn 0 0.1
+HXP hxp 0 VXP 1e5
+HXN hxn 0 VXN 1e5
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(vdd) v(clk) v(x1.clkd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) @n.x1.xs1.xmt.nsg13_lv_nmos[ids]
-tran 10p 330n
-let vh = 0.5*v(vdd)[0]
-meas tran tclk when v(clk)=$&vh rise=2
-meas tran tpre when v(x1.clkd)=$&vh rise=2
-meas tran txp when v(x1.xp)=$&vh rise=2
-* +0.5 mV: XP is the side that rises
-let tint = txp - tpre
-let tmid = tpre + tint/2
-let tdead = tpre - tclk
-meas tran vdpm find v(x1.dp) at=$&tmid
-meas tran vdnm find v(x1.dn) at=$&tmid
-meas tran itail find @n.x1.xs1.xmt.nsg13_lv_nmos[ids] at=$&tmid
-let vd = (vdpm + vdnm)/2
-alter vdp dc = $&vd
-alter vdn dc = $&vd
-delete all
+* ---- run 0: no step
+alterparam ts = 100n
+reset
+save v(vdd) v(vrefx) v(tk) v(clk) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) v(outp) v(outn)
+tran 5p 30n 0 20p
+let vv = v(vdd)[0]
+let vh = 0.5*vv
+let vrf = v(vrefx)[0]
+let tkel = v(tk)[0] + 273.15
+meas tran tclk when v(clk)=$&vh rise=1
+meas tran txp when v(x1.xp)=$&vh rise=1
+meas tran dec0 find v(outp) at=29n
+if dec0 < vh
+  echo "comp_noise: the run with no step did not decide OUTP"
+  quit 1
+end
+let dcm = 0.5*(v(x1.dp) + v(x1.dn))
+meas tran dpk max dcm from=$&tclk to=$&txp
+let da = dpk - 0.1
+let db = dpk - 0.3
+meas tran tda when dcm=$&da fall=1
+meas tran tdb when dcm=$&db fall=1
+let tst = tda - 0.1*(tdb - tda)/0.2
+let xcm = 0.5*(v(x1.xp) + v(x1.xn))
+let x2 = 0.02*vv
+meas tran tx2 when xcm=$&x2 rise=1
+let tm0 = (tst + tx2)/2
+meas tran dm0 find dcm at=$&tm0
+let icm = 0.5*(v(inp) + v(inn))
+meas tran im0 find icm at=$&tm0
+set s_vh = "$&vh"
+set s_vv = "$&vv"
+set s_vrf = "$&vrf"
+set s_tk = "$&tkel"
+set s_tref = "$&tclk"
+set s_t0 = "$&tst"
+set s_t1 = "$&txp"
+set s_dm0 = "$&dm0"
+set s_im0 = "$&im0"
+destroy all
+* ---- gm of the pair (for the step's current) from an AC run of the stage-1 replica, biased mid-window
+alter vnp dc = $s_im0
+alter vnn dc = $s_im0
+alter vdp dc = $s_dm0
+alter vdn dc = $s_dm0
+save all
+ac dec 10 1e3 1e10
+let hd = (v(hp) - v(hn))/1e5
+let gm1 = abs(real(hd[30]))
+let ct1 = abs(imag(hd[30]))/(2*pi*real(frequency[30]))
+let iinj = gm1*10e-3/2
+set s_gm1 = "$&gm1"
+set s_ct1 = "$&ct1"
+set s_iinj = "$&iinj"
+destroy all
+alterparam iinj = $s_iinj
+let vh = $s_vh
+let t0 = $s_t0
+let t1 = $s_t1
+let tlo = t0
+let thi = t1
+* ---- the ends: a step at t0 must flip the decision, a step at t1 must not
+alterparam ts = $&t0
+reset
+save v(outp) v(outn)
+tran 5p 30n 0 20p
+meas tran dlo find v(outp) at=29n
+meas tran olo find v(outn) at=29n
+if dlo > vh
+  echo "comp_noise: a step at the start of integration did not flip the decision"
+  quit 1
+end
+if olo < vh
+  echo "comp_noise: no decision after the early step"
+  quit 1
+end
+destroy all
+alterparam ts = $&t1
+reset
+save v(outp) v(outn)
+tran 5p 30n 0 20p
+meas tran dhi find v(outp) at=29n
+if dhi < vh
+  echo "comp_noise: a step at XP crossing VDD/2 still flipped the decision"
+  quit 1
+end
+destroy all
+* ---- bisection: the latest ts that still flips
+let k = 0
+while k < 12
+  let tm = (tlo + thi)/2
+  alterparam ts = $&tm
+  reset
+  save v(outp) v(outn)
+  tran 5p 30n 0 20p
+  let dm = -1
+  meas tran dm find v(outp) at=29n
+  let om = -1
+  meas tran om find v(outn) at=29n
+  if om < 0
+    echo "comp_noise: decision not read"
+    quit 1
+  end
+  if dm > vh
+    if om > vh
+      echo "comp_noise: both outputs high"
+      quit 1
+    end
+  end
+  if dm < vh
+    if om < vh
+      echo "comp_noise: no decision in 27 ns"
+      quit 1
+    end
+  end
+  set flip = 0
+  if om > vh
+    set flip = 1
+  end
+  destroy all
+  if $flip = 1
+    let tlo = tm
+  else
+    let thi = tm
+  end
+  let k = k + 1
+end
+let ttrig = (tlo + thi)/2
+let tint = ttrig - t0
+let tmid = t0 + tint/2
+set s_ttrig = "$&ttrig"
+set s_tint = "$&tint"
+set s_tmid = "$&tmid"
+* ---- run with no step again: bias at mid-window, C_D, gain and stage-2 bias at the trigger
+alterparam iinj = 0
+alterparam ts = 100n
+reset
+save v(vdd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) @n.x1.xs1.xm1.nsg13_lv_nmos[ids]
+tran 5p 30n 0 20p
+meas tran vdpm find v(x1.dp) at=$s_tmid
+meas tran vdnm find v(x1.dn) at=$s_tmid
+meas tran vipm find v(inp) at=$s_tmid
+meas tran vinm find v(inn) at=$s_tmid
+meas tran idm find @n.x1.xs1.xm1.nsg13_lv_nmos[ids] at=$s_tmid
+let tma = $s_tmid - 50p
+let tmb = $s_tmid + 50p
+meas tran vdna find v(x1.dn) at=$&tma
+meas tran vdnb find v(x1.dn) at=$&tmb
+let sdn = (vdnb - vdna)/100p
+meas tran vdpt find v(x1.dp) at=$s_ttrig
+meas tran vdnt find v(x1.dn) at=$s_ttrig
+meas tran vipt find v(inp) at=$s_ttrig
+meas tran vint find v(inn) at=$s_ttrig
+meas tran vxpt find v(x1.xp) at=$s_ttrig
+meas tran vxnt find v(x1.xn) at=$s_ttrig
+let xcm = 0.5*(v(x1.xp) + v(x1.xn))
+let x2 = 0.02*$s_vv
+let x25 = 0.25*$s_vv
+meas tran tx2 when xcm=$&x2 rise=1
+meas tran tx25 when xcm=$&x25 rise=1
+let vdmid = (vdpm + vdnm)/2
+let vcmid = (vipm + vinm)/2
+let cd = idm/(-sdn)
+let a1 = (vdpt - vdnt)/(vipt - vint)
+let vdtrig = (vdpt + vdnt)/2
+let vxtrig = (vxpt + vxnt)/2
+let t2 = tx25 - tx2
+set s_vdmid = "$&vdmid"
+set s_vcmid = "$&vcmid"
+set s_cd = "$&cd"
+set s_a1 = "$&a1"
+set s_vdtrig = "$&vdtrig"
+set s_vxtrig = "$&vxtrig"
+set s_t2 = "$&t2"
+set s_tx2 = "$&tx2"
+set s_idm = "$&idm"
+destroy all
+* ---- attenuation: a small step of the same sign as A0 at mid-window
+alterparam dbot = -1.0m
+alterparam ts = $s_tmid
+reset
+save v(inp) v(inn) v(bp) v(bn)
+tran 5p 30n 0 20p
+let tb = $s_tmid - 10p
+let ta = $s_tmid + 320p
+let vdi = v(inp)-v(inn)
+let bdi = v(bp)-v(bn)
+meas tran vdb find vdi at=$&tb
+meas tran vda find vdi at=$&ta
+meas tran bdb find bdi at=$&tb
+meas tran bda find bdi at=$&ta
+let att = (vda - vdb)/(bda - bdb)
+set s_att = "$&att"
+destroy all
+* ---- replicas biased: stage 1 at mid-window, stage 2 at the trigger
+alter vnp dc = $s_vcmid
+alter vnn dc = $s_vcmid
+alter vdp dc = $s_vdmid
+alter vdn dc = $s_vdmid
+alter vsd2p dc = $s_vdtrig
+alter vsd2n dc = $s_vdtrig
+alter vxp dc = $s_vxtrig
+alter vxn dc = $s_vxtrig
+save all @n.xn1.xm1.nsg13_lv_nmos[ids]
 op
-let itail_rep = @n.xn1.xmt.nsg13_lv_nmos[ids]
+let ir1 = @n.xn1.xm1.nsg13_lv_nmos[ids]
+set s_ir1 = "$&ir1"
+destroy all
+save all
+ac dec 10 1e3 1e10
+let hd = (v(hp) - v(hn))/1e5
+let gm1 = abs(real(hd[30]))
+set s_gm1 = "$&gm1"
+destroy all
+* ---- stage 1 .noise: output current noise over the low-frequency gm, box filter over Tint
 noise v(hp,hn) vnp dec 10 1e3 1e10
-setplot
 setplot noise1
-
 let f = frequency
-let s = inoise_spectrum^2
-let s100 = s[50]
-let x = pi*f*tran1.tint
+let so = onoise_spectrum^2
+let s = so/($s_gm1*1e5)^2
+let s1 = s[50]
+let f100 = f[50]
+let x = pi*f*$s_tint
 let wsinc = (sin(x)/x)^2
 let sfull = integ(s*wsinc)
-let sig = sqrt(s100/(2*tran1.tint))
-let sigfl = sqrt(sfull[length(sfull)-1])
-let sigma_mv = sig*1e3
-let sigma_lsb = sigma_mv/(1.953*0.9)
-let sigma_fl_mv = sigfl*1e3
-let tint_ns = tran1.tint*1e9
-let vd_mid = tran1.vd
-let itail_tran_ua = tran1.itail*1e6
-let itail_op_ua = op1.itail_rep*1e6
-let en_nv = sqrt(s100)*1e9
-let f100 = f[50]
+let sfl = sfull[length(sfull)-1]
+* from 1 MHz (f[30]) up: slower noise is common to the 15 repeats (2.3 us), an offset to them
+let s1w = sfl - sfull[30]
+set s_s1 = "$&s1"
+set s_s1w = "$&s1w"
+set s_sfl = "$&sfl"
+set s_f100 = "$&f100"
+destroy all
+* ---- stage 2 .noise at the trigger bias, referred to the D difference
+noise v(hxp,hxn) vsd2n dec 10 1e3 1e10
+setplot noise1
+let s2 = inoise_spectrum[50]^2
+set s_s2 = "$&s2"
+destroy all
+* ---- sum, in power
+let kb = 1.380649e-23
+let tint = $s_tint
+let a1 = $s_a1
+let sig1sq = $s_s1w
+let sigrsq = 2*kb*$s_tk/($s_cd*a1^2)
+let sig2sq = $s_s2/(2*$s_t2)/a1^2
+let sigsq = sig1sq + sigrsq + sig2sq
+let lsb_mv = $s_vrf/512*1e3
+let att = $s_att
+let sigma_mv = sqrt(sigsq)*1e3
+let sigma_lsb = sigma_mv/(att*lsb_mv)
+let sig_s1_mv = sqrt(sig1sq)*1e3
+let sig_reset_mv = sqrt(sigrsq)*1e3
+let sig_s2_mv = sqrt(sig2sq)*1e3
+let sig_s1_white_mv = sqrt($s_s1/(2*tint))*1e3
+let sigma_fl_mv = sqrt($s_sfl)*1e3
+let tstart_ns = ($s_t0 - $s_tref)*1e9
+let ttrig_ns = ($s_ttrig - $s_tref)*1e9
+let tx2_ns = ($s_tx2 - $s_tref)*1e9
+let tint_ns = tint*1e9
+let t2_ns = $s_t2*1e9
+let cd_ff = $s_cd*1e15
+let id_ua = $s_idm*1e6
+let ir1_ua = $s_ir1*1e6
+let gm1_us = $s_gm1*1e6
+let ct1_ff = $s_ct1*1e15
+let en1_nv = sqrt($s_s1)*1e9
+let en2_nv = sqrt($s_s2)*1e9
+let vdmid = $s_vdmid
+let vdtrig = $s_vdtrig
+let vxtrig = $s_vxtrig
+let f100 = $s_f100
 echo "check_f100 = $&f100"
+echo "tstart_ns = $&tstart_ns"
+echo "ttrig_ns = $&ttrig_ns"
+echo "tx2_ns = $&tx2_ns"
 echo "tint_ns = $&tint_ns"
-let tdead_ns = tran1.tdead*1e9
-echo "tpre_delay_ns = $&tdead_ns"
-echo "vd_mid = $&vd_mid"
-echo "itail_tran_ua = $&itail_tran_ua"
-echo "itail_op_ua = $&itail_op_ua"
-echo "en_nv_rthz = $&en_nv"
+echo "t2_ns = $&t2_ns"
+echo "a1 = $&a1"
+echo "cd_ff = $&cd_ff"
+echo "gm1_us = $&gm1_us"
+echo "ct1_ff = $&ct1_ff"
+echo "vd_mid = $&vdmid"
+echo "vd_trig = $&vdtrig"
+echo "vx_trig = $&vxtrig"
+echo "id_tran_ua = $&id_ua"
+echo "id_op_ua = $&ir1_ua"
+echo "en1_nv_rthz = $&en1_nv"
+echo "en2_nv_rthz = $&en2_nv"
+echo "atten = $&att"
+echo "sig_s1_mv = $&sig_s1_mv"
+echo "sig_reset_mv = $&sig_reset_mv"
+echo "sig_s2_mv = $&sig_s2_mv"
+echo "sig_s1_white_mv = $&sig_s1_white_mv"
+echo "sigma_fl_mv = $&sigma_fl_mv"
 echo "sigma_mv = $&sigma_mv"
 echo "sigma_lsb = $&sigma_lsb"
-echo "sigma_fl_mv = $&sigma_fl_mv"
 .endc
 .end

@@ -31,8 +31,10 @@ meas tran q1 integ i(vddc) from=166.25n to=322.5n
 meas tran outrst find v(outp) at=322n
 meas tran dprst find v(x1.dp) at=322n
 let e1 = -q1*vv*1e15
-echo "tdec_p_ns = $&tdp"
-echo "tx_ns = $&tx"
+let tdp_ns = tdp*1e9
+let tx_ns = tx*1e9
+echo "tdec_p_ns = $&tdp_ns"
+echo "tx_ns = $&tx_ns"
 echo "cmp_pos = $&cmp1"
 echo "e_fj = $&e1"
 echo "outp_end_reset = $&outrst"
@@ -43,7 +45,8 @@ tran 10p 480n
 let vh = 0.5*v(vdd)[0]
 meas tran tdn trig v(clk) val=$&vh rise=2 targ v(outn) val=$&vh rise=2
 meas tran cmp2 find v(cmp) at=320n
-echo "tdec_n_ns = $&tdn"
+let tdn_ns = tdn*1e9
+echo "tdec_n_ns = $&tdn_ns"
 echo "cmp_neg = $&cmp2"
 wrdata tran.txt v(clk) v(outp) v(outn) v(x1.dp) v(x1.dn) v(x1.xp) v(x1.xn) v(x1.xs1.s) v(inp) v(x1.clkd) v(x1.clkb)
 .endc

@@ -4,6 +4,8 @@
 *                             worst of the EN-on step (0.5 -> 1.0 V) and the MSB's
 *                             1.0 -> 0 V step (limit 60 ns at slow_cold)
 *   drv_settle.settle_en_ns, settle_msb_ns   the two separately
+*   drv_settle.settle_ns_bK   group K (8..0) within 0.2 mV, worst of its fall at EN on and
+*                             its rise when tried; settle_groups_ns the worst of them
 *   drv_settle.top_err_uv     worst |V(TOP) 78 ns after a code step - final|, over the
 *                             10 SAR steps; top_err_lsb the same in LSB at the top plate
 *                             (1 LSB = VREF/1024 x C_array/(C_array + C_top parasitic));
@@ -12,7 +14,7 @@
 *   drv_settle.lsb_top_uv     top-plate step of the B0 unit (the LSB at the top plate)
 *   drv_settle.top_par_pct    top-plate parasitic in % of the array, from that step
 *   drv_settle.qref_fc, eref_fj   charge and energy drawn from VREF over the sequence
-*   drv_settle.evdd_fj        energy from VDD (gate logic + the 22 kit buffers) over it
+*   drv_settle.evdd_fj        energy from VDD (gate logic + the enable pair) over it
 *   drv_settle.iref_hold_na   mean VREF current in the quiet LSB-repeat cycle (leakage)
 *   drv_settle.crowbar_ua     peak over all drivers of min(|I_P|, |I_N|) of the two
 *                             reference devices (current through both at once)
@@ -20,6 +22,8 @@
 * VG low at t0 (TRK_IN opens), EN high one cycle later (ts) with the MSB test code,
 * then one SAR step a cycle: the codes a SAR makes for a final code of 0111111111
 * (MSB tried and dropped while B8 is tried: the largest step), one LSB-repeat cycle,
+* with the last conversion's code 0111111111 held until EN rises (as the logic holds it:
+* the drivers meet a code change and EN at the same edge),
 * EN low at toff, VG high a cycle later.  The P dummy BD stays at VSS (D = 0).
 * Top plate: held at VCM = 0.5 V (1 kOhm source) through an NMOS switch that opens a
 * cycle before VG falls, loaded with the comparator input (~30 fF estimate) and the top
@@ -48,78 +52,63 @@ CSW top 0 10f
 * bootstrap gives at VIN = 0.5 V (Vgs = VDD); 1 ns edges.  Low (hold) from t0 to toff+tc.
 VVG vg 0 PWL(0 {0.5+vdd} {t0} {0.5+vdd} {t0+1n} 0 {toff+tc} 0 {toff+tc+1n} {0.5+vdd})
 
-* EN and D from kit buffers (as in the macro), their inputs with 1 ns edges
+* EN and D as in the macro (circuits/ladse.sp): DRV_EN through two kit inv_4 (ENB, then EN,
+* shared by all 22 drivers: the N side's 11 stand here as 20 fF on ENB and 8 fF on EN, an estimate
+* of their gates and junctions); the P side's code bits straight from the logic's pins, here
+* sources with 1 ns edges (slower than the logic's), so break-before-make is shown for slow edges.
 VEN ens 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+* The code before ts is the last conversion's, 0111111111 (the SAR register is reloaded at the
+* edge that turns the drivers on): at ts the MSB is tried and B8..B0 fall with EN rising.
 * MSB: tried at ts, dropped at ts+tc
 VD9 d9s 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {ts+tc} {vdd} {ts+tc+1n} 0)
-* B8 .. B0: tried (and kept) at ts + k tc
-VD8 d8s 0 PWL(0 0 {ts+1*tc} 0 {ts+1*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD7 d7s 0 PWL(0 0 {ts+2*tc} 0 {ts+2*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD6 d6s 0 PWL(0 0 {ts+3*tc} 0 {ts+3*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD5 d5s 0 PWL(0 0 {ts+4*tc} 0 {ts+4*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD4 d4s 0 PWL(0 0 {ts+5*tc} 0 {ts+5*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD3 d3s 0 PWL(0 0 {ts+6*tc} 0 {ts+6*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD2 d2s 0 PWL(0 0 {ts+7*tc} 0 {ts+7*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD1 d1s 0 PWL(0 0 {ts+8*tc} 0 {ts+8*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-VD0 d0s 0 PWL(0 0 {ts+9*tc} 0 {ts+9*tc+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-* dummy: P side always at VSS
-VDD_D dds 0 0
+* B8 .. B0: cleared at ts, tried (and kept) at ts + k tc
+VD8 d8s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+1*tc} 0 {ts+1*tc+1n} {vdd})
+VD7 d7s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+2*tc} 0 {ts+2*tc+1n} {vdd})
+VD6 d6s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+3*tc} 0 {ts+3*tc+1n} {vdd})
+VD5 d5s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+4*tc} 0 {ts+4*tc+1n} {vdd})
+VD4 d4s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+5*tc} 0 {ts+5*tc+1n} {vdd})
+VD3 d3s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+6*tc} 0 {ts+6*tc+1n} {vdd})
+VD2 d2s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+7*tc} 0 {ts+7*tc+1n} {vdd})
+VD1 d1s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+8*tc} 0 {ts+8*tc+1n} {vdd})
+VD0 d0s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+9*tc} 0 {ts+9*tc+1n} {vdd})
 
-XBD9 d9 d9s vdd 0 sg13g2_buf_1
-XBD8 d8 d8s vdd 0 sg13g2_buf_1
-XBD7 d7 d7s vdd 0 sg13g2_buf_1
-XBD6 d6 d6s vdd 0 sg13g2_buf_1
-XBD5 d5 d5s vdd 0 sg13g2_buf_1
-XBD4 d4 d4s vdd 0 sg13g2_buf_1
-XBD3 d3 d3s vdd 0 sg13g2_buf_1
-XBD2 d2 d2s vdd 0 sg13g2_buf_1
-XBD1 d1 d1s vdd 0 sg13g2_buf_1
-XBD0 d0 d0s vdd 0 sg13g2_buf_1
-XBDD dd dds vdd 0 sg13g2_buf_1
-* one EN buffer per driver, as in the macro
-XBE9 en9 ens vdd 0 sg13g2_buf_1
-XBE8 en8 ens vdd 0 sg13g2_buf_1
-XBE7 en7 ens vdd 0 sg13g2_buf_1
-XBE6 en6 ens vdd 0 sg13g2_buf_1
-XBE5 en5 ens vdd 0 sg13g2_buf_1
-XBE4 en4 ens vdd 0 sg13g2_buf_1
-XBE3 en3 ens vdd 0 sg13g2_buf_1
-XBE2 en2 ens vdd 0 sg13g2_buf_1
-XBE1 en1 ens vdd 0 sg13g2_buf_1
-XBE0 en0 ens vdd 0 sg13g2_buf_1
-XBED end ens vdd 0 sg13g2_buf_1
+* the enable pair, as in the macro, with the other side's load
+XIEB enb ens vdd 0 sg13g2_inv_4
+XIEN en enb vdd 0 sg13g2_inv_4
+CENBX enb 0 20f
+CENX en 0 8f
 
 * the array
 XCDAC top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 ladse_cdac
 
-* the drivers, sized per group (table in circuits/ladse_drv.sp)
-XDRV9 b9 sin vg d9 en9 vref vdd 0 ladse_drv wp=2u wn=1u ws=4u ls=0.13u
-XDRV8 b8 sin vg d8 en8 vref vdd 0 ladse_drv wp=1u wn=0.5u ws=2u ls=0.13u
-XDRV7 b7 sin vg d7 en7 vref vdd 0 ladse_drv wp=0.5u wn=0.3u ws=1.1u ls=0.13u
-XDRV6 b6 sin vg d6 en6 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.6u ls=0.13u
-XDRV5 b5 sin vg d5 en5 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.3u ls=0.13u
-XDRV4 b4 sin vg d4 en4 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.2u
-XDRV3 b3 sin vg d3 en3 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.37u
-XDRV2 b2 sin vg d2 en2 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.64u
-XDRV1 b1 sin vg d1 en1 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=0.95u
-XDRV0 b0 sin vg d0 en0 vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=1.3u
-XDRVD bd sin vg dd end vref vdd 0 ladse_drv wp=0.3u wn=0.3u ws=0.15u ls=1.3u
+* the drivers, sized per group (table in circuits/ladse_drv.sp); the P dummy at VSS
+XDRV9 b9 sin vg d9s en enb vref vdd 0 ladse_drv wp=2u wn=0.65u ws=4u ls=0.13u
+XDRV8 b8 sin vg d8s en enb vref vdd 0 ladse_drv wp=1u wn=0.33u ws=2u ls=0.13u
+XDRV7 b7 sin vg d7s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=1.1u ls=0.13u
+XDRV6 b6 sin vg d6s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.6u ls=0.13u
+XDRV5 b5 sin vg d5s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.3u ls=0.13u
+XDRV4 b4 sin vg d4s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.15u ls=0.2u
+XDRV3 b3 sin vg d3s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.15u ls=0.37u
+XDRV2 b2 sin vg d2s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.15u ls=0.64u
+XDRV1 b1 sin vg d1s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.15u ls=0.95u
+XDRV0 b0 sin vg d0s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=0.15u ls=1.3u
+XDRVD bd sin vg vdd en vref 0 ladse_drv_out wp=0.75u wn=0.15u ws=0.15u ls=1.3u
 
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(top) v(b9) v(vrs) v(vdd) i(vrefs) i(vdd)
-+ @n.xdrv9.xmp.nsg13_lv_pmos[ids] @n.xdrv9.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv8.xmp.nsg13_lv_pmos[ids] @n.xdrv8.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv7.xmp.nsg13_lv_pmos[ids] @n.xdrv7.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv6.xmp.nsg13_lv_pmos[ids] @n.xdrv6.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv5.xmp.nsg13_lv_pmos[ids] @n.xdrv5.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv4.xmp.nsg13_lv_pmos[ids] @n.xdrv4.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv3.xmp.nsg13_lv_pmos[ids] @n.xdrv3.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv2.xmp.nsg13_lv_pmos[ids] @n.xdrv2.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv1.xmp.nsg13_lv_pmos[ids] @n.xdrv1.xmn.nsg13_lv_nmos[ids]
-+ @n.xdrv0.xmp.nsg13_lv_pmos[ids] @n.xdrv0.xmn.nsg13_lv_nmos[ids]
+save v(top) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vrs) v(vdd) i(vrefs) i(vdd)
++ @n.xdrv9.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv9.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv8.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv8.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv7.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv7.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv6.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv6.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv5.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv5.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv4.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv4.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv3.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv3.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv2.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv2.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv1.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv1.xo.xmn.nsg13_lv_nmos[ids]
++ @n.xdrv0.xo.xmp.nsg13_lv_pmos[ids] @n.xdrv0.xo.xmn.nsg13_lv_nmos[ids]
 + @n.xdrvd.xmp.nsg13_lv_pmos[ids] @n.xdrvd.xmn.nsg13_lv_nmos[ids]
 tran 0.1n 2387.5n 0 0.2n
 if length(time) < 1000
@@ -149,6 +138,28 @@ let settle_msb_ns = stl[1]
 echo "settle_ns = $&settle_ns"
 echo "settle_en_ns = $&settle_en_ns"
 echo "settle_msb_ns = $&settle_msb_ns"
+* --- every other group to 0.2 mV: its fall at EN on (0.5 -> 0 V, ts) and its rise when it is
+* tried (0 -> 1.0 V, ts + (9 - K) tc); prints settle_ns_bK (worst of the two) and the worst
+* of all groups, settle_groups_ns ---
+let sg = vector(9)
+let g = 0
+while g < 9
+  let kk = 0
+  while kk < 2
+    let tk = ts + kk*(9 - g)*tc
+    let tf = tk + tc - 1e-9
+    meas tran vfin find v(b$&g) at=$&tf
+    let out = (time gt tk) and (time lt tf) and (abs(v(b$&g) - vfin) gt 2e-4)
+    let sv = (vecmax(time*out) - tk)*1e9
+    let sg[g] = max(sg[g], sv)
+    let kk = kk + 1
+  end
+  let sgv = sg[g]
+  echo "settle_ns_b$&g = $&sgv"
+  let g = g + 1
+end
+let settle_groups_ns = vecmax(sg)
+echo "settle_groups_ns = $&settle_groups_ns"
 * --- top plate: error 78 ns after each of the 10 code steps against the value 1 ns
 * before the next step (meas rounds to 0.1 uV) ---
 let fin = vector(10)
@@ -196,35 +207,35 @@ echo "iref_hold_na = $&iref_hold_na"
 * --- crowbar: the current through both reference devices of a driver at once,
 * min(|I_P|, |I_N|), peak over the run and the 11 drivers ---
 let cbmax = 0
-let a = abs(@n.xdrv9.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv9.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv9.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv9.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv8.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv8.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv8.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv8.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv7.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv7.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv7.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv7.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv6.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv6.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv6.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv6.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv5.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv5.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv5.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv5.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv4.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv4.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv4.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv4.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv3.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv3.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv3.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv3.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv2.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv2.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv2.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv2.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv1.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv1.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv1.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv1.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
-let a = abs(@n.xdrv0.xmp.nsg13_lv_pmos[ids])
-let b = abs(@n.xdrv0.xmn.nsg13_lv_nmos[ids])
+let a = abs(@n.xdrv0.xo.xmp.nsg13_lv_pmos[ids])
+let b = abs(@n.xdrv0.xo.xmn.nsg13_lv_nmos[ids])
 let cbmax = max(cbmax, vecmax((a lt b)*a + (a ge b)*b))
 let a = abs(@n.xdrvd.xmp.nsg13_lv_pmos[ids])
 let b = abs(@n.xdrvd.xmn.nsg13_lv_nmos[ids])

@@ -1,45 +1,72 @@
-* ladse_drv: bottom-plate driver of one CDAC group (one per group and side, 22 in the macro).
+* ladse_drv: bottom-plate driver of one CDAC group (one per group and side, 20 in the macro).
+* ladse_drv_out: its output stage alone (P and N reference devices, sampling leg), which the
+* macro also uses, with no gate logic, for each dummy unit: the code never moves a dummy (P dummy
+* at VSS, N dummy at VREF whenever EN is high), so its gates come straight from the side's shared
+* enable nets or a rail (P dummy: PG = VDD, NG = EN; N dummy: PG = ENB, NG = VSS), sizes as B0's;
+* the unused device stays so that the dummy's plate carries B0's junctions.
 * Pins: BOT  the group's bottom plate
 *       SIN  common input node after the bootstrapped main switch (VINP or VINN side)
 *       VG   bootstrapped gate: VIN+VDD while tracking, 0 in hold
-*       D    code bit (1: BOT to VREF, 0: BOT to VSS) from a kit buffer
-*       EN   driver enable (low: tracking, both reference devices off) from a kit buffer
+*       D    code bit (1: BOT to VREF, 0: BOT to VSS): the logic's pin (P side) or a kit
+*            inverter (N side, the complement)
+*       PG, NG  (ladse_drv_out) the reference devices' gates
+*       EN   driver enable (low: tracking, both reference devices off), ENB its complement;
+*            both shared by all 22 drivers (two kit inverters in circuits/ladse.sp)
 *       VREF reference rail (1.0 V), source of the P reference device
 *       VDD, VSS supply of the gate logic; VSS is also the N reference device's source
 * EN low : PG = VDD, NG = 0 (both reference devices off); BOT follows SIN through the
 *          sampling leg while VG is high.
-* EN high: D = 1 -> PMOS on (BOT = VREF); D = 0 -> NMOS on (BOT = VSS).
-* Break-before-make: PG may fall only when NG is low (NGB high), NG may rise only when
-*   PG is high (PGB low); each detection inverter is skewed so it switches only when
-*   the device it watches is well off (see below).  No crowbar path VREF -> VSS.
+* EN high: D = 1 -> PG = 0, P on (BOT = VREF); D = 0 -> NG = VDD, N on (BOT = VSS).
 *
-* Parameters (per group; all W scale by parameter, no m=):
-*   wp, ngp : P reference device width and fingers
-*   wn, ngn : N reference device width and fingers
-*   ws, ls, ngs : sampling leg width, length and fingers
+* Gate logic: 6 transistors, two 3-device gates with the enable brought in on a source.
+*   PG = NAND(EN, D): pull-ups PMOS(D) and PMOS(EN) from VDD; pull-down NMOS(D) to ENB.
+*   NG = NOR(ENB, D): pull-up PMOS(D) from EN; pull-downs NMOS(D) and NMOS(ENB) to VSS.
+*   Every state is driven to a full rail (no pass device leaves a gate at a threshold
+*   from its level): EN = 0 holds PG at VDD through PMOS(EN) and NG at 0 through NMOS(ENB).
+* Break-before-make without detection inverters: each gate is skewed so the reference
+*   device it drives turns off fast and on slowly.  PG: strong pull-up (P off), weak long
+*   pull-down (P on); NG: strong pull-down (N off), weak long pull-up (N on).  On a code
+*   change both gates see the same D edge: the turn-off is quick (est. about 0.05 ns) and the
+*   other gate moves slowly (est. 0.3 to 1 ns), and the skewed ratios put PG's switching
+*   point high in D's swing and NG's low, so the order holds for slow D edges too (drv_settle
+*   drives the P side's D with 1 ns edges).  At EN on, D may change at the same edge (the SAR register is reloaded then);
+*   the weak on-paths keep a short overlap of EN with the old D from moving a gate far.
+*   drv_settle prints the peak current through both reference devices at once (crowbar):
+*   0.2 / 0.1 / 5 nA at tt / slow_cold / fast_hot, leakage level.
+*
+* Parameters (per group; no m=):
+*   wp : P reference device width      wn : N reference device width
+*   ws, ls : sampling leg width and length
 * Defaults are the MSB group's (B9, 512 units, 1.09 pF + 0.34 pF wire).
-* Sizes used for the groups (C = units x (2.13 fF + 0.65 fF wire) + 6 fF route;
-* tau = leg Ron x C at tt, SIN = 0.5 V, from bench drv_ron):
-*   group units  wp     wn     ws     ls      tau (ps)
-*   B9    512    2u     1u     4u     0.13u   253
-*   B8    256    1u     0.5u   2u     0.13u   269
-*   B7    128    0.5u   0.3u   1.1u   0.13u   261
-*   B6     64    0.3u   0.3u   0.6u   0.13u   259
-*   B5     32    0.3u   0.3u   0.3u   0.13u   270
-*   B4     16    0.3u   0.3u   0.15u  0.2u    255
-*   B3      8    0.3u   0.3u   0.15u  0.37u   250
-*   B2      4    0.3u   0.3u   0.15u  0.64u   255
-*   B1      2    0.3u   0.3u   0.15u  0.95u   252
-*   B0, BD  1    0.3u   0.3u   0.15u  1.3u    260
-*   (the narrow legs gain at slow_cold: spread 1.7 there, all tau <= 0.46 ns, far
-*   below the main switch's ~4 ns, which sets the tracking time)
-* Reference devices: the kit's lv PMOS at |Vgs| = VREF = 1.0 V is 2.8 kOhm x um and
-*   the lv NMOS at Vgs = 1.08 V is 0.86 kOhm x um (ss, -40 C, 10 mV across).  The MSB
-*   group (~1.0-1.4 pF effective) must reach 0.2 mV of a 1 V step in 60 ns (8.5 tau,
-*   tau <= 7 ns, R <= ~5 kOhm): wp = 2u (1.44 kOhm at slow_cold, 1.27 k at tt) and
-*   wn = 1u (0.86 / 0.70 kOhm) leave ~3x margin for the saturated start and the
-*   logic delay.  Smaller groups scale W with their units down to 0.3 um (their
-*   settling is then far faster).
+* Reference devices, matched impedance (design review R-4): the comparator's tail kick
+*   pulls both top plates down together; each bottom plate follows through its driver's
+*   on-resistance, one side on the P to VREF, the other on the N to VSS (the N array holds
+*   the complement).  Equal Rp and Rn per group make the two bottom plates move alike, so
+*   the kick stays common mode.  The kit's lv PMOS at |Vgs| = VREF = 1.0 V is about
+*   2.5 kOhm x um at tt (2.8 at ss -40 C) and the lv NMOS at Vgs = VDD about 0.70 kOhm x um
+*   (0.86 at ss, 1.08 V, -40 C), so wn is about 0.28 wp; narrow NMOS are stronger than W
+*   predicts, so each wn is set from drv_ron (rp_bK, rn_bK), not from the ratio alone.
+* Settling (architecture, section 3): the MSB group (~1.0-1.4 pF effective) must reach
+*   0.2 mV of a 1 V step in 60 ns at slow_cold: 8.5 tau, tau <= 7 ns, R <= ~5 kOhm;
+*   wp = 2u (1.27 kOhm at tt, 1.44 k at slow_cold) and wn = 0.65u (1.13 / 1.40 kOhm) settle
+*   the MSB in 18.4 / 25.0 / 14.8 ns at tt / slow_cold / fast_hot (drv_settle; B8 20.0 / 26.6
+*   / 15.4 ns), against 60.  Smaller groups halve W with their
+*   units down to wn = 0.15u (the minimum width), where their settling is far faster; there
+*   the narrow NMOS is 2.9 kOhm at tt (W alone predicts 4.7), so wp = 0.75u matches it.
+* Rp/Rn over the corners: the NMOS loses more than the PMOS from slow_cold to fast_hot (drv_ron
+*   with wn = 0.58u / wp = 0.8u: B9 0.90 / 1.00 / 0.77, B7..B0 0.97 / 1.05 / 0.76 at slow_cold /
+*   tt / fast_hot), so wn is set about 12 % above the tt match to centre the spread.
+*   group units  wp     wn     ws     ls      leg tau (ps, tt, SIN 0.5 V)
+*   B9    512    2u     0.65u  4u     0.13u   253
+*   B8    256    1u     0.33u  2u     0.13u   269
+*   B7    128    0.75u  0.15u  1.1u   0.13u   261
+*   B6     64    0.75u  0.15u  0.6u   0.13u   259
+*   B5     32    0.75u  0.15u  0.3u   0.13u   270
+*   B4     16    0.75u  0.15u  0.15u  0.2u    255
+*   B3      8    0.75u  0.15u  0.15u  0.37u   250
+*   B2      4    0.75u  0.15u  0.15u  0.64u   255
+*   B1      2    0.75u  0.15u  0.15u  0.95u   252
+*   B0, BD  1    0.75u  0.15u  0.15u  1.3u    260
 * Sampling leg: lv NMOS at Vgs = VDD; the MSB's 4u/0.13u is 177 Ohm (SIN 0.5 V) and
 *   195 Ohm (SIN 1.0 V) at tt, 220 / 257 Ohm at slow_cold.  Every group's W/L follows
 *   its C so that Ron x C is the same (equal tracking time constants); below 0.3u,
@@ -47,48 +74,40 @@
 *   devices are stronger than W/L predicts).  Gate load on VG per side: sum W x L
 *   = 1.75 um2 (sum W 8.9 um), about 25-30 fF with overlaps: the bootstrap's load.
 
-.subckt ladse_drv BOT SIN VG D EN VREF VDD VSS
-+ wp=2u ngp=1 wn=1u ngn=1 ws=4u ls=0.13u ngs=1
-
-* --- reference devices ---
+.subckt ladse_drv_out BOT SIN VG PG NG VREF VSS
++ wp=2u wn=0.65u ws=4u ls=0.13u
 * P: source and n-well at VREF (no body effect; BOT never exceeds VREF, so the
 *    drain junction stays reverse biased); gate PG swings 0..VDD, so with PG = VDD
 *    its Vgs = +0.1..0.3 V: firmly off.
-XMP BOT PG VREF VREF sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+XMP BOT PG VREF VREF sg13_lv_pmos w={wp} l=0.13u ng=1
 * N: source at VSS, gate NG 0..VDD.
-XMN BOT NG VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}
+XMN BOT NG VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+* sampling leg: SIN -> BOT while VG is high (gate VIN+VDD: Vgs = VDD)
+XMS BOT VG SIN VSS sg13_lv_nmos w={ws} l={ls} ng=1
+.ends ladse_drv_out
 
-* --- sampling leg: SIN -> BOT while VG is high (gate VIN+VDD: Vgs = VDD) ---
-XMS BOT VG SIN VSS sg13_lv_nmos w={ws} l={ls} ng={ngs}
+.subckt ladse_drv BOT SIN VG D EN ENB VREF VDD VSS
++ wp=2u wn=0.65u ws=4u ls=0.13u
 
-* --- gate logic, supplied from VDD (minimum-area logic, same for every group) ---
-* ENB = not EN
-XIEP ENB EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-XIEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* PG = NAND3(EN, D, NGB): low (P on) only for EN = D = 1 with NG already low.
-* Pull-down: three 0.6u in series drive the 2u PMOS gate (~5 fF) in ~0.1 ns;
-* NGB's device next to the output since it arrives last on a make.
-XPG1 PG EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-XPG2 PG D VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-XPG3 PG NGB VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-XNG3 PG NGB na1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNG2 na1 D na2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNG1 na2 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* NG = NOR3(ENB, D, PGB): high (N on) only for EN = 1, D = 0 with PG already high.
-* Pull-up: three 0.9u PMOS in series (~0.3u equivalent) for the 1u NMOS gate (~2.5 fF);
-* PGB's device next to the output since it arrives last on a make.
-XPN1 np1 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-XPN2 np2 D np1 VDD sg13_lv_pmos w=0.9u l=0.13u
-XPN3 NG PGB np2 VDD sg13_lv_pmos w=0.9u l=0.13u
-XNN1 NG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNN2 NG D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNN3 NG PGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* PGB = not PG, skewed high (strong P, weak long N): PGB falls, and so lets NG rise,
-*   only once PG is near VDD, i.e. the P device (source at VREF = 1.0 V) is off.
-XIPP PGB PG VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XIPN PGB PG VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-* NGB = not NG, skewed low (strong N, weak long P): NGB rises, and so lets PG fall,
-*   only once NG is near 0, i.e. the N device is off.
-XINP NGB NG VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-XINN NGB NG VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* --- reference devices and sampling leg ---
+XO BOT SIN VG PG NG VREF VSS ladse_drv_out wp={wp} wn={wn} ws={ws} ls={ls}
+
+* --- PG = NAND(EN, D), skewed: P off fast, on slowly ---
+* strong pull-up: 0.6u PMOS (est. ~4 kOhm) lifts the MSB's PG (~5 fF) past VREF - |Vtp| in
+*   a few tens of ps, so the P device is off before NG (weak pull-up below) has moved
+XPGD PG D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* hold: PG at VDD while EN is low (tracking); minimum device, no speed needed
+XPGE PG EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* weak pull-down to ENB: 0.15u/0.5u (est. ~25 kOhm against the pull-up's ~4 kOhm) puts
+*   the switching point high and PG's fall after NG is down
+XPGN PG D ENB VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* --- NG = NOR(ENB, D), skewed: N off fast, on slowly ---
+* strong pull-down: 0.3u NMOS (est. ~2.5 kOhm) takes NG (MSB: ~1.5 fF) below Vtn in tens of ps
+XNGD NG D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* hold: NG at 0 while EN is low; minimum device
+XNGE NG ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* weak pull-up from EN: 0.15u/0.5u PMOS (est. ~80 kOhm) puts the switching point low and
+*   NG's rise after PG is up
+XNGP NG D EN VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 .ends ladse_drv
