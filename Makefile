@@ -3,7 +3,7 @@ PY       ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all rtl check-table check-cdac test convert signoff check halfstep crossings clean
+.PHONY: all rtl check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ halfstep: rtl
 crossings: rtl
 	signoff sim sweeps/crossings.toml bootsw_ron cdac_drift drv_settle comp_tran comp_noise \
 	  --corner ss_cold,ff_hot_lowv,ss_bcs,ff_wcs --out $(BUILD)/crossings
+
+# ... and the comparator's noise at -40, 27 and 125 C at each corner's process and supply.
+sigma-temp: rtl
+	signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot --at temp=-40,27,125 \
+	  --out $(BUILD)/sigma-temp
 
 # The README's test command (CI): the unit tests, then the sign-off.
 check: test signoff

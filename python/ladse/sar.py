@@ -62,9 +62,14 @@ def noise_map(sigmas, offsets, conversions=20000, seed=1):
 
 NOISE_MAX_LSB = 0.40       # the specification's output-noise row
 GAIN_MIN_DB = 5.0          # ... and its gain over plain SAR
-# sigma over temperature against sigma at 27 C, from the comparator's .noise estimate at tt,
-# -40 C and 125 C (comp_noise bench, this cut: 0.217, 0.240 and 0.256 LSB)
-SPREAD_COLD, SPREAD_HOT = 0.217 / 0.240, 0.256 / 0.240
+# sigma over temperature against sigma at 27 C, the worst over the three processes at their corner
+# supplies, from the comparator's .noise estimate (comp_noise, schematic, 2026-12-23:
+# `signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot --at temp=-40,27,125`):
+#   tt 1.2 V    0.430 / 0.539 / 0.676 LSB at -40 / 27 / 125 C
+#   ss 1.08 V   0.471 / 0.595 / 0.755
+#   ff 1.32 V   0.410 / 0.497 / 0.644
+# cold: ss 0.471 / 0.595 = 0.792 (the lowest); hot: ff 0.644 / 0.497 = 1.296 (the highest)
+SPREAD_COLD, SPREAD_HOT = 0.471 / 0.595, 0.644 / 0.497
 
 
 def windows(found, noise_max=NOISE_MAX_LSB, gain_min=GAIN_MIN_DB):
