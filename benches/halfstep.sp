@@ -7,7 +7,7 @@ Ladse halfstep: one conversion, with the step as ngspice takes it or capped (out
 * with the step capped at half of that (`--at tmax_ns=...`, tran's tmax); and compares the 25
 * decisions (CMP before rising edges 7 to 31) and RAW of the two runs (python/ladse/measure.py
 * halfstep): decisions_differ must be 0. The post prints each run's decision counts.
-* Input: -0.87869 V (sides 0.06066 V and 0.93934 V), the DC case that the first cut's xtrtol = 7
+* Input: -0.87869 V (sides 0.06066 V and 0.93934 V), the DC case that the first cut's xtrtol of 7
 * turned into a wrong decision at test code 60.
 .include ladse_tb.inc
 .param tmax_ns = 0
