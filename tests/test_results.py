@@ -29,3 +29,28 @@ def test_splice_and_missing_marker():
 def test_report_without_spec_fails():
     with pytest.raises(ValueError):
         results.table({"checks": {}}, "run X")
+
+
+def write_sample(root, corner, n, text):
+    d = root / "spec" / "offset" / f"{corner}_sample_{n}"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text(text)
+
+
+def test_offset_stats_known_answer(tmp_path):
+    # tt: +3 and -1 mV: mean +1, rms sqrt(5); fast_hot: 4 mV alone
+    write_sample(tmp_path, "tt", 1, "trial 0\noffset_mv = 3\n")
+    write_sample(tmp_path, "tt", 2, "offset_mv = -1.0\n")
+    write_sample(tmp_path, "fast_hot", 1, "offset_mv = 4\n")
+    st = results.offset_stats(str(tmp_path))
+    assert st["tt"] == (2, pytest.approx(1.0), pytest.approx(5 ** 0.5))
+    assert st["fast_hot"] == (1, pytest.approx(4.0), pytest.approx(4.0))
+    assert "tt mean +1.00 mV, rms 2.24 mV (2 samples)" in results.offset_line(st)
+
+
+def test_offset_stats_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        results.offset_stats(str(tmp_path))
+    write_sample(tmp_path, "tt", 1, "offset: no valid decision\n")
+    with pytest.raises(ValueError):
+        results.offset_stats(str(tmp_path))

@@ -53,6 +53,19 @@ predicts, and the 0.27 to 0.5 um wide short ones weaker (narrow-width and short-
 Fix: each leg calibrated in drv_ron (B5..B7 wider, B0..B4 longer): spread 1.12 at tt, 1.28 at
 fast_hot, 1.68 at slow_cold; every time constant at or under 0.46 ns.
 
+### The drivers were most of the converter's simulation time (review R-10)
+Symptom: one conversion took about 2.8 CPU-minutes at tt, 87 % of it device evaluation, and the
+22 drivers (21 MOS each: NAND3/NOR3 gates with cross-coupled detection inverters) were 462 of 674
+MOS.
+Fix (second cut): each driver's gates are two skewed 3-device gates (a strong turn-off, a weak
+long turn-on, the enable on a source), so break-before-make comes from the skew: 9 MOS a driver;
+one inv_4 pair makes EN and ENB for all drivers; the P side takes the code bits from the logic's
+pins, the N side through one kit inv_1 a bit; the dummies are bare output stages. 346 MOS in the
+macro; one conversion about 2.0x faster at tt with the first-cut comparator (user time side by
+side, codes 200 and 824), decisions and RAW identical. MSB settling to 0.2 mV 18.4 / 25.0 / 14.8 ns
+(tt / slow_cold / fast_hot, drv_settle), crowbar current at leakage level. A first attempt with
+an inverter pair a bit and an EN pair a side (370 MOS) gave only 1.43x and 1.60x.
+
 ## Bootstrapped switch (ladse_bootsw)
 
 ### Boot-capacitor bottom dragged below VSS at track start
@@ -126,15 +139,86 @@ outputs have fallen only about 0.4 V, so stage-1 gain is 2 to 3 and stage 2's th
 stage-2 devices of 0.15 to 0.25 um2: comparator alone 4.3 mV sigma over 30 samples at tt, against
 the 2.5 mV that the plan gives it.
 
-### Noise sigma 0.42 mV at tt against 0.97 mV (not met)
+### Noise sigma 0.42 mV at tt against 0.97 mV (first cut; mended in the second cut)
 Cause: sigma^2 is about 4 kT gamma / (A1 C_D), A1 the stage-1 gain at the trigger and C_D the
-stage-1 output capacitance. The pair sized for offset brings about 2 fF of drain capacitance and
-the stage-2 gates about 3 fF, and the gain must stay near 6 or stage 2's offset over it exceeds
-the budget (above). In this topology, with an NMOS pair, 0.97 mV of noise and 2.5 mV of offset
-conflict: two design points were tried (0.72 mV noise with 11 mV offset; 0.42 mV with 4.3 mV).
-Open: PMOS stage-2 input devices (2.2 against 3.9 mV um), or a cascode that isolates the pair's
-drain capacitance. The estimator's noise rows (model) are not built yet; the comparator's sigma
-stands in the project's pending list.
+stage-1 output capacitance; the first cut's pair (0.7u/8u) and 0.3u precharge devices put too
+much fixed capacitance on C_D. In that topology 0.72 mV of noise came with 11 mV of offset and
+0.42 mV with 4.3 mV.
+Fix (second cut): see the sizings below.
+
+### The noise estimate was biased low (review of the first cut, R-5)
+Symptom: the first cut's comp_noise integrated the stage-1 white noise to XP crossing VDD/2
+(4.56 ns at tt, regeneration included), left out the reset kT/C of DP/DN and stage 2, and
+referred it with an attenuation of 0.9.
+Fix: benches/comp_noise.sp integrates to the latch trigger, found with a late input step applied
+as the current the step makes in the pair (a step at the gates kicks DP/DN the other way through
+the pair's gate-drain transcapacitance, 10 to 18 fF, by about the whole window's signal, so a
+gate step gave a trigger 0.11 ns into the window at tt and none at fast_hot); adds the reset kT/C
+(2kT/(C_D A1^2)) and stage 2's .noise over A1^2; measures the attenuation in the same deck with a
+small bottom-plate step (0.954 to 0.959 with the final pair). The 1024-unit arrays as its load
+made every operating point fall back to a transient one and the run time out (10 min); the
+arrays are lumped as two cap_cmim halves a side.
+
+### Sizings tried for the noise window (second cut; sigma in LSB at slow_cold / tt / fast_hot)
+All with comp_noise as rebuilt, schematic, `signoff sim signoff/ladse.toml comp_noise --corner C`;
+offset from comp_offset, 30 samples at tt.
+1. Stage 2 with PMOS inputs gated by D (0.4u/0.3u, no tail), pair 0.5u/7u: about 0.72 at tt.
+   Dropped: too noisy (and measured with the trigger method that was later found wrong).
+2. The same with PMOS inputs 0.4u/1u: 0.83 / 0.91 / 1.03. Dropped: stage 2's noise grew.
+3. The same at 0.4u/0.3u with 2.1 fF MIM on each D: 0.48 / 0.70 / 1.18. Dropped: a spread of 2.5
+   over the corners: a PMOS-gated stage 2 triggers at a fall of D near |VTp|, which shrinks A1 at
+   fast_hot (2.6 against 4.6 at ss).
+4. Stage 2 back to NMOS devices on D (MR3/MR4) with a weak PMOS tail, pair 0.5u/7u: 0.458 / 0.529
+   / 0.669, offset 5.2 mV. Dropped for offset: the 0.5u/7u pair gave about 8 mV um as a pair, not
+   the cards' 5.5 (a 2u/14u pair in a test gave 3.0 mV, so the rest of the comparator is about
+   2.9 mV).
+5. Pair 1u/6u, MR 0.5u/0.5u: 0.434 / 0.478 / 0.602. Dropped: slow_cold under 0.45.
+6. Kept: pair 1u/6u, MR 0.4u/0.5u: 0.471 / 0.539 / 0.644 (A1 6.3 / 6.4 / 5.4, C_D 4.1 / 4.2 /
+   4.3 fF), offset 4.55 mV (tt, 30 samples), decision in 4.1 / 3.8 / 4.3 ns for 0.2 mV, 73 / 109 /
+   185 fJ a decision (the stage-2 crowbar, MR holding the latch against the tail, remains).
+
+### Noise over temperature outside the window (not met)
+Symptom (`make sigma-temp`): at -40 / 27 / 125 C, tt 0.430 / 0.539 / 0.676, ss at 1.08 V 0.471 /
+0.595 / 0.755, ff at 1.32 V 0.410 / 0.497 / 0.644 LSB, against 0.45 to 0.75 with SIGMA_SEL held
+from 27 C.
+Cause: sigma drifts about as T^0.85: the pair's gm/Id at 0.5 V common mode and with it the
+stage-1 gain at the trigger fall with temperature (A1 7.0 to 5.5 at tt), on top of kT.
+Open: a tail that sets the pair's current rather than a switched tail, or a trigger level that
+tracks kT. The SIGMA_SEL rule (docs/estimator_map.txt) now holds a table over temperature only
+for sigma at 27 C of 0.57 to 0.61 LSB.
+
+### Code-dependent threshold from the tail's kick (not met: 0.17 to 0.28 LSB)
+Symptom (review R-4; comp_kick, nominal, front end as in a conversion): the threshold at the MSB
+test code against its reverse. The tail's turn-on pulls both top plates down 6 to 7 mV; the MSB
+bottom plates follow through their drivers' on-resistance, P to VSS through the NMOS, N to VREF
+through the PMOS and the bench's 50 Ohm, so an unequal impedance leaves a differential step while
+stage 1 integrates.
+Attempts: first cut 0.26 LSB at tt (MSB driver Rp/Rn 1.8, small groups 3.7); drivers with Rp = Rn
+in each group (ladse_drv, second cut; the MSB plates' differential during the repeats fell from
++1.38 to +0.44 mV peak at tt in the whole converter) with an intermediate comparator of this cut 0.12 / 0.07 / 0.15;
+a 9.6 pF VREF decoupling capacitor in the macro moved the MSB plates' residue only from 0.44 to
+0.41 mV (the kick is faster than 50 Ohm x 10 pF; not kept); with the final comparator (6 um2 pair,
+gate-drain transcapacitance about 17 fF) 0.22 / 0.17 / 0.28 (tt / slow_cold / fast_hot).
+Open: a smaller pair kicks less but moves the noise and offset; a cascode or a neutralising
+cross-coupled capacitor pair on the inputs.
+
+### Threshold after a "below" history at fast_hot (not met: 0.18 mV)
+Symptom (comp_memory, front end as in a conversion, SAR-like history): the first LSB repeat's
+threshold after large "below" residues sits 0.18 mV under the one after "above" residues at
+fast_hot (0.023 mV at tt, 0.008 at slow_cold); the drift over the 15 repeats is below the bench's
+16 uV resolution at every corner. Cause not traced yet; the floating stage-1 tail node, which
+starts each evaluation where the last one left it, is one candidate.
+
+### The offset bench read missing decisions as ones (review R-3)
+Symptom: the first cut's offset deck gave 30-sample means of -5.85 mV (tt) and -4.03 (fast_hot).
+Cause, found by rerunning it on mismatch sample 1 at tt: at vd = 0, -6.25 and -9.375 mV neither
+OUTP nor OUTN rose: with the deck's 1 ns steps, gear damped the latch's regeneration and its nodes
+settled at 0.40 / 0.42 V; CMP still read 1, the SR latch's value from the operating point, so a
+missing decision counted as a one.
+Fix: benches/offset.sp (second cut) starts each trial from a hold, tracks 625 ns, reads the
+decision from OUTP and OUTN and stops the run when neither or both are high, and puts a time point
+every 0.2 ns over the decision window (0.05, 0.1 and 0.2 ns gave the same decisions). The means of
+30 samples are now within about one standard error of zero (-0.96 mV at tt, -1.61 at fast_hot).
 
 ## Whole converter: codes off by up to 3 LSB on a sine (a simulator artefact)
 Symptom: convert at tt, 8 conversions of a -1 dBFS sine: the plain code was up to 2.63 LSB from

@@ -1,25 +1,24 @@
 # Ladse review table
 
-Each finding of the Ladse design review (DR-1 to DR-9) and of the second review of the plan (cases
-1 to 4), with the test or bench run that answers it in this cut, or why it is not answered yet.
-Every figure is a schematic simulation at the typical corner unless a row says otherwise. Row
-figures (static, wakeup, pd, power, offset, comp_noise, comp_memory, convert) come from the CI run
-`bash .ci/run` on commit 6ca9d96, 2026-12-23, named in the README's table of results; block figures
-(bootsw_wake) from that bench's design run of 2026-12-23; the estimator window from the model run
-in docs/estimator_map.txt (ideal SAR).
+Each finding of the Ladse design review (DR-1 to DR-9), of the second review of the plan (cases
+1 to 4) and of the review of the first cut (R-1 to R-10), with the test or bench run that answers
+it in this cut, or why it is not answered yet. Every figure is a schematic simulation; row figures
+come from the CI run named in the README's table of results (`bash .ci/run` in a clean clone,
+2026-12-23), block and sweep figures from the runs that the README's table of figures recorded
+outside CI names; the estimator window from docs/estimator_map.txt (model: ideal SAR).
 
 ## Design review
 
 | Finding | What answers it | State |
 |---|---|---|
-| DR-1 MSB decision before the DAC was driven | rtl/ladse_ctrl.sv moves the sampling sequence by whole cycles (TRK_TOP low at rising 4, TRK_IN at 5, drivers at 6, MSB at falling 6); the convert and static benches convert inputs in both halves of the range (a -1 dBFS sine, and codes 10 to 1014) | static_error met at all three corners (within 1 LSB); convert_tt not met (2.63 LSB at tt) for a comparator cause that does not come from the sequence (Ladse design failures, whole converter) |
+| DR-1 MSB decision before the DAC was driven | rtl/ladse_ctrl.sv moves the sampling sequence by whole cycles (TRK_TOP low at rising 4, TRK_IN at 5, drivers at 6, MSB at falling 6); the convert and static benches convert inputs in both halves of the range (a -1 dBFS sine, and codes 10 to 1014) at every corner | answered: static_error and convert met at all three corners |
 | DR-2 noiseless runs measured the estimator's saturation | python/ladse/measure.py judges RAW + 1/2 and counts conversions whose DOUT differs from clamp(8 (RAW or 1) + T[k]); the rows dout_agrees_convert and dout_agrees_static hold that count at 0; DC inputs at bin centres (c - 511.5) LSB (tests/test_measure.py, tests/test_table.py: the noiseless SAR puts 188.8 LSB in code 700) | answered |
 | DR-3 convert's reference included the tracking lag | the convert post script judges each conversion against the voltage held on the arrays just after TRK_TOP falls; tests/test_measure.py recovers a known 4 ns lag and reads the held value after TRK_TOP, not after TRK_IN | answered |
-| DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); the planted fault tests/faults/comparator_inputs_swapped.patch swaps it and must fail static_error; tests/test_table.py: a positive offset raises the code | answered |
-| DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state: -0.81 mV of Vgs at tt); the wakeup bench starts from the power-down operating point with an input near 1.0 V a side | answered at tt; the corners run in CI |
-| DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | not met: sigma is 0.24 LSB at tt (0.22 at -40 C, 0.26 at 125 C, estimates from .noise), under the 0.45 LSB low end; listed in signoff/pending |
+| DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); static_error at inputs in both halves of the range at every corner; tests/test_table.py: a positive offset raises the code; every whole-converter bench checks each decision against the sign of the comparator's first stage | answered |
+| DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state); the wakeup bench starts from the power-down operating point with code 895's input (0.875 V and 0.125 V a side) at every corner | answered: wakeup met at every corner |
+| DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner (rows comp_sigma_low and comp_sigma_high); `make sigma-temp` at -40 and 125 C for each process; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | met at the three corners; not met over temperature (0.410 LSB at ff, -40 C; 0.755 at ss, 125 C); listed in signoff/pending |
 | DR-7 logic near the power-down budget | the pd bench adds the logic's OpenSTA leakage (synthesis, typical Liberty) to the macro's transient current: 55 nA at tt (43 nA of it logic) | answered for the synthesised logic; the routed block's fill cells come with the flow (pending) |
-| DR-8 offset budget from device figures | the offset bench: front end with switches, comparator and latch, bisection, 30 fixed-seed samples at every corner | not met on the schematic (5.08 to 6.84 mV sigma over 30 samples a corner, worst fast_hot); the row is judged extracted, and the front end is not drawn yet; listed |
+| DR-8 offset budget from device figures | the offset bench: the front end as in a conversion (benches/frontend.inc), bisection, 30 fixed-seed samples at every corner | not met on the schematic at fast_hot (see the README's table); the row is judged extracted and the front end is not drawn yet; listed |
 | DR-9 logic power line low | the power bench adds the logic's OpenSTA power with activity from the RTL's testbench run on the synthesised netlist: 11.3 uW, of which the flip-flops 9.7 uW (OpenSTA's sequential group) | answered; the split by register group is not printed yet |
 
 ## Second review of the plan
@@ -40,13 +39,13 @@ The cases held for the plan; in the project's own words:
    restarts it, releases PD, and counts DRDY pulses that do not end a whole conversion (row
    wakeup_false_drdy, at most 0). State: fixed.
 3. **Comparator memory over the 15 repeats.** No bench showed a threshold that follows the last
-   decision or drifts over the repeats. comp_memory measures, on floating 2.2 pF top plates, the
-   threshold after a one against after a zero and at the 15th repeat against the 1st: 0.7 uV and
-   below 0.25 uV at tt (rows comp_memory and comp_drift, at most 0.1 mV). State: still open. The
-   whole converter shows a history-dependent threshold of about 4 mV (Ladse design failures,
-   whole converter) that this bench, which only visits inputs near the threshold, does not see;
-   it stands in the pending list under convert_tt and convert. The shifts at each corner go into
-   the model, which is not built yet.
+   decision or drifts over the repeats. comp_memory, rebuilt in the front end as in a conversion
+   (review of the first cut, R-7), measures the first LSB repeat's threshold after large "above"
+   against after large "below" residues and the 15th repeat against the 1st, at every corner
+   (rows comp_memory and comp_drift, at most 0.1 mV). The first cut's "history-dependent
+   threshold" in the whole converter was a simulator artefact (R-1). State: the drift is met; the
+   history shift is met at tt and slow_cold and not at fast_hot (0.18 mV), listed in the pending
+   list; the shifts go into the model with it.
 4. **Noise gain at zero offset only.** With zero offset, zero input sits on the MSB threshold and
    the plain code toggles, which flatters the gain. The map now takes the worst over comparator
    offsets from -1 to +1 LSB: the 0.55 table holds the noise and gain rows for sigma 0.45 to 0.80
@@ -54,3 +53,19 @@ The cases held for the plan; in the project's own words:
    (rows comp_sigma_low and comp_sigma_high), and the SIGMA_SEL rule is derived from that map.
    State: fixed in the map and rule; the model's noise rows with the offset swept are not built
    yet.
+
+## Review of the first cut
+
+| Finding | What answers it | State |
+|---|---|---|
+| R-1 the convert miss is a simulator artefact | no deck that decides loosens step control (benches/ladse_tb.inc, shared by the whole-converter decks; xtrtol gone); every whole-converter bench counts decisions that do not resolve in their half cycle or resolve against the sign of DP - DN at the latch trigger (python/ladse/measure.py, tests/test_measure.py; rows convert_bad_decisions, static_bad_decisions, wakeup_bad_decisions, power_bad_decisions); outside CI, `make halfstep` reruns the -0.87869 V conversion at each corner with every decision step at most half as long and compares the 25 decisions; the failure note is withdrawn with its cause (Ladse design failures, whole converter) | answered: the counts are 0 at every corner; convert met (see the README) |
+| R-2 nothing checked that the repeats repeat one comparison | every whole-converter bench counts noiseless repeats that disagree with the LSB decision where the held residue exceeds 0.1 LSB (rows *_repeat_misses) | answered: 0 at every corner |
+| R-3 the offset bench measured a systematic shift | benches/offset.sp rebuilt: each trial from a hold, a whole 625 ns track, the decision read from OUTP/OUTN (a missing decision stops the run), a time point every 0.2 ns over the decision; the shift was missing decisions read as ones from the SR latch's preset (Ladse design failures, comparator) | answered: the means of 30 samples are within about one standard error of zero; the CPU time a sample (about 25 s) misses the 10 s aimed at (listed) |
+| R-4 the tail kick becomes a code-dependent threshold | drivers with Rp = Rn in each group (ladse_drv); comp_kick: the threshold at the MSB test code against its reverse, nominal, every corner (row comp_kick, at most 0.1 LSB) | not met: 0.17 to 0.28 LSB with the comparator that meets the noise window; three attempts recorded (Ladse design failures); listed |
+| R-5 the noise estimate was biased low | comp_noise integrates to the latch trigger (late step as the pair's current), adds the reset kT/C and stage 2, measures the attenuation (0.954 to 0.959) | answered |
+| R-6 the comparator lay outside the window | ladse_comp resized (pair 1u/6u, stage 2's sensing devices 0.4u/0.5u); six sizings recorded (Ladse design failures, comparator) | met at every corner (comp_sigma_low, comp_sigma_high); not met over temperature at each process (listed) |
+| R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.18 mV), listed |
+| R-8 the wake-up row could not see a wrong first decision near a threshold | benches/wakeup.sp: codes 895 (next to the +384 LSB threshold) and 512 (next to 0 V), each first code after a power-down release against the next conversion of the same input | answered: wakeup met at every corner |
+| R-9 the rshunt comment was 1000 times off | the comment in benches/ladse_tb.inc counts each capacitor unit's inner node (about 1 GOhm a top plate, a 1 mV common-mode fall a conversion); benches/offset.sp likewise for its 16 tiles | answered |
+| R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | see the README for the measured CPU time |
+
