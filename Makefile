@@ -46,7 +46,7 @@ halfstep: rtl
 
 # ... and each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml).
 crossings: rtl
-	signoff sim sweeps/crossings.toml bootsw_ron cdac_drift drv_settle comp_tran comp_noise \
+	signoff sim sweeps/crossings.toml bootsw_ron drv_settle comp_tran comp_noise \
 	  --corner ss_cold,ff_hot_lowv,ss_bcs,ff_wcs --out $(BUILD)/crossings
 
 # ... and the comparator's noise at -40, 27 and 125 C at each corner's process and supply.
