@@ -63,37 +63,60 @@ drivers take the code bits from the logic's pins, the N side's through one kit i
 The table is written by `python3 -m ladse.results` from the sign-off's report; it is not typed.
 
 <!-- results:begin -->
-Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit 6ca9d96, 2026-12-23, in a clean clone with an empty HOME, 5403 s; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
+Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit fb27d23, 2026-12-23, in a clean clone with an empty HOME, 1542 s on 8 cores, 173 CPU-minutes; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
-| static_error | 1 LSB (at most 2) at tt; 3 values from 0 to 1 | met |
+| static_error | 1 LSB (at most 2) at fast_hot; 3 values from 0 to 1 | met |
 | noise | there is no [[bench]] named model yet | not built yet |
 | noise_gain | there is no [[bench]] named model yet | not built yet |
 | sndr | there is no [[bench]] named sndr yet | not built yet |
-| offset | 6.838672 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 5.0792 to 6.8387, 3 outside | not met |
-| pd_current | 54.9777 nA (at most 100) at tt | met |
+| offset | 6.119124 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.4138 to 6.1191, 1 outside | not met |
+| pd_current | 49.867 nA (at most 100) at tt | met |
 | wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
-| power | 13.2278 uW (at most 30) at tt | met |
-| convert_tt | 2.63403 LSB (at most 2) at tt | not met |
-| convert | 1 of 3 runs gave no value: at slow_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.01328e-05, timestep = 6.25e-21: cause unrecorded., tran simulation(s) aborted and 1 more; see build/signoff/ladse/spec/convert/slow_cold/run.log | not measured |
-| agreement | there is no [[bench]] named agreement yet | not built yet |
+| power | 12.9612 uW (at most 30) at tt | met |
+| convert_tt | 0.608471 LSB (at most 2) at tt | met |
+| convert | 0.608471 LSB (at most 2) at tt; 3 values from 0.45383 to 0.60847 | met |
+| agreement | 3 of 3 runs gave no value: at tt, no line 'model_diff_lsb = number' was printed (only: max_error_lsb, dout_max_error_lsb, dout_mismatches, conversions, k_min, k_max, bad_decisions, unresolved_decisions and 5 more); see build/signoff/ladse/spec/static/tt/run.log | not met |
 | logic_bench | there is no [[bench]] named logic yet | not built yet |
 | logic_reset | there is no [[bench]] named reset yet | not built yet |
 | flow_violations | there is no [[bench]] named flow yet | not built yet |
 | flow_setup | there is no [[bench]] named flow yet | not built yet |
 | flow_hold | there is no [[bench]] named flow yet | not built yet |
-| convert_held | 0.0127238 LSB (at most 1) at tt | met |
-| dout_agrees_convert | 0 (at most 0) at tt | met |
+| convert_held | 0.0211338 LSB (at most 1) at slow_cold; 3 values from 0.012871 to 0.021134 | met |
+| dout_agrees_convert | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | dout_agrees_static | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | wakeup_false_drdy | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| comp_sigma_low | 0.216733 LSB (at least 0.45) at slow_cold; 3 values from 0.21673 to 0.25592, 3 outside | not met |
-| comp_sigma_high | 0.255921 LSB (at most 0.75) at fast_hot; 3 values from 0.21673 to 0.25592 | met |
-| comp_memory | 0.00073266 mV (at most 0.1) at tt | met |
-| comp_drift | 0 mV (at most 0.1) at tt | met |
+| convert_bad_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| convert_repeat_misses | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| static_bad_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| static_repeat_misses | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| wakeup_bad_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| wakeup_repeat_misses | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| power_bad_decisions | 0 (at most 0) at tt | met |
+| power_repeat_misses | 0 (at most 0) at tt | met |
+| comp_sigma_low | 0.470903 LSB (at least 0.45) at slow_cold; 3 values from 0.4709 to 0.6444 | met |
+| comp_sigma_high | 0.644399 LSB (at most 0.75) at fast_hot; 3 values from 0.4709 to 0.6444 | met |
+| comp_memory | 0.179688 mV (at most 0.1) at fast_hot; 3 values from 0.0078125 to 0.17969, 1 outside | not met |
+| comp_drift | 0.0078125 mV (at most 0.1) at tt; 3 values from 0.0078125 to 0.0078125 | met |
+| comp_wrong_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| comp_kick | 0.28 LSB (at most 0.1) at fast_hot; 3 values from 0.168 to 0.28, 3 outside | not met |
+
+Offset bench, each corner's samples (schematic): fast_hot mean -1.57 mV, rms 6.22 mV (30 samples); slow_cold mean -0.67 mV, rms 4.44 mV (30 samples); tt mean -0.87 mV, rms 4.43 mV (30 samples).
 <!-- results:end -->
 
-CI_PARAGRAPH
+In the same run: 56 unit tests passed; the fault check planted
+tests/faults/precharge_width_slip.patch and comp_sigma_low failed, as it must (43 s). The whole
+converter's figures behind the rows: convert 0.61 / 0.52 / 0.45 LSB (tt / slow_cold / fast_hot),
+static 0 / 0 / 1 LSB, wake-up 0 LSB at every corner, every decision and repeat count 0, power
+12.96 uW at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it
+the logic's leakage). Offset on the schematic, front end as in a conversion: sigma 4.41 / 4.47 /
+6.12 mV (tt / slow_cold / fast_hot). CI took 1542 s on 8 cores (against a 30-minute target: met)
+and 173 CPU-minutes (user and system time of the whole `.ci/run`, measured with `time` on a quiet
+machine; the issue's bound of 150 CPU-minutes is not met, listed): the whole-converter transients
+(convert 35, static 29, wakeup 20, power 7 minutes of run time summed over corners in the run
+before) and the offset bench's 90 samples (38) dominate. signoff/pending gives the reason for every
+row that is not met or not built.
 
 Recorded outside CI (schematic; each with the command that made it, all on 2026-12-23 with the
 circuits of this cut unless a row says otherwise):
@@ -109,7 +132,7 @@ circuits of this cut unless a row says otherwise):
 | one conversion's CPU time at tt, first cut against this cut's drivers (first-cut comparator in both, runs started together) | 197.9 s against 97.3 s user (2.03x), code 200; 257.0 s against 126.4 s (2.03x), code 824; decisions and RAW identical; 674 against 346 MOS | `SPICE_USERINIT_DIR=... /usr/bin/time -v ngspice -b run.sp` on the composed decks, side by side |
 | input switch on-resistance, worst over 0 to 1.0 V (block unchanged since the first cut) | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | `signoff sim signoff/ladse.toml bootsw_ron --corner C`, first cut |
 | estimator window, 0.55 table, offsets -1 to +1 LSB | sigma 0.45 to 0.80 LSB (model: ideal SAR); the SIGMA_SEL rule with this cut's temperature spread (x 0.792 to x 1.296) holds a table for sigma at 27 C of 0.57 to 0.61 LSB only | `PYTHONPATH=python python3 -m ladse.sar` (docs/estimator_map.txt) |
-CROSSINGS_ROW
+| each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives | input switch Ron worst 533 / 431 / 611 / 263 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.1 / 4.6 / 4.1 / 4.3 ns, 73 / 122 / 73 / 186 fJ; comparator noise 0.471 / 0.741 / 0.477 / 0.637 LSB (estimate from .noise): every block works and stays inside its budget and the noise window at each crossing, so no crossing became a row | `make crossings` (sweeps/crossings.toml) |
 
 The benches all run with SIGMA_SEL = 01 (the 0.55 table). The architecture puts kit buffers
 between every logic output and the analog blocks; in this cut the P side's drivers take the code
