@@ -127,16 +127,22 @@ def test_wrdata_round_trip_and_cli(tmp_path, capsys):
     assert measure.main(["convert", str(path), "--vdd", "1.2", "--vref", "1.0", "--expect", "3"]) == 1
 
 
+def with_pd_cutting_conversion_2(rec):
+    """PD high from the start until edge 8.5 (released before conversion 0) and again for a pulse
+    in cycle 9 of conversion 2 (edges 73 .. 105), which cuts it."""
+    t = rec["time"]
+    e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
+    rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
+    rec["pd"][(t > e(82.5)) & (t < e(82.8))] = sr.VDD
+
+
 def test_wakeup_first_against_steady_and_false_drdy():
     # PD high at the start (released before conversion 0, whose steady state is conversion 1), and a
     # pulse that cuts conversion 2 (edges 73 .. 105); conversion 3 is the first after that release
     # and is 13 codes off its steady state, conversion 4
     rec = sr.make([conv(973, 0, 15), conv(973, 0, 15), conv(973, 0, 15), conv(960, 0, 15),
                    conv(973, 0, 15)])
-    t = rec["time"]
-    e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
-    rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
-    rec["pd"][(t > e(82.5)) & (t < e(82.8))] = sr.VDD
+    with_pd_cutting_conversion_2(rec)
     fig, _ = measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=4)
     assert fig["first_error_0_lsb"] == 0
     assert fig["first_error_1_lsb"] == 13
@@ -149,10 +155,7 @@ def test_wakeup_steady_is_the_next_conversion_not_the_last():
     # not stand as the first input's steady state
     rec = sr.make([conv(511, 0, 0), conv(511, 0, 0), conv(511, 0, 0), conv(767, 0, 15),
                    conv(757, 0, 15)])
-    t = rec["time"]
-    e = lambda n: sr.FIRST_EDGE + sr.PERIOD * n
-    rec["pd"] = np.where(t < e(8.5), sr.VDD, 0.0)
-    rec["pd"][(t > e(82.5)) & (t < e(82.8))] = sr.VDD
+    with_pd_cutting_conversion_2(rec)
     fig, _ = measure.measure_wakeup(rec, sr.VDD, 1.0, 1, expect=4)
     assert fig["first_error_0_lsb"] == 0
     assert fig["first_error_1_lsb"] == 10
