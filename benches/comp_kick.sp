@@ -15,7 +15,11 @@ Ladse comp_kick: comparator threshold at the MSB test code against its reverse (
 * (VBRK), so that gear does not damp the latch's regeneration (see benches/offset.sp).
 * Bisection: code A over +-4 mV, 8 steps (31 uV, 0.016 LSB); code B over threshold(A) +-2 mV, 7 steps
 * (31 uV). A threshold of B outside its window prints kick_lsb at the window's edge (>= 1.02 LSB).
-* CPU: about 4-5 s a trial, 15 trials: 1.0 to 1.5 min a corner (time around signoff sim, 2026-12-23).
+* The clock starts at rising 6, each trial halts at its decision and vd is set with alter, as in
+* benches/offset.sp (which says why and what each saves).
+* CPU: about 4-5 s a trial, 15 trials: 1.0 to 1.5 min a corner (time around signoff sim, 2026-12-23,
+* before the three savings).
+.param tclk0 = 957.5n
 .include frontend.inc
 .param code = 1
 BD9 dg9 0 V = {code * vdd}
@@ -23,11 +27,16 @@ BDR dgr 0 V = {(1 - code) * vdd}
 XFE vinp vinn vcm vref clk tt ti en cen dg9 dgr cmp vdd 0 ladse_fe2
 VBRK brk 0 PULSE(0 1 1036n 0.2n 0.2n 0.2n 0.8n 20)
 RBRK brk 0 1meg
+* the halt: |OUTP - OUTN| as a fraction of VDD (a controlled source with no load)
+BDEC bdec 0 V = abs(v(xfe.outp) - v(xfe.outn)) / v(vdd)
 * rshunt: the floating plates need a DC path at the operating point (see benches/offset.sp)
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save xfe.outp xfe.outn vdd
+save xfe.outp xfe.outn vdd bdec
+* the input sources' common mode (VREF/2 from the corner's vref)
+let vcm_in = @vsrcp[dc]
+stop when v(bdec) gt 0.75
 let lsb = 1.0 / 512
 let thr_a = 0
 let edge_b = 0
@@ -35,11 +44,13 @@ let c = 0
 while c < 2
   if c = 0
     alterparam code = 1
+    reset
     let lo = -0.004
     let hi = 0.004
     let nstep = 8
   else
     alterparam code = 0
+    reset
     let lo = thr_a - 0.002
     let hi = thr_a + 0.002
     let nstep = 7
@@ -49,26 +60,30 @@ while c < 2
   let step = 0
   while step < nstep
     let mid = (lo + hi) / 2
-    alterparam vd = $&mid
-    reset
+    let vp = vcm_in + mid / 2
+    let vn = vcm_in - mid / 2
+    alter vsrcp dc = $&vp
+    alter vsrcn dc = $&vn
     tran 5n 1060n
-    let op = -1
-    let on = -1
-    meas tran op find v(xfe.outp) at=1058n
-    meas tran on find v(xfe.outn) at=1058n
+    let last = length(time) - 1
+    let tdec = time[last]
+    let op = v(xfe.outp)[last]
+    let on = v(xfe.outn)[last]
     let half = v(vdd)[0] / 2
     set dec = -1
-    if op > half
-      if on < half
-        if on > -0.5
-          set dec = 1
+    if tdec gt 1036n
+      if op gt half
+        if on lt half
+          if on gt -0.5
+            set dec = 1
+          end
         end
       end
-    end
-    if op < half
-      if op > -0.5
-        if on > half
-          set dec = 0
+      if op lt half
+        if op gt -0.5
+          if on gt half
+            set dec = 0
+          end
         end
       end
     end

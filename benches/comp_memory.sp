@@ -32,6 +32,10 @@ Ladse comp_memory: comparator threshold after a SAR-like history, and over the 1
 * branches on a floating node) is much smaller here (32 tiles, not 2048 units).
 * CPU (time around signoff sim, 2026-12-23): 4.8 to 5.1 min a corner (8 + 5 short trials of about
 * 1.5 us, 5 long ones of 3.7 us; 254 MOS); more than the 2 min aimed at.
+* The clock starts at rising 6, the first edge the comparator sees (before it CMP_EN_N holds the
+* comparator's clock low), and vd is set with alter on the input sources (a re-parse only at a change
+* of history), as in benches/offset.sp, which says what each saves and what the early edges moved.
+.param tclk0 = 957.5n
 .include frontend.inc
 .param hist = 1
 * code bits of the P side, changed 0.2 ns after rising edges 7, 8 and 9 (rising k at tr0 + k tck)
@@ -83,6 +87,8 @@ RBRK23 brk23 0 1meg
 .control
 set num_threads=1
 save xfe.outp xfe.outn vdd
+* the input sources' common mode (VREF/2)
+let vcm_in = @vsrcp[dc]
 * VREF is 1.0 V at every corner (signoff/ladse.limits.toml)
 let lsb = 1.0 / 512
 let wrong = 0
@@ -93,6 +99,7 @@ let ph = 0
 while ph < 3
   if ph = 0
     alterparam hist = 1
+    reset
     let lo = -0.002
     let hi = 0.002
     let nstep = 8
@@ -100,6 +107,7 @@ while ph < 3
   end
   if ph = 1
     alterparam hist = 0
+    reset
     let lo = thr1a - 0.00025
     let hi = thr1a + 0.00025
     let nstep = 5
@@ -107,6 +115,7 @@ while ph < 3
   end
   if ph = 2
     alterparam hist = 1
+    reset
     let lo = thr1a - 0.00025
     let hi = thr1a + 0.00025
     let nstep = 5
@@ -121,8 +130,10 @@ while ph < 3
   let step = 0
   while step < nstep
     let mid = (lo + hi) / 2
-    alterparam vd = $&mid
-    reset
+    let vp = vcm_in + mid / 2
+    let vn = vcm_in - mid / 2
+    alter vsrcp dc = $&vp
+    alter vsrcn dc = $&vn
     let tstop = 121.625e-9 + klast * 156.25e-9
     tran 5n $&tstop
     let half = v(vdd)[0] / 2

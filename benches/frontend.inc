@@ -218,8 +218,10 @@ RINP srcp vinp 1k
 RINN srcn vinn 1k
 * Clock: 6.4 MHz, 1 ns edges, through 50 Ohm. Rising edge k of the conversion (k = 0, 1, ...) at
 * 20.5 + k x 156.25 ns (50 % points), falling edge k at 98.625 + k x 156.25 ns. The run starts in hold
-* with CLK low, as after rising edge 31 of the conversion before.
-VCLKS clks 0 PULSE(0 {vdd} 20n 1n 1n 77.125n 156.25n)
+* with CLK low, as after rising edge 31 of the conversion before. Each deck sets tclk0, where the
+* clock's first edge starts, before it includes this file: 20n runs every edge from rising 0;
+* 957.5n starts at rising 6 (the decks of a single decision, which say why).
+VCLKS clks 0 PULSE(0 {vdd} {tclk0} 1n 1n 77.125n 156.25n)
 RCLK clks clk 50
 * The logic's outputs as ladse_ctrl drives them (Ladse architecture, section 4), 0.2 ns after a rising
 * edge with 0.2 ns edges (as the d_cosim bridges of benches/ladse_logic.sp): TRK_TOP and TRK_IN high

@@ -220,6 +220,22 @@ decision from OUTP and OUTN and stops the run when neither or both are high, and
 every 0.2 ns over the decision window (0.05, 0.1 and 0.2 ns gave the same decisions). The means of
 30 samples are now within about one standard error of zero (-0.96 mV at tt, -1.61 at fast_hot).
 
+### The offset bench took 25 s of CPU a sample (aimed at 10 s)
+Symptom: benches/offset.sp of the second cut, five trials a sample, each a whole conversion front
+part (hold, 625 ns track, sampling, one decision), took about 21 to 25 s of CPU a sample at tt.
+Cause, from the time points of one trial (1172 accepted, ngspice's rusage): 37 % of those before the
+decision fell on the twelve clock edges before rising 6, which the comparator never sees (its clock,
+the NOR's output, is held low by CMP_EN_N until then); about 270 fell in the 16 ns forced window
+after the decision had been made; and each trial parsed the deck again (alterparam and reset).
+Fix: the clock starts at rising 6 (the early edges moved the held top-plate differential by 4 to
+6 uV, two mismatch samples at tt, against the bench's resolution), each trial halts once
+|OUTP - OUTN| exceeds 3/4 of VDD and reads its decision there, vd is set with alter, and the
+bisection takes four steps (2 mV final interval, 0.58 mV rms of quantisation in power on the
+sigma). 842 s of user time for the 90 samples (tt, slow_cold, fast_hot; `signoff sim
+signoff/ladse.toml offset --corner tt,slow_cold,fast_hot -j 4`, 2026-12-23): 9.4 s a sample. The
+same three savings (without the fourth) took comp_kick from about 1.0 to 1.5 min a corner to 42 s
+at tt, 0.216 LSB (0.22 in the run before).
+
 ## Whole converter: codes off by up to 3 LSB on a sine (a simulator artefact)
 Symptom: convert at tt, 8 conversions of a -1 dBFS sine: the plain code was up to 2.63 LSB from
 the held input (4.20 LSB at fast_hot), while the six static inputs were within 1 LSB; a DC input at
