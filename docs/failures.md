@@ -206,8 +206,38 @@ cross-coupled capacitor pair on the inputs.
 Symptom (comp_memory, front end as in a conversion, SAR-like history): the first LSB repeat's
 threshold after large "below" residues sits 0.18 mV under the one after "above" residues at
 fast_hot (0.023 mV at tt, 0.008 at slow_cold); the drift over the 15 repeats is below the bench's
-16 uV resolution at every corner. Cause not traced yet; the floating stage-1 tail node, which
-starts each evaluation where the last one left it, is one candidate.
+16 uV resolution at every corner.
+Cause, traced in scratch copies of the fast_hot deck (nominal, vd = 0): the top-plate differential
+just before the LSB test is +82 uV after "above" and -87 uV after "below" (169 uV apart, the whole
+shift), so charge leaves the top plates during the history. The charge into the comparator's INP
+over the history is 0.27 fC ("above") against 1.11 fC ("below"), that through the top-plate switch
+0.07 fC either way. It is gate (tunnelling) current of the stage-1 pair: the model's gate current of
+one pair device at 0.5 / 0.75 V gate to channel is 0.27 / 1.6 nA (DC, fast_hot); over a cycle about
+98 % of the charge flows after the decision, through the winner, whose drain and source sit at 0 V
+for the rest of the 78 ns half cycle with the residue (up to 0.74 V) on its gate; in reset the
+pair is off (pA). The floating tail node, the candidate named before, is not the cause.
+Attempts (each on the top-plate proxy and comp_memory at fast_hot, then the block benches):
+1. stage 1's tail switched off by the decision (a transmission gate in its clock opened by
+   NAND2 of the output inverters' nodes, 9 devices): comp_memory 0.070 mV at fast_hot, 0.0078 at
+   tt and slow_cold, sigma 0.530 / 0.466 / 0.642 LSB (tt / slow_cold / fast_hot), kick as before,
+   decision 0.1 ns later at tt. In the whole converter at slow_cold (the convert deck run by hand,
+   measured with python/ladse/measure.py) one decision went against stage 1's sign: the MSB
+   decision of the second conversion, whose XP - XN split through 5 mV 1.0 ns after the clock
+   edge (comp_noise finds the latch trigger 2.6 to 2.8 ns after it) with DP - DN at +1.3 mV and
+   the input near -0.88 V. Not kept.
+2. attempt 1 with the tail node pulled up while off: the winner's drain rose to Vg - VT, the
+   stage-2 sensing device turned on and XP sagged to 0.64 V; rejected on the proxy.
+3. once an output holds the decision (each output a NAND2 hold latch cleared when CLK falls), both
+   stages back to reset for the rest of the half cycle (21 devices): comp_memory 0.0078 mV at
+   every corner (the bench's resolution), sigma and kick as before, decision 0.1 ns later at tt.
+   In the whole converter at slow_cold (in a run of `signoff run`) the transient stopped with
+   "timestep too small" at 25.1316 us, 3 ns after falling edge 29 of the fifth conversion (an LSB
+   repeat), where the core's reset loop closes around a latch that may still be resolving; the
+   node was not found. Rerunning the deck stopped at the same time; a first version had stopped
+   the same way in comp_memory at fast_hot. Not kept.
+The comparator stays as it was; the row stays listed. Open: attempt 3 with the core reset gated
+until the latch has resolved (both output inverters past their threshold), or attempt 1 with
+stage 2's start tied to CLK1, each run through the whole converter at every corner.
 
 ### The offset bench read missing decisions as ones (review R-3)
 Symptom: the first cut's offset deck gave 30-sample means of -5.85 mV (tt) and -4.03 (fast_hot).

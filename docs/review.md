@@ -60,11 +60,11 @@ The cases held for the plan; in the project's own words:
 |---|---|---|
 | R-1 the convert miss is a simulator artefact | no deck that decides loosens step control (benches/ladse_tb.inc, shared by the whole-converter decks; xtrtol gone); every whole-converter bench counts decisions that do not resolve in their half cycle or resolve against the sign of DP - DN at the latch trigger (python/ladse/measure.py, tests/test_measure.py; rows convert_bad_decisions, static_bad_decisions, wakeup_bad_decisions, power_bad_decisions); outside CI, `make halfstep` reruns the -0.87869 V conversion at each corner with every decision step at most half as long and compares the 25 decisions; the failure note is withdrawn with its cause (Ladse design failures, whole converter) | answered: the counts are 0 at every corner; convert met (see the README) |
 | R-2 nothing checked that the repeats repeat one comparison | every whole-converter bench counts noiseless repeats that disagree with the LSB decision where the held residue exceeds 0.1 LSB (rows *_repeat_misses) | answered: 0 at every corner |
-| R-3 the offset bench measured a systematic shift | benches/offset.sp rebuilt: each trial from a hold, a whole 625 ns track, the decision read from OUTP/OUTN (a missing decision stops the run), a time point every 0.2 ns over the decision; the shift was missing decisions read as ones from the SR latch's preset (Ladse design failures, comparator) | answered: the means of 30 samples are within about one standard error of zero; the CPU time a sample (about 25 s) misses the 10 s aimed at (listed) |
+| R-3 the offset bench measured a systematic shift | benches/offset.sp rebuilt: each trial from a hold, a whole 625 ns track, the decision read from OUTP/OUTN (a missing decision stops the run), a time point every 0.2 ns over the decision; the shift was missing decisions read as ones from the SR latch's preset (Ladse design failures, comparator) | answered: the means of 30 samples are within about one standard error of zero; 9.4 s of CPU a sample (the clock from rising 6, each trial halted at its decision, four bisection steps; Ladse design failures, comparator) |
 | R-4 the tail kick becomes a code-dependent threshold | drivers with Rp = Rn in each group (ladse_drv); comp_kick: the threshold at the MSB test code against its reverse, nominal, every corner (row comp_kick, at most 0.1 LSB) | not met: 0.17 to 0.28 LSB with the comparator that meets the noise window; three attempts recorded (Ladse design failures); listed |
 | R-5 the noise estimate was biased low | comp_noise integrates to the latch trigger (late step as the pair's current), adds the reset kT/C and stage 2, measures the attenuation (0.954 to 0.959) | answered |
 | R-6 the comparator lay outside the window | ladse_comp resized (pair 1u/6u, stage 2's sensing devices 0.4u/0.5u); six sizings recorded (Ladse design failures, comparator) | met at every corner (comp_sigma_low, comp_sigma_high); not met over temperature at each process (listed) |
-| R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.18 mV), listed |
+| R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.18 mV): traced to the input pair's gate current after the decision; three attempts recorded (Ladse design failures, comparator), none kept; listed |
 | R-8 the wake-up row could not see a wrong first decision near a threshold | benches/wakeup.sp: codes 895 (next to the +384 LSB threshold) and 512 (next to 0 V), each first code after a power-down release against the next conversion of the same input | answered: wakeup met at every corner |
 | R-9 the rshunt comment was 1000 times off | the comment in benches/ladse_tb.inc counts each capacitor unit's inner node (about 1 GOhm a top plate, a 1 mV common-mode fall a conversion); benches/offset.sp likewise for its 16 tiles | answered |
 | R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | not met: 173 CPU-minutes (CI run on fb27d23, 1542 s on 8 cores) against 150; listed |
