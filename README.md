@@ -63,7 +63,7 @@ drivers take the code bits from the logic's pins, the N side's through one kit i
 The table is written by `python3 -m ladse.results` from the sign-off's report; it is not typed.
 
 <!-- results:begin -->
-Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit fb27d23, 2026-12-23, in a clean clone with an empty HOME, 1542 s on 8 cores, 173 CPU-minutes; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
+Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit e8f2f9d, 2026-12-23, in a clean clone with an empty HOME, 1737 s on 8 cores, 164 CPU-minutes; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
@@ -71,7 +71,7 @@ Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on comm
 | noise | there is no [[bench]] named model yet | not built yet |
 | noise_gain | there is no [[bench]] named model yet | not built yet |
 | sndr | there is no [[bench]] named sndr yet | not built yet |
-| offset | 6.119124 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.4138 to 6.1191, 1 outside | not met |
+| offset | 6.19974 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.4675 to 6.1997, 1 outside | not met |
 | pd_current | 49.867 nA (at most 100) at tt | met |
 | wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
 | power | 12.9612 uW (at most 30) at tt | met |
@@ -102,21 +102,25 @@ Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on comm
 | comp_wrong_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | comp_kick | 0.28 LSB (at most 0.1) at fast_hot; 3 values from 0.168 to 0.28, 3 outside | not met |
 
-Offset bench, each corner's samples (schematic): fast_hot mean -1.57 mV, rms 6.22 mV (30 samples); slow_cold mean -0.67 mV, rms 4.44 mV (30 samples); tt mean -0.87 mV, rms 4.43 mV (30 samples).
+Offset bench, each corner's samples (schematic): fast_hot mean -1.67 mV, rms 6.32 mV (30 samples); slow_cold mean -0.67 mV, rms 4.55 mV (30 samples); tt mean -0.80 mV, rms 4.46 mV (30 samples).
 <!-- results:end -->
 
 In the same run: 56 unit tests passed; the fault check planted
-tests/faults/precharge_width_slip.patch and comp_sigma_low failed, as it must (43 s). The whole
+tests/faults/precharge_width_slip.patch and comp_sigma_low failed, as it must (42 s). The whole
 converter's figures behind the rows: convert 0.61 / 0.52 / 0.45 LSB (tt / slow_cold / fast_hot),
 static 0 / 0 / 1 LSB, wake-up 0 LSB at every corner, every decision and repeat count 0, power
 12.96 uW at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it
-the logic's leakage). Offset on the schematic, front end as in a conversion: sigma 4.41 / 4.47 /
-6.12 mV (tt / slow_cold / fast_hot). CI took 1542 s on 8 cores (against a 30-minute target: met)
-and 173 CPU-minutes (user and system time of the whole `.ci/run`, measured with `time` on a quiet
-machine; the issue's bound of 150 CPU-minutes is not met, listed): the whole-converter transients
-(convert 35, static 29, wakeup 20, power 7 minutes of run time summed over corners in the run
-before) and the offset bench's 90 samples (38) dominate. signoff/pending gives the reason for every
-row that is not met or not built.
+the logic's leakage). Offset on the schematic, front end as in a conversion: sigma 4.47 / 4.58 /
+6.20 mV (tt / slow_cold / fast_hot), with a 2 mV bisection interval whose quantisation (0.58 mV
+rms) is in those figures (4.41 / 4.47 / 6.12 with 1 mV in the run before). CI took 1737 s on 8
+cores (against a 30-minute target: met) and 164 CPU-minutes (user and system time of the whole
+`.ci/run`, measured with `time`, nothing else running; the issue's bound of 150 CPU-minutes is not
+met, listed; two earlier runs of the same circuits with the slower offset, kick and memory decks
+measured 173 and 148). Run time
+of the benches, summed over corners and samples (each run folder's file times, single-threaded
+runs): convert 48.4, static 37.1, wakeup 30.4, comp_memory 15.7, offset 14.5 (9.7 s a sample, 38 in
+the run before), power 11.0, comp_kick 2.4, comp_noise 2.4, pd 0.7 minutes. signoff/pending gives
+the reason for every row that is not met or not built.
 
 Recorded outside CI (schematic; each with the command that made it, all on 2026-12-23 with the
 circuits of this cut unless a row says otherwise):
