@@ -17,8 +17,8 @@ Ladse comp_kick: comparator threshold at the MSB test code against its reverse (
 * (31 uV). A threshold of B outside its window prints kick_lsb at the window's edge (>= 1.02 LSB).
 * The clock starts at rising 6, each trial halts at its decision and vd is set with alter, as in
 * benches/offset.sp (which says why and what each saves).
-* CPU: about 4-5 s a trial, 15 trials: 1.0 to 1.5 min a corner (time around signoff sim, 2026-12-23,
-* before the three savings).
+* CPU (time around signoff sim, 2026-12-23): about 4-5 s a trial, 15 trials, 1.0 to 1.5 min a corner
+* before the three savings; 42 s at tt after them.
 .param tclk0 = 957.5n
 .include frontend.inc
 .param code = 1

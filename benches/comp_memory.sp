@@ -31,7 +31,8 @@ Ladse comp_memory: comparator threshold after a SAR-like history, and over the 1
 * The lumped arrays' numerical top-plate drift (Ladse design failures, ladse_cdac: stiff 55 mOhm
 * branches on a floating node) is much smaller here (32 tiles, not 2048 units).
 * CPU (time around signoff sim, 2026-12-23): 4.8 to 5.1 min a corner (8 + 5 short trials of about
-* 1.5 us, 5 long ones of 3.7 us; 254 MOS); more than the 2 min aimed at.
+* 1.5 us, 5 long ones of 3.7 us; 254 MOS); more than the 2 min aimed at. With the two savings below,
+* 5.3 min at tt against 5.9 in a run just before (same figures).
 * The clock starts at rising 6, the first edge the comparator sees (before it CMP_EN_N holds the
 * comparator's clock low), and vd is set with alter on the input sources (a re-parse only at a change
 * of history), as in benches/offset.sp, which says what each saves and what the early edges moved.

@@ -216,7 +216,8 @@ one pair device at 0.5 / 0.75 V gate to channel is 0.27 / 1.6 nA (DC, fast_hot);
 98 % of the charge flows after the decision, through the winner, whose drain and source sit at 0 V
 for the rest of the 78 ns half cycle with the residue (up to 0.74 V) on its gate; in reset the
 pair is off (pA). The floating tail node, the candidate named before, is not the cause.
-Attempts (each on the top-plate proxy and comp_memory at fast_hot, then the block benches):
+Attempts (schematic; each on the top-plate proxy and comp_memory at fast_hot, then the block
+benches, `signoff sim signoff/ladse.toml BENCH --corner C` in a helper's clone, 2026-12-23):
 1. stage 1's tail switched off by the decision (a transmission gate in its clock opened by
    NAND2 of the output inverters' nodes, 9 devices): comp_memory 0.070 mV at fast_hot, 0.0078 at
    tt and slow_cold, sigma 0.530 / 0.466 / 0.642 LSB (tt / slow_cold / fast_hot), kick as before,
