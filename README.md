@@ -116,7 +116,8 @@ rms) is in those figures (4.41 / 4.47 / 6.12 with 1 mV in the run before). CI to
 cores (against a 30-minute target: met) and 164 CPU-minutes (user and system time of the whole
 `.ci/run`, measured with `time`, nothing else running; the issue's bound of 150 CPU-minutes is not
 met, listed; two earlier runs of the same circuits with the slower offset, kick and memory decks
-measured 173 and 148). Run time of the benches, summed over corners and samples (each run folder's
+measured 173 and 148, and a later run on commit 8baa91e, which changes comments only, 149 CPU-minutes
+in 1593 s). Run time of the benches, summed over corners and samples (each run folder's
 file times, single-threaded runs): convert 48.4, static 37.1, wakeup 30.4, comp_memory 15.7, offset 14.5 (9.7 s a sample, 38 in
 the run before), power 11.0, comp_kick 2.4, comp_noise 2.4, pd 0.7 minutes. signoff/pending gives
 the reason for every row that is not met or not built.
