@@ -29,10 +29,6 @@ XCB1 CT CB cap_cmim w=8u l=8u
 XCB2 CT CB cap_cmim w=8u l=8u
 XCB3 CT CB cap_cmim w=8u l=8u
 XCB4 CT CB cap_cmim w=8u l=8u
-* estimated wiring and MIM bottom-plate parasitics until drawn
-XCPB CB VSS cparasitic c=15f
-XCPT CT VSS cparasitic c=4f
-XCPG VG VSS cparasitic c=4f
 * --- TRK inverter: TRKB high in hold (MN_PD on, MP_PD off) -------------------------------------
 * drives MN_PD and MP_PD gates (about 2 fF): minimum inverter, PMOS 2x for balanced edges
 XMP_INV  TRKB TRK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1

@@ -46,8 +46,6 @@ XM1  DN  INP S   VSS sg13_lv_nmos w=1u l=6u ng=1          $ pair: 6 um2 -> 2.2 m
 XM2  DP  INN S   VSS sg13_lv_nmos w=1u l=6u ng=1          $ same; Vgs ~0.49 V, gm/Id 5 to 10 over corners; drain ~0.7 fF of C_D
 XMR1 DN  CLKD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ precharge: minimum drain on C_D; sinks the pair's channel charge while CLKD is late
 XMR2 DP  CLKD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ same
-XCW1 DP VSS cparasitic c=0.3f                             $ estimated wiring
-XCW2 DN VSS cparasitic c=0.3f
 .ends
 
 * Stage 2 of ladse_comp: latch with a clocked PMOS tail; MR3/MR4 (gates on DP/DN) hold XP/XN low in reset
@@ -62,6 +60,4 @@ XMN3 XN  XP  VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1      $ latch NMOS
 XMN4 XP  XN  VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1      $ same
 XMR3 XN  DP  VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1      $ D-sensing device: 0.2 um2 (12 mV pair offset, / A1 ~6) against its ~2 fF on D (noise)
 XMR4 XP  DN  VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1      $ same
-XCW3 XP VSS cparasitic c=0.5f                             $ estimated wiring
-XCW4 XN VSS cparasitic c=0.5f
 .ends
