@@ -1,9 +1,11 @@
 # Ladse: build from source, run the main job, run the tests (see README).
 PY       ?= python3
 IVERILOG ?= iverilog
+# Python with the klayout module (the machine's, for the kit's PCells)
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
+.PHONY: all rtl layout layout-png check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
 
 all: rtl
 
@@ -26,16 +28,27 @@ $(BUILD)/ladse_ctrl.vvp: rtl/ladse_ctrl_cosim.sv rtl/ladse_ctrl.sv rtl/ladse_cg.
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $^
 
+# The drawn front end (ladse_comp, ladse_bootsw) from the kit's PCells: GDS in build/, never committed.
+layout:
+	$(PYTHON_EXE) layout/ladse_fe.py --out $(BUILD)/layout
+
+# The layout pictures of the datasheet (docs/ladse_comp.png, docs/ladse_bootsw.png), made by the
+# same script and committed.
+layout-png:
+	$(PYTHON_EXE) layout/ladse_fe.py --out $(BUILD)/layout --png docs
+
 # Unit tests of the table, the ideal SAR, the generators and every measurement.
 test: rtl check-table
 	$(PY) -m pytest -q tests
 
 # The main job: the whole converter converting a -1 dBFS sine at the typical corner.
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/ladse.toml convert --corner tt
 
-# The sign-off: every bench at every corner of the limits; only SIGNOFF PASS is signed off.
-signoff: rtl
+# The sign-off: the drawn front end (DRC, LVS, its offset row on the extracted netlists), then every
+# bench of the converter at every corner of the limits; only SIGNOFF PASS is signed off.
+signoff: rtl layout
+	signoff run signoff/ladse_fe.toml
 	signoff run signoff/ladse.toml
 
 # Outside CI (results recorded in the README): one conversion a corner rerun with every step in the
