@@ -4,7 +4,7 @@ import pytest
 
 from ladse import results
 
-REPORT = {"verdict": "OPEN", "checks": {"spec": {"items": [
+REPORT = {"verdict": "OPEN", "name": "ladse", "checks": {"spec": {"items": [
     {"name": "convert_tt", "status": "pass", "text": "0.9 LSB (at most 2) at tt"},
     {"name": "noise", "status": "fail", "text": "there is no [[bench]] named model yet"},
     {"name": "offset", "status": "fail", "text": "6.9 mV (at most 5) at tt"}]}}}
@@ -15,7 +15,7 @@ def test_table_states():
     assert "| convert_tt | 0.9 LSB (at most 2) at tt | met |" in t
     assert "| noise | there is no [[bench]] named model yet | not built yet |" in t
     assert "| offset | 6.9 mV (at most 5) at tt | not met |" in t
-    assert "run X" in t
+    assert "run X" in t and "Configuration ladse" in t
 
 
 def test_splice_and_missing_marker():
@@ -45,7 +45,7 @@ def test_offset_stats_known_answer(tmp_path):
     st = results.offset_stats(str(tmp_path))
     assert st["tt"] == (2, pytest.approx(1.0), pytest.approx(5 ** 0.5))
     assert st["fast_hot"] == (1, pytest.approx(4.0), pytest.approx(4.0))
-    assert "tt mean +1.00 mV, rms 2.24 mV (2 samples)" in results.offset_line(st)
+    assert "tt mean +1.00 mV, rms 2.24 mV (2 samples)" in results.offset_line("ladse_fe", st)
 
 
 def test_offset_stats_garbled_or_missing_fails(tmp_path):
@@ -54,3 +54,19 @@ def test_offset_stats_garbled_or_missing_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, "offset: no valid decision\n")
     with pytest.raises(ValueError):
         results.offset_stats(str(tmp_path))
+
+
+def test_values_side_by_side(tmp_path):
+    old = tmp_path / "old.csv"
+    old.write_text("# run A (schematic)\nrow,where,value,unit,netlist\n"
+                   "offset,tt,4.4675,mV,schematic\n")
+    new = tmp_path / "new.csv"
+    new.write_text("row,where,value,unit,netlist\noffset,tt,4.9,mV,extracted\n"
+                   "offset,fast_hot,6.1,mV,extracted\n")
+    t = results.side_by_side(results.read_values(str(old)), [("ladse_fe", results.read_values(str(new)))])
+    assert "| ladse_fe | offset | tt | 4.468 mV | 4.9 mV | extracted |" in t
+    assert "| ladse_fe | offset | fast_hot | - | 6.1 mV | extracted |" in t
+    bad = tmp_path / "bad.csv"
+    bad.write_text("a,b\n1,2\n")
+    with pytest.raises(ValueError):
+        results.read_values(str(bad))

@@ -1,14 +1,16 @@
-"""Write the README's table of results from a signoff report (build/signoff/ladse/report.json).
+"""Write the README's tables of results from signoff's reports (build/signoff/NAME/report.json).
 
-Each row of the sign-off configuration gets signoff's own words for its figure, its state, and
-the source of the figure: every transistor figure of this cut is from the schematic (no block is
-drawn yet), and rows whose bench is not built say so. The table names the run that made it.
-Below the table it prints, for the offset row, each corner's mean and rms over its samples beside
-the sigma that the row judges, read from each sample's run log (spec/offset/CORNER_sample_N/run.log
-beside the report).
-Usage: python3 -m ladse.results REPORT README RUN-NAME
+Each row of each sign-off configuration gets signoff's own words for its figure and its state;
+rows whose bench is not built say so. The table names the run that made it. Then a table of each
+row at each corner from the reports' spec/values.csv, with the netlist that signoff says it
+simulated, beside the same row and corner of a schematic run (a committed copy of that run's
+values.csv, whose first line names the run). Below, for each offset row, each corner's mean and rms
+over its samples beside the sigma that the row judges, read from each sample's run log
+(spec/offset/CORNER_sample_N/run.log beside the report).
+Usage: python3 -m ladse.results README RUN-NAME SCHEMATIC-CSV REPORT [REPORT ...]
 """
 
+import csv
 import glob
 import json
 import math
@@ -25,8 +27,8 @@ def table(report, run):
         items = report["checks"]["spec"]["items"]
     except (KeyError, TypeError) as e:
         raise ValueError("the report has no spec items") from e
-    lines = [f"Made by {run}; verdict {report.get('verdict', '?')}. Every transistor figure is from "
-             "the schematic (no block is drawn yet).", "",
+    name = report.get("name", "?")
+    lines = [f"Configuration {name}, made by {run}; verdict {report.get('verdict', '?')}.", "",
              "| Row | Result (signoff's words) | State |", "|---|---|---|"]
     for it in items:
         text = str(it.get("text", "")).replace("|", "/")
@@ -35,6 +37,40 @@ def table(report, run):
         else:
             state = STATE.get(it.get("status"), str(it.get("status")))
         lines.append(f"| {it['name']} | {text} | {state} |")
+    return "\n".join(lines)
+
+
+def read_values(path):
+    """{(row, where): (value, unit, netlist)} of a signoff values.csv; lines starting with # are
+    comments. A file without the columns row, where, value, unit, netlist is an error."""
+    with open(path, newline="") as f:
+        rows = [line for line in f if not line.startswith("#")]
+    out = {}
+    reader = csv.DictReader(rows)
+    if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+        raise ValueError(f"{path}: not a signoff values.csv")
+    for r in reader:
+        out[(r["row"], r["where"])] = (r["value"], r["unit"], r["netlist"])
+    return out
+
+
+def fmt(value):
+    try:
+        return f"{float(value):.4g}"
+    except ValueError:
+        return value
+
+
+def side_by_side(schematic, runs):
+    """each (configuration, values) of this run beside the schematic run's value of that row and
+    corner ('-' where the schematic run has none)"""
+    lines = ["| Configuration | Row | Corner | Schematic run | This run | Netlist (this run) |",
+             "|---|---|---|---|---|---|"]
+    for name, values in runs:
+        for (row, where), (value, unit, netlist) in values.items():
+            old = schematic.get((row, where))
+            was = f"{fmt(old[0])} {old[1]}".strip() if old else "-"
+            lines.append(f"| {name} | {row} | {where} | {was} | {fmt(value)} {unit} | {netlist} |")
     return "\n".join(lines)
 
 
@@ -55,8 +91,8 @@ def offset_stats(folder):
             for c, v in sorted(found.items())}
 
 
-def offset_line(stats):
-    return ("Offset bench, each corner's samples (schematic): " + "; ".join(
+def offset_line(name, stats):
+    return (f"Offset bench of {name}, each corner's samples: " + "; ".join(
         f"{c} mean {m:+.2f} mV, rms {r:.2f} mV ({n} samples)" for c, (n, m, r) in stats.items()) + ".")
 
 
@@ -69,16 +105,28 @@ def splice(readme, body):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
+    if len(argv) < 4:
         print(__doc__.splitlines()[-1], file=sys.stderr)
         return 2
-    report_path, readme_path, run = argv
+    readme_path, run, schematic_path = argv[:3]
     try:
-        with open(report_path) as f:
-            report = json.load(f)
+        with open(schematic_path) as f:
+            first = f.readline().strip()
+        schematic = read_values(schematic_path)
+        tables, runs, offsets = [], [], []
+        for report_path in argv[3:]:
+            with open(report_path) as f:
+                report = json.load(f)
+            folder = os.path.dirname(report_path)
+            name = report.get("name", "?")
+            tables.append(table(report, run))
+            runs.append((name, read_values(os.path.join(folder, "spec", "values.csv"))))
+            offsets.append(offset_line(name, offset_stats(folder)))
         with open(readme_path) as f:
             readme = f.read()
-        body = table(report, run) + "\n\n" + offset_line(offset_stats(os.path.dirname(report_path)))
+        body = "\n\n".join(tables + [
+            f"Each row at each corner, this run beside the schematic run ({first.lstrip('# ')}):",
+            side_by_side(schematic, runs)] + offsets)
         out = splice(readme, body)
     except (OSError, ValueError) as e:
         print(f"results: {e}", file=sys.stderr)
