@@ -93,9 +93,212 @@ def draw_comp(ly):
 
 
 # ---- ladse_bootsw -------------------------------------------------------------------------------
+# Floor plan (x to the right, y up), one row of devices over a routing channel, the caps above:
+#   caps    : CTN (TN-VSS) at the left, then the four boot units in a row (CB the merged Metal5
+#             plate, CT their merged TopMetal1 plates), CT taken down at the right end
+#   row     : NMOS logic | VDD-well PMOS + tap | bootstrap NMOS and the main switch | CT-well PMOS
+#   channel : one Metal2 track a net (nets share a track where their spans do not overlap);
+#             sources and drains come down on Metal1, gates from a pad above the device on Metal3
+#   rails   : VDD on Metal2, VSS on Metal1 over a substrate tap strip, both across the cell, so
+#             copies abut in a row; VIN leaves at the left end, VOUT at the right end, both on Metal2
+# Every device's active area starts at y = 0; the channel lies below, the caps above.
+BS_ROW = [  # name, kind, w, l, ng, nets of the Metal1 strips left to right, gate net, gap before
+    ("MN_DS", "nmos", "0.15u", "4u", 1, ("VSS", "NS"), "VDD", 0.0),
+    ("MN_NA", "nmos", "0.3u", "0.13u", 1, ("VSS", "TRKD"), "TD", 0.6),
+    ("MN_INV", "nmos", "0.3u", "0.13u", 1, ("VSS", "TRKB"), "TRK", 0.6),
+    ("MN_DA", "nmos", "0.15u", "0.13u", 1, ("NS", "TN"), "TRK", 0.6),
+    ("MN_DB", "nmos", "0.15u", "0.13u", 1, ("VSS", "TD"), "TN", 0.6),
+    ("MP_DB", "pmos", "0.3u", "0.13u", 1, ("TD", "VDD"), "TN", 1.05),    # TN and VSS of CTN go down
+    ("MP_DA", "pmos", "0.15u", "0.13u", 1, ("TN", "VDD"), "TRK", 0.6),   # in the gap before MP_DB
+    ("MP_NA", "pmos", "0.15u", "0.5u", 1, ("TRKD", "VDD"), "TD", 0.6),
+    ("MP_INV", "pmos", "0.6u", "0.13u", 1, ("TRKB", "VDD"), "TRK", 0.6),
+    ("MP_PD", "pmos", "0.3u", "0.13u", 1, ("VDD", "PD"), "TRKB", 0.6),
+    ("MP_G3", "pmos", "0.5u", "0.13u", 1, ("VDD", "G3"), "TRK", 0.6),
+    ("TAP_VDD", "ntap1", "1u", "1u", 0, ("VDD",), None, 0.6),
+    ("MN_KICK", "nmos", "0.15u", "0.5u", 1, ("G3", "CB"), "TRK", 0.95),
+    ("MN_G3", "nmos", "0.5u", "0.13u", 1, ("G3", "CB"), "VG", 0.9),     # CB goes up in this gap
+    ("MN_CB", "nmos", "2u", "0.13u", 1, ("VSS", "CB"), "TRKD", 0.6),
+    ("MN_BIN", "nmos", "1u", "0.13u", 1, ("CB", "VIN"), "VG", 0.6),
+    ("MN_SW", "nmos", "4u", "0.13u", 2, ("VIN", "VOUT", "VIN"), "VG", 0.6),
+    ("MN_PROT", "nmos", "4u", "0.13u", 2, ("PD", "VG", "PD"), "VDD", 0.6),
+    ("MN_PD", "nmos", "1u", "0.13u", 1, ("PD", "VSS"), "TRKB", 0.6),
+    ("MP_TOP", "pmos", "2u", "0.13u", 1, ("VG", "CT"), "G3", 0.95),
+    ("MP_CT", "pmos", "0.5u", "0.13u", 1, ("CT", "VDD"), "VG", 0.6),
+    ("TAP_CT", "ntap1", "1u", "1u", 0, ("CT",), None, 0.6),
+]
+BS_WELLS = {"VDD": ("MP_DB", "TAP_VDD"), "CT": ("MP_TOP", "TAP_CT")}  # NWell from .. to
+BS_WIDE = {"VIN": 0.8, "VOUT": 0.8, "VG": 0.4}  # Metal2 track widths; others 0.3
+BS_PITCH = 0.25  # Metal2 space between tracks (0.24 beside a wide one)
+
+
+def _bs_via(d, x, y, lo, hi, pad=0.4):
+    """one cut a level from metal lo up to metal hi at (x, y), square pads between (Metal1..Metal5)"""
+    names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    i, j = names.index(lo), names.index(hi)
+    for k in range(i, j):
+        d.box(cuts[names[k]], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for k in range(i + 1, j):  # inner pads: 0.4 x 0.4 meets every metal's minimum area
+        d.box(names[k], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
 def draw_bootsw(ly):
     """ladse_bootsw: ports VIN VOUT VG TRK VDD VSS (circuits/ladse_bootsw.sp)"""
     d = Drawer(ly, "ladse_bootsw")
+    x = 0.6                      # first device
+    # -- the row ---------------------------------------------------------------------------------
+    terms = []                   # (net, x, 'm1' or 'm3', top y): a drop to the channel
+    insts, gate_x, top = {}, {}, 0.0
+    for name, kind, w, l, ng, nets, gnet, gap in BS_ROW:
+        x += gap
+        if kind == "ntap1":
+            inst = d.dev("ntap1", x, 0, w=w, l=l)
+        else:
+            inst = d.dev(kind, x, 0, w=w, l=l, ng=str(ng))
+        insts[name] = inst
+        act = d.shapes_of(inst, "Activ")
+        m1 = d.shapes_of(inst, "Metal1")
+        x = max(b[2] for b in act)
+        if kind == "ntap1":
+            b = m1[0]
+            terms.append((nets[0], (b[0] + b[2]) / 2, "m1", b[1]))
+            continue
+        strips = sorted({(round(b[0], 3), round(b[2], 3)): b for b in m1}.values())
+        assert len(strips) == len(nets), name
+        for (sx1, sy1, sx2, sy2), net in zip(strips, nets):
+            terms.append((net, (sx1 + sx2) / 2, "m1", sy1))
+        # gate fingers joined in a poly pad above the device, contacted, and up to Metal2
+        t = max([b[3] for b in act] + [b[3] for b in m1])
+        gates = d.shapes_of(inst, "GatPoly")
+        gx = (gates[0][0] + gates[-1][2]) / 2
+        yc = t + 0.345           # Metal1 pad 0.19 above the strips (M1.b 0.18)
+        for g in gates:
+            d.box("GatPoly", g[0], g[3] - 0.01, g[2], yc)
+        d.box("GatPoly", min(gates[0][0], gx - 0.15), yc - 0.15, max(gates[-1][2], gx + 0.15),
+              yc + 0.15)
+        d.box("Cont", gx - 0.08, yc - 0.08, gx + 0.08, yc + 0.08)
+        d.box("Metal1", gx - 0.155, yc - 0.155, gx + 0.155, yc + 0.155)
+        _bs_via(d, gx, yc, "Metal1", "Metal3")
+        gate_x[name] = gx
+        terms.append((gnet, gx, "m3", yc))
+        top = max(top, yc + 0.2)
+    x_row_end = x
+    # CTN lies over the row (Metal5/TopMetal1 only), its TN and VSS drops in the gap before MP_DB
+    x_tn = gate_x["MN_DB"] + 0.45
+    x_vss_c = x_tn + 0.9
+    xs = x_vss_c + 0.3           # CTN's MIM lower left x
+    assert x_vss_c + 0.41 <= gate_x["MP_DB"]
+    # -- NWells: one for the VDD PMOS, one tied to CT (MP_TOP, MP_CT rise to VIN+VDD) -------------
+    for net, (a, b) in BS_WELLS.items():
+        names = [r[0] for r in BS_ROW]
+        boxes = []
+        for r in BS_ROW[names.index(a):names.index(b) + 1]:
+            boxes += d.shapes_of(insts[r[0]], "NWell")
+        boxes = [bx for bx in boxes if bx[2] - bx[0] > 0.1]
+        d.box("NWell", min(bx[0] for bx in boxes), min(bx[1] for bx in boxes),
+              max(bx[2] for bx in boxes), max(bx[3] for bx in boxes))
+        # one pSD over the group's PMOS: the PCells' own pSD come 0.24 apart (pSD.b 0.31)
+        sd = [bx for r in BS_ROW[names.index(a):names.index(b)] for bx in
+              d.shapes_of(insts[r[0]], "pSD")]
+        d.box("pSD", min(bx[0] for bx in sd), min(bx[1] for bx in sd),
+              max(bx[2] for bx in sd), max(bx[3] for bx in sd))
+    # -- cap row geometry (x), so that the drops from the caps are known before the channel ------
+    cx0 = 1.0                               # boot units from the left end
+    plate_r = cx0 + 3 * 8.6 + 8.0 + 0.6     # right edge of the Metal5 plate (CB)
+    x_ct = max(plate_r + 0.24 + 0.31, x_row_end + 0.6)   # CT island and drop, right of the row
+    g = [r[0] for r in BS_ROW].index("MN_G3")
+    kick = d.shapes_of(insts["MN_KICK"], "Activ")
+    x_cb = max(b[2] for b in kick) + BS_ROW[g][7] / 2    # CB drop in the gap before MN_G3
+    terms += [("TN", x_tn, "m3", None), ("VSS", x_vss_c, "m3", None),
+              ("CB", x_cb, "m3", None), ("CT", x_ct, "m3", None)]
+    # -- channel: pack the nets on Metal2 tracks below the row -----------------------------------
+    span = {}
+    for net, tx, kind, _ in terms:
+        if net in ("VDD", "VSS"):
+            continue
+        lo, hi = span.get(net, (tx, tx))
+        span[net] = (min(lo, tx), max(hi, tx))
+    x_cell = x_ct + 0.31 + 0.42 + 0.85      # TopMetal1 0.85 from the next copy's (TM1.b 1.64)
+    span["VIN"] = (0.4, span["VIN"][1])      # ports: VIN at the left end, VOUT at the right end
+    span["VOUT"] = (span["VOUT"][0], x_cell - 0.4)
+    tracks = []                              # [ [right end, width, [nets]] ]
+    for net in sorted(span, key=lambda n: (n not in BS_WIDE, span[n][0])):
+        lo, hi = span[net]
+        wid = BS_WIDE.get(net, 0.3)
+        for tr in tracks:
+            if tr[0] + 0.8 < lo and net not in BS_WIDE and not set(tr[2]) & set(BS_WIDE):
+                tr[0], tr[1], tr[2] = hi, max(tr[1], wid), tr[2] + [net]
+                break
+        else:
+            tracks.append([hi, wid, [net]])
+    ty, y = {}, -0.35
+    for _, wid, nets in tracks:
+        y -= BS_PITCH + wid / 2
+        for net in nets:
+            ty[net] = (y, BS_WIDE.get(net, 0.3))
+        y -= wid / 2
+    y_vdd = y - BS_PITCH - 0.4               # VDD rail, Metal2 0.8
+    y_vss = y_vdd - 0.145 - 0.25 - 0.45      # VSS rail, Metal1 0.9 over the tap strip
+    for net, (yt, wid) in ty.items():
+        lo, hi = span[net]
+        d.box("Metal2", lo - 0.15, yt - wid / 2, hi + 0.15, yt + wid / 2)
+    d.box("Metal2", 0, y_vdd - 0.4, x_cell, y_vdd + 0.4)
+    d.box("Metal1", 0, y_vss - 0.45, x_cell, y_vss + 0.45)
+    d.dev("ptap1", 0.4, y_vss - 0.39, w="%.2fu" % (x_cell - 0.8), l="0.78u")
+    # -- drops from the row to the channel -------------------------------------------------------
+    for net, tx, kind, ytop in terms:
+        if ytop is None:
+            continue
+        yt = {"VDD": y_vdd, "VSS": y_vss}.get(net, ty.get(net, (0, 0))[0])
+        if kind == "m1":
+            d.box("Metal1", tx - 0.105, yt - 0.145, tx + 0.105, ytop + 0.1)
+            if net != "VSS":
+                _bs_via(d, tx, yt, "Metal1", "Metal2")
+        else:
+            d.box("Metal3", tx - 0.1, yt - 0.145, tx + 0.1, ytop + 0.145)
+            _bs_via(d, tx, yt, "Metal1" if net == "VSS" else "Metal2", "Metal3")
+    # -- boot capacitor: four 8u x 8u units, merged plates ---------------------------------------
+    ym = top + 0.5 + 0.6                    # MIM bottom; its Metal5 plate 0.5 above the gate pads
+    for i in range(4):
+        d.dev("cmim", cx0 + 8.6 * i, ym, w="8u", l="8u")
+    d.box("TopMetal1", cx0 + 0.22, ym + 0.22, cx0 + 3 * 8.6 + 7.78, ym + 7.78)
+    # CB: from the plate's lower margin down in the gap before MN_G3
+    _bs_via(d, x_cb, ym - 0.3, "Metal3", "Metal5")
+    d.box("Metal3", x_cb - 0.1, ty["CB"][0] - 0.145, x_cb + 0.1, ym - 0.3 + 0.145)
+    _bs_via(d, x_cb, ty["CB"][0], "Metal2", "Metal3")
+    # CT: the top plate stretched right over an island of Metal5 beyond the plate, down to Metal3
+    yi = ym + 1.0                # low on the plate: a short drop
+    d.box("Metal5", x_ct - 0.31, yi - 0.31, x_ct + 0.31, yi + 0.31)
+    d.box("TopVia1", x_ct - 0.21, yi - 0.21, x_ct + 0.21, yi + 0.21)
+    d.box("TopMetal1", cx0 + 3 * 8.6 + 7.0, yi - 0.82, x_ct + 0.63, yi + 0.82)
+    _bs_via(d, x_ct, yi, "Metal3", "Metal5")
+    d.box("Metal3", x_ct - 0.1, ty["CT"][0] - 0.145, x_ct + 0.1, yi + 0.145)
+    _bs_via(d, x_ct, ty["CT"][0], "Metal2", "Metal3")
+    # -- CTN (TN on TopMetal1, VSS on its Metal5 plate), left of the boot units ------------------
+    ys = ym - 2.85               # TopMetal1 1.64 below the boot units' (TM1.b)
+    # 1.145u, not the schematic's 1.14u: 1.14u x 1.14u is 1.2996 um2, under MIM.f's 1.30 um2 (LVS
+    # takes the 0.4% in w and l)
+    d.dev("cmim", xs, ys, w="1.145u", l="1.145u")
+    yn = ys + 0.57
+    d.box("Metal5", x_tn - 0.31, yn - 0.31, x_tn + 0.31, yn + 0.31)
+    d.box("TopVia1", x_tn - 0.21, yn - 0.21, x_tn + 0.21, yn + 0.21)
+    d.box("TopMetal1", x_tn - 0.63, yn - 0.82, xs + 1.2, yn + 0.82)
+    _bs_via(d, x_tn, yn, "Metal3", "Metal5")
+    d.box("Metal3", x_tn - 0.1, ty["TN"][0] - 0.145, x_tn + 0.1, yn + 0.145)
+    _bs_via(d, x_tn, ty["TN"][0], "Metal2", "Metal3")
+    _bs_via(d, x_vss_c, ys, "Metal3", "Metal5")
+    d.box("Metal3", x_vss_c - 0.1, y_vss - 0.145, x_vss_c + 0.1, ys + 0.145)
+    _bs_via(d, x_vss_c, y_vss, "Metal1", "Metal3")
+    # -- ports -----------------------------------------------------------------------------------
+    d.label("Metal2", "VIN", 0.6, ty["VIN"][0])
+    d.label("Metal2", "VOUT", x_cell - 0.6, ty["VOUT"][0])
+    d.label("Metal2", "VG", span["VG"][0], ty["VG"][0])
+    d.label("Metal2", "TRK", span["TRK"][0], ty["TRK"][0])
+    d.label("Metal2", "VDD", 0.5, y_vdd)
+    d.label("Metal1", "VSS", 0.5, y_vss)
+    d.cell.transform(pya.Trans(0, dbu(-(y_vss - 0.45))))   # lower left corner at (0, 0)
+    print("ladse_bootsw: %.2f x %.2f um, %d tracks" % (x_cell, ym + 8.6 - (y_vss - 0.45),
+                                                       len(tracks)))
     return d.cell
 
 

@@ -111,6 +111,26 @@ Cause: the operating point left VOUT at 0.19 V, and a track that moves VOUT 0.8 
 about 6 % of the step through the gate capacitance of the switch and legs; not a boot-capacitor
 effect. Fix: the bench's held plates start at VIN (.ic), as after every track.
 
+### Drawn switch: pSD notch between neighbouring PMOS (DRC)
+Symptom: first drawing of ladse_bootsw, 6 x pSD.b (pSD space 0.31 um) in the VDD-well PMOS row.
+Cause: each PMOS PCell draws its own pSD 0.18 um beyond its active; devices 0.6 um apart left
+0.24 um between them.
+Fix: one pSD box over each well's PMOS (layout/ladse_fe.py, draw_bootsw).
+
+### Drawn switch: the delay MIM under the minimum area (DRC)
+Symptom: MIM.f, "Min. MIM area per MIM device 1.30 um2", on CTN.
+Cause: the schematic's 1.14u x 1.14u is 1.2996 um2; 1.14 um is the minimum side (MIM.a), not
+the minimum area.
+Fix: CTN drawn 1.145u x 1.145u (1.311 um2); LVS takes the 0.4 % in w and l. The schematic keeps
+1.14u (not changed by the layout helper); the lead may set it to 1.145u so both agree.
+
+### Drawn switch: the boost falls 30 mV with the layout's parasitics
+Symptom: bootsw_ron at slow_cold, extracted: Ron at VIN = 1.0 V 548 Ohm against 476 Ohm on the
+schematic, the least Vgs in track 0.901 V against 0.931 V (both within the 700 Ohm budget).
+Cause: Cb / (Cb + Cp) with Cp about 15 fF larger than the schematic's estimates: wiring on VG
+(7.2 fF), CT (9.5 fF) and the junctions that the extracted devices carry (ad/as).
+Open: a shorter CT path (CT drop and the NWell tap beside the plate) and the VG track shortened.
+
 ## Comparator (ladse_comp)
 
 ### Transient stopped at the clock edge
