@@ -132,7 +132,7 @@ BS_PITCH = 0.25  # Metal2 space between tracks (0.24 beside a wide one)
 
 
 def _bs_via(d, x, y, lo, hi, pad=0.4):
-    """one cut a level from metal lo up to metal hi at (x, y), square pads between (Metal1..Metal5)"""
+    """one cut a level from metal lo up to metal hi at (x, y), square pads between (Metal1..5)"""
     names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
     cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
     i, j = names.index(lo), names.index(hi)
