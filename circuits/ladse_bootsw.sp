@@ -41,7 +41,7 @@ XMN_INV  TRKB TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_DA   TN TRK VDD VDD   sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN_DA   TN TRK NS VSS    sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMN_DS   NS VDD VSS VSS   sg13_lv_nmos w=0.15u l=4u ng=1
-XCTN     TN VSS cap_cmim w=1.14u l=1.14u
+XCTN     TN VSS cap_cmim w=1.145u l=1.145u   $ 1.145u: the kit's least MIM area is 1.30 um2 (MIM.f)
 XMP_DB   TD TN VDD VDD    sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_DB   TD TN VSS VSS    sg13_lv_nmos w=0.15u l=0.13u ng=1
 * inverter TD -> TRKD (drives MN_CB, about 3 fF): the weak PMOS (0.15u/0.5u) turns MN_CB on

@@ -53,9 +53,11 @@ class Drawer:
             pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
 
     def pcell(self, name, **params):
-        """the cell of one PCell variant; parameters as the PCell takes them (strings such as '2u')"""
+        """the cell of one PCell variant; parameters as the PCell takes them (sizes as strings such
+        as '2u', counts as whole numbers)"""
         pid = self.lib.layout().pcell_id(name)
-        return self.ly.add_pcell_variant(self.lib, pid, {k: str(v) for k, v in params.items()})
+        return self.ly.add_pcell_variant(
+            self.lib, pid, {k: v if isinstance(v, int) else str(v) for k, v in params.items()})
 
     def dev(self, name, x, y, rot=0, mirror=False, **params):
         """one PCell device placed with its origin at (x, y), rotated by rot x 90 degrees"""
