@@ -86,9 +86,239 @@ class Drawer:
 
 
 # ---- ladse_comp ---------------------------------------------------------------------------------
+# Floor plan (um, symmetry axis x = 0), bottom to top: VSS tap rail; tail MT; the input pair as a
+# cross-coupled quad of 6 um fingers (row 2, gap, row 1); VSS tap rail; stage-2 NMOS row; the
+# cross-coupling region (gate contacts, XP/XN); PMOS row in the NWell; MT2 and CLKD/CLKB; VDD tap
+# rail. Left of the axis is the DN/XP/OUTP side, right the DP/XN/OUTN side; the two clock inverters
+# sit at the right end, outside the matched part.
+# Pair: row 1 = S | A(INP) | DN | DP | B(INN) | S, row 2 = S | B(INN) | DP | DN | A(INP) | S
+# (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, so that the cross-coupling of DN and
+# DP is a short X in the 0.9 um gap; sources and dummies at the ends, where their capacitance lands
+# on the tail node S, not on DP/DN.
+COMP_Y = dict(r2=2.9, r1=4.3, nbot=7.4, ya=7.9, yb=8.4, pbot=8.9, vdd=12.2)
+
+
+def comp_via(d, x, y, bottom, top, patch="v"):
+    """a 1x1 via stack (the shared via() passes vn_columns as a string, which the kit's via_stack
+    refuses); each metal strictly between bottom and top gets a 0.3 x 0.5 patch (Mn min area
+    0.144 um2), upright ('v') or lying ('h')"""
+    pid = d.lib.layout().pcell_id("via_stack")
+    cid = d.ly.add_pcell_variant(d.lib, pid, {"b_layer": bottom, "t_layer": top,
+                                              "vn_columns": 1, "vn_rows": 1})
+    bb = d.ly.cell(cid).bbox()
+    cx, cy = (bb.left + bb.right) // 2, (bb.bottom + bb.top) // 2
+    d.cell.insert(pya.CellInstArray(cid, pya.Trans(dbu(x) - cx, dbu(y) - cy)))
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    hw, hh = (0.15, 0.25) if patch == "v" else (0.25, 0.15)
+    for m in metals[metals.index(bottom) + 1:metals.index(top)]:
+        d.box(m, x - hw, y - hh, x + hw, y + hh)
+
+
+def comp_m1pad(d, x, y, vertical=True):
+    """Metal1 around a lone via stack, up to the 0.09 um2 minimum area"""
+    if vertical:
+        d.box("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    else:
+        d.box("Metal1", x - 0.16, y - 0.105, x + 0.16, y + 0.105)
+
+
+def comp_polycont(d, x, y, m1=True):
+    """a gate contact: 0.3 um poly square, one Cont, Metal1 0.16 x 0.26 (end caps above and below)"""
+    d.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    d.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    if m1:
+        d.box("Metal1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+
+def comp_path(d, layer, pts, w=0.2):
+    """a Manhattan wire through the points, w wide, ends extended by w/2"""
+    h = w / 2
+    for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+        d.box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def comp_dev(d, kind, x0, y0, mirror=False, **p):
+    """a PCell whose bounding box starts at x0 (or, mirrored about the axis, ends at -x0); the
+    devices are symmetric, so the mirrored copy is the same cell placed at -(x0 + width)"""
+    inst = d.dev(kind, 0, 0, **p)
+    bb = d.ly.cell(inst.cell_index).bbox()
+    ax = d.shapes_of(inst, "Activ")
+    ax0 = min(b[0] for b in ax)
+    wid = max(b[2] for b in ax) - ax0
+    x = -(x0 + wid) if mirror else x0
+    inst.transform(pya.Trans(dbu(x - ax0), dbu(y0)))
+    return inst
+
+
 def draw_comp(ly):
     """ladse_comp: ports INP INN CLK OUTP OUTN VDD VSS (circuits/ladse_comp.sp)"""
     d = Drawer(ly, "ladse_comp")
+    Y = COMP_Y
+    XR = 8.5  # half width of the tap rails
+
+    # ---- tap rails: VSS at the bottom and between pair and stage 2, VDD on top (the NWell tap)
+    for yr in (0.0, 5.6):
+        d.box("Metal1", -XR, yr + 0.09, XR, yr + 0.69)
+        for xt in (-7.9, -4.4, -0.39, 3.62, 7.12):
+            d.dev("ptap1", xt, yr)
+    d.box("Metal1", -XR, Y["vdd"] + 0.09, XR, Y["vdd"] + 0.69)
+    for xt in (-8.1, -4.4, -0.39, 3.62, 7.32):
+        d.dev("ntap1", xt, Y["vdd"], w="1u", l="1u")  # 1 um: NBL.a
+    d.box("NWell", -9.0, 8.15, 9.0, Y["vdd"] + 1.24)
+    d.box("pSD", -8.8, Y["pbot"] - 0.3, 8.8, 11.9)  # one pSD over the PMOS (pSD.b)
+
+    # ---- input pair quad: active finger 0.5u/6u with its drain strip next to the axis, dummy
+    # 0.5u/0.3u sharing the source strip. The dummy only gives the outer gate edge the same
+    # neighbours (poly at 0.38 um, diffusion running on); 0.3 um is enough for that, and its
+    # outer strip tied to S makes it a shorted device.
+    for yr in (Y["r2"], Y["r1"]):
+        for m in (False, True):
+            comp_dev(d, "nmos", 0.105, yr, m, w="0.5u", l="6u", ng="1")
+            comp_dev(d, "nmos", 6.485, yr, m, w="0.5u", l="0.3u", ng="1")
+    for s in (-1, 1):
+        xs, xg, xo = 6.635 * s, 6.975 * s, 7.315 * s  # source strip, dummy gate, dummy outer strip
+        for yr in (Y["r2"], Y["r1"]):  # dummy outer strip to S
+            d.box("Metal1", xs - 0.08 * s, yr, xo + 0.08 * s, yr + 0.5)
+        d.box("Metal1", xs - 0.08, Y["r2"] - 0.95, xs + 0.08, Y["r1"] + 0.5)  # S of both rows
+        comp_via(d, xs, 2.1, "Metal1", "Metal2")
+        # both dummy gates joined through the gap and tied to VSS at the quad's end tap
+        d.box("GatPoly", xg - 0.15, Y["r2"] + 0.5, xg + 0.15, Y["r1"])
+        comp_polycont(d, xg, 3.85)
+        d.box("Metal1", xs, 3.75, xg + 0.08 * s, 3.95)  # dummy gate to S: all terminals on S
+        d.dev("ptap1", 7.75 if s > 0 else -8.53, 3.46)
+        d.box("Metal1", 7.89 * s, 0.09, 8.39 * s, 6.29)
+    comp_path(d, "Metal2", [(-6.635, 2.1), (6.635, 2.1)])  # S
+    # tail MT (0.3u/0.5u) under the axis: VSS strip left, S strip right, CLK contact below
+    comp_dev(d, "nmos", -0.59, 1.4, w="0.3u", l="0.5u", ng="1")
+    d.box("Metal1", -0.52, 0.09, -0.36, 1.7)
+    d.box("Metal1", 0.36, 1.4, 0.52, 2.2)
+    comp_via(d, 0.44, 2.1, "Metal1", "Metal2")
+    d.box("GatPoly", -0.25, 0.95, 0.25, 1.4)
+    comp_polycont(d, 0.0, 1.1)
+    comp_via(d, 0.0, 1.1, "Metal1", "Metal3", "h")
+    comp_m1pad(d, 0.0, 1.1)
+    # gates: row 1 contacted above (INP left, INN right), row 2 below (INN left, INP right)
+    yt, yb = Y["r1"] + 0.82, Y["r2"] - 0.32
+    for x, top in ((-2.5, "Metal4"), (2.5, "Metal5")):
+        d.box("GatPoly", x - 0.15, Y["r1"] + 0.5, x + 0.15, yt + 0.15)
+        comp_polycont(d, x, yt)
+        comp_via(d, x, yt, "Metal1", top)
+        comp_m1pad(d, x, yt)
+    for x, top in ((3.5, "Metal4"), (-3.5, "Metal5")):
+        d.box("GatPoly", x - 0.15, yb - 0.15, x + 0.15, Y["r2"])
+        comp_polycont(d, x, yb)
+        comp_via(d, x, yb, "Metal1", top, "h")
+        comp_m1pad(d, x, yb)
+    comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
+    comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
+    # DN and DP: a via stack on each drain strip; DN crosses on Metal2, DP on Metal3, as mirror
+    # images (only the crossing layer differs), then both leave upwards on Metal3 alike.
+    y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
+    for x, y in ((-0.255, y1c), (0.255, y2c), (0.255, y1c), (-0.255, y2c)):
+        comp_via(d, x, y, "Metal1", "Metal3")
+    comp_path(d, "Metal2", [(-0.255, y1c), (-0.255, ym), (0.255, ym), (0.255, y2c)])  # DN
+    comp_path(d, "Metal3", [(0.255, y1c), (0.255, ym), (-0.255, ym), (-0.255, y2c)])  # DP
+    for x in (0.255, -0.255):  # lone pads: DP's Metal2, DN's Metal3
+        d.box("Metal2", x - 0.15, (y1c if x > 0 else y2c) - 0.25, x + 0.15, (y1c if x > 0 else y2c) + 0.25)
+    d.box("Metal3", 0.105, y2c - 0.25, 0.405, y2c + 0.25)
+    for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
+        comp_path(d, "Metal3", [(0.255 * s, y1c), (0.255 * s, 5.0), (1.63 * s, 5.0), (1.63 * s, 9.05)])
+
+    # ---- stage 2, buffers, precharge: NMOS row (tops at nbot), PMOS row (bottoms at pbot)
+    nt, pb = Y["nbot"], Y["pbot"]
+    comp_dev(d, "nmos", -0.83, nt - 0.5, w="1u", l="0.3u", ng="2")  # MN4 | MN3, VSS shared
+    comp_dev(d, "pmos", -0.83, pb, w="1.2u", l="0.3u", ng="2")  # MP4 | MP3, T2 shared
+    for xg in (-0.34, 0.34):  # latch gates joined N to P
+        d.box("GatPoly", xg - 0.15, nt, xg + 0.15, pb)
+    comp_polycont(d, 0.34, Y["ya"], m1=False)  # g2 = XP
+    comp_polycont(d, -0.34, Y["yb"], m1=False)  # g1 = XN
+    d.box("Metal1", -0.08, nt - 1.11, 0.08, nt - 0.5)  # latch N source to VSS
+    for s in (-1, 1):
+        d.box("Metal1", 0.6 * s, nt - 0.4, 0.76 * s, pb + 0.6)  # latch drains N to P (XP, XN)
+    # MR3 (right) / MR4 (left): 0.4u/0.5u, drain strip beside the latch drain, gate from below
+    for m, s in ((False, 1), (True, -1)):
+        comp_dev(d, "nmos", 1.04, nt - 0.4, m, w="0.4u", l="0.5u", ng="1")
+        d.box("Metal1", 0.6 * s, nt - 0.35, 1.27 * s, nt - 0.05)
+        d.box("Metal1", 1.99 * s, nt - 1.11, 2.15 * s, nt - 0.4)
+        d.box("GatPoly", (1.63 - 0.15) * s, nt - 0.9, (1.63 + 0.15) * s, nt - 0.4)
+        comp_polycont(d, 1.63 * s, nt - 0.72)
+        comp_via(d, 1.63 * s, nt - 0.72, "Metal1", "Metal3")
+        comp_m1pad(d, 1.63 * s, nt - 0.72)
+        # MR2 (right) / MR1 (left): precharge 0.15u/0.13u, drain strip centred on D's Metal3
+        comp_dev(d, "pmos", 1.48, pb, m, w="0.15u", l="0.13u", ng="1")
+        comp_via(d, 1.63 * s, pb + 0.15, "Metal1", "Metal3", "h")
+        d.box("Metal1", 1.485 * s, pb - 0.15, 1.775 * s, pb + 0.3)  # M1.d
+        d.box("Metal1", 2.12 * s, pb, 2.28 * s, Y["vdd"] + 0.2)
+        d.box("GatPoly", 1.61 * s, pb + 0.38, 1.98 * s, pb + 0.8)
+        comp_polycont(d, 1.76 * s, pb + 0.65)
+        comp_via(d, 1.76 * s, pb + 0.65, "Metal1", "Metal2")
+        comp_m1pad(d, 1.76 * s, pb + 0.65)
+        # first buffer inverter (gate XN right / XP left) and second (gate YN / YP)
+        for xn0, xp0, pn, pp, ygate in ((2.565, 2.595, "0.15u", "0.3u", "first"),
+                                        (3.66, 3.66, "0.3u", "0.6u", "second")):
+            comp_dev(d, "nmos", xn0, nt - 0.3, m, w=pn, l="0.13u", ng="1")
+            comp_dev(d, "pmos", xp0, pb, m, w=pp, l="0.13u", ng="1")
+        # inverter 1 (gate centre 3.0): gate joined N to P, contact 0.09 inside, drains joined
+        for xg, xcon, ycon, xd in ((3.0, 2.91, Y["yb"] if s > 0 else Y["ya"], (3.175, 3.365)),
+                                   (4.065, 3.975, Y["ya"] if s > 0 else Y["yb"], (4.24, 4.40))):
+            d.box("GatPoly", (xg - 0.065) * s, nt, (xg + 0.065) * s, pb)
+            d.box("GatPoly", (xcon - 0.15) * s, ycon - 0.15, (xg + 0.065) * s, ycon + 0.15)
+            comp_polycont(d, xcon * s, ycon)
+            d.box("Metal1", xd[0] * s, nt - 0.3, xd[1] * s, pb + 0.3)
+        # sources: N to the VSS rail, P to the VDD rail
+        for xn in (2.635, 3.73):
+            d.box("Metal1", xn * s, nt - 1.11, (xn + 0.16) * s, nt - 0.15)
+        d.box("Metal1", 2.665 * s, pb, 2.825 * s, Y["vdd"] + 0.2)
+        d.box("Metal1", 3.73 * s, pb, 3.89 * s, Y["vdd"] + 0.2)
+        # XP / XN lines: from the latch drain to the far latch gate and the first buffer
+        ylat = Y["ya"] if s < 0 else Y["yb"]
+        d.box("Metal1", (-0.42 if s > 0 else 0.42), ylat - 0.13, 2.99 * s, ylat + 0.13)
+        # YN / YP to the second inverter's gate
+        yy = Y["ya"] if s > 0 else Y["yb"]
+        d.box("Metal1", 3.175 * s, yy - 0.13, 4.055 * s, yy + 0.13)
+    # T2: latch P source strip up to MT2 (0.3u/1u, turned: drain strip below, gate across)
+    d.box("Metal1", -0.08, pb + 0.6, 0.08, 10.15)
+    mt2 = d.dev("pmos", 0.15, 10.0, rot=1, w="0.3u", l="1u", ng="1")
+    d.box("Metal1", -0.08, 11.45, 0.08, Y["vdd"] + 0.2)
+    d.box("GatPoly", 0.15, 10.69, 0.7, 10.99)
+    comp_polycont(d, 0.55, 10.84)
+    comp_via(d, 0.55, 10.84, "Metal1", "Metal3")
+    comp_m1pad(d, 0.55, 10.84)
+
+    # ---- clock inverters at the right end: MC (CLK -> CLKB), MD (CLKB -> CLKD)
+    comp_dev(d, "nmos", 4.72, nt - 0.3, w="0.3u", l="0.13u", ng="1")
+    comp_dev(d, "pmos", 4.72, pb, w="0.5u", l="0.13u", ng="1")
+    d.box("GatPoly", 5.06, nt, 5.19, pb)
+    d.box("GatPoly", 4.885, Y["ya"] - 0.15, 5.19, Y["ya"] + 0.15)
+    comp_polycont(d, 5.035, Y["ya"])
+    d.box("Metal1", 4.705, Y["ya"] - 0.13, 5.115, Y["ya"] + 0.13)
+    comp_via(d, 4.85, Y["ya"], "Metal1", "Metal3")
+    d.box("Metal1", 4.79, nt - 1.11, 4.95, nt - 0.3)
+    d.box("Metal1", 4.79, pb, 4.95, Y["vdd"] + 0.2)
+    d.box("Metal1", 5.30, nt - 0.3, 5.46, pb + 0.5)  # CLKB
+    comp_dev(d, "nmos", 7.64, nt - 0.3, w="0.15u", l="0.13u", ng="1")
+    comp_dev(d, "pmos", 5.77, pb, w="0.15u", l="2u", ng="1")
+    d.box("GatPoly", 8.01, nt, 8.14, pb)
+    d.box("GatPoly", 6.32, Y["yb"] - 0.15, 6.62, pb)
+    comp_polycont(d, 6.47, Y["yb"])
+    d.box("Metal1", 5.30, Y["yb"] - 0.13, 6.55, Y["yb"] + 0.13)  # CLKB to MD's gate
+    comp_via(d, 5.9, Y["yb"], "Metal1", "Metal3", "h")
+    d.box("Metal1", 7.71, nt - 1.11, 7.87, nt - 0.15)
+    d.box("Metal1", 5.84, pb, 6.0, Y["vdd"] + 0.2)
+    d.box("Metal1", 8.28, nt - 0.3, 8.44, pb + 0.8)  # CLKD
+    comp_via(d, 8.36, pb + 0.65, "Metal1", "Metal2")
+    comp_path(d, "Metal2", [(-1.76, pb + 0.65), (8.36, pb + 0.65)])  # CLKD to MR1, MR2
+    comp_path(d, "Metal3", [(5.9, Y["yb"]), (5.9, 10.84), (0.55, 10.84)])  # CLKB to MT2
+    comp_path(d, "Metal3", [(4.85, Y["ya"]), (4.85, 1.1), (0.0, 1.1)])  # CLK to MT
+
+    # ---- ports
+    d.label("Metal4", "INP", -2.5, 3.85)
+    d.label("Metal5", "INN", 2.5, 3.85)
+    d.label("Metal3", "CLK", 2.5, 1.1)
+    d.label("Metal1", "OUTP", -4.32, 8.15)
+    d.label("Metal1", "OUTN", 4.32, 8.15)
+    d.label("Metal1", "VDD", 0.0, Y["vdd"] + 0.39)
+    d.label("Metal1", "VSS", 0.0, 0.39)
     return d.cell
 
 

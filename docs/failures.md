@@ -285,3 +285,30 @@ whole-converter deck, sets none); every whole-converter bench counts decisions a
 of DP - DN at the latch trigger, unresolved decisions, and repeats against the LSB decision
 (rows at every corner, python/ladse/measure.py); outside CI, `make halfstep` reruns one
 conversion a corner with every decision step at most half as long and compares the decisions.
+
+## Comparator layout (ladse_comp, layout/ladse_fe.py)
+
+### The kit's via stack PCell would not build from the shared helper
+Symptom: `Drawer.via()` gave an empty cell and KLayout printed "TypeError: '>' not supported
+between instances of 'str' and 'int'" from via_stack_code.py.
+Cause: `Drawer.pcell()` turns every parameter into a string; via_stack compares vn_columns and
+vn_rows with integers.
+Fix: the comparator section places its via stacks with integer counts (`comp_via`); the shared
+helper is left as it is for its owner to mend.
+
+### DRC: NBL.a, pSD.b and Metal1 area on the first drawing
+Symptom: NBL.a at each ntap1; pSD.b between the latch PMOS and the precharge PMOS and MT2;
+M1.d and M1.b at the sources of the 0.15 um NMOS and at the precharge drains' via stacks.
+Cause: ntap1 at its default 0.78 um; each PMOS PCell brings its own pSD, 0.2-0.3 um apart;
+the 0.15 um devices' contact pads carry Metal1 only from 0.02 um above the active edge, so a
+source wire drawn to the edge left a 20 nm notch; a lone 1x1 via stack has 0.06 um2 of Metal1.
+Fix: ntap1 1 um x 1 um; one pSD box over the PMOS row and MT2; source wires overlap the
+pads; Metal1 and the intermediate metals of a lone via stack are widened to the minimum area.
+
+### LVS: the pair's end dummies were not dropped
+Symptom: "sg13_lv_nmos: 14 in the layout, 13 in the schematic"; the tail node had 5 source/drain
+terminals in the layout against 3.
+Cause: the dummies (0.5u/0.3u, outer strip tied to the source strip S) had their gates on VSS;
+with source = drain but the gate on another net the match keeps them as a device.
+Fix: the dummy gates are tied to S as well (gate, source and drain on one net; the device is
+off, Vgs = 0), and LVS drops them: 24 devices and 7 ports match.
