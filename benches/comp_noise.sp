@@ -29,7 +29,8 @@ ladse_comp input-referred noise, referred to the converter input (ESTIMATE from 
 *    sigma_fl_mv (from 1 kHz up) are printed as checks.
 * 3. Reset kT/C of DP/DN, sampled as the precharge opens: 2 kT / C_D differential, referred to the
 *    input by the stage-1 gain at the trigger, A1 = (DP - DN)/(INP - INN) at t_trig in the run with
-*    no step. C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current over the node's slope:
+*    no step. C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current, from the stage-1 replica
+*    at that bias, over the node's slope in the transient:
 *    every capacitance on the node, stage-2 gates included).
 * 4. Stage 2: .noise on ladse_comp_s2 (its very devices) biased with DP = DN at the stage-1 output
 *    common mode at t_trig and XP, XN held at their common mode then (sources, H-sensed output
@@ -84,6 +85,11 @@ IIDP x1.dp 0 PWL(0 0 {ts} 0 {ts+20p} {iinj})
 X1 inp inn clk outp outn vddc 0 ladse_comp
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
+* ---- the stage subcircuits of the replicas below come from the schematic's file (signoff supplies
+* ladse_comp itself, drawn and extracted where it has a layout, and drops this file's copy of it):
+* .noise needs the stages apart; the drawing adds wiring and junction capacitance to their devices,
+* which the transient runs of X1 carry (C_D, A1, Tint, T2, attenuation)
+.include ../circuits/ladse_comp.sp
 * ---- stage-1 replica for .noise (static bias point of the integration)
 VNP np 0 DC 0.5 AC 1
 VNN nn 0 DC 0.5
@@ -244,13 +250,12 @@ set s_tmid = "$&tmid"
 alterparam iinj = 0
 alterparam ts = 100n
 reset
-save v(vdd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) @n.x1.xs1.xm1.nsg13_lv_nmos[ids]
+save v(vdd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn)
 tran 5p 30n 0 20p
 meas tran vdpm find v(x1.dp) at=$s_tmid
 meas tran vdnm find v(x1.dn) at=$s_tmid
 meas tran vipm find v(inp) at=$s_tmid
 meas tran vinm find v(inn) at=$s_tmid
-meas tran idm find @n.x1.xs1.xm1.nsg13_lv_nmos[ids] at=$s_tmid
 let tma = $s_tmid - 50p
 let tmb = $s_tmid + 50p
 meas tran vdna find v(x1.dn) at=$&tma
@@ -269,20 +274,18 @@ meas tran tx2 when xcm=$&x2 rise=1
 meas tran tx25 when xcm=$&x25 rise=1
 let vdmid = (vdpm + vdnm)/2
 let vcmid = (vipm + vinm)/2
-let cd = idm/(-sdn)
 let a1 = (vdpt - vdnt)/(vipt - vint)
 let vdtrig = (vdpt + vdnt)/2
 let vxtrig = (vxpt + vxnt)/2
 let t2 = tx25 - tx2
 set s_vdmid = "$&vdmid"
 set s_vcmid = "$&vcmid"
-set s_cd = "$&cd"
+set s_sdn = "$&sdn"
 set s_a1 = "$&a1"
 set s_vdtrig = "$&vdtrig"
 set s_vxtrig = "$&vxtrig"
 set s_t2 = "$&t2"
 set s_tx2 = "$&tx2"
-set s_idm = "$&idm"
 destroy all
 * ---- attenuation: a small step of the same sign as A0 at mid-window
 alterparam dbot = -1.0m
@@ -314,6 +317,10 @@ save all @n.xn1.xm1.nsg13_lv_nmos[ids]
 op
 let ir1 = @n.xn1.xm1.nsg13_lv_nmos[ids]
 set s_ir1 = "$&ir1"
+* C_D: the pair half's current at mid-window (the replica at that bias; a drawn comparator's own
+* devices are renumbered and can't be probed) over DN's slope there in the transient
+let cd = ir1/(-$s_sdn)
+set s_cd = "$&cd"
 destroy all
 save all
 ac dec 10 1e3 1e10
@@ -369,7 +376,6 @@ let tx2_ns = ($s_tx2 - $s_tref)*1e9
 let tint_ns = tint*1e9
 let t2_ns = $s_t2*1e9
 let cd_ff = $s_cd*1e15
-let id_ua = $s_idm*1e6
 let ir1_ua = $s_ir1*1e6
 let gm1_us = $s_gm1*1e6
 let ct1_ff = $s_ct1*1e15
@@ -392,7 +398,6 @@ echo "ct1_ff = $&ct1_ff"
 echo "vd_mid = $&vdmid"
 echo "vd_trig = $&vdtrig"
 echo "vx_trig = $&vxtrig"
-echo "id_tran_ua = $&id_ua"
 echo "id_op_ua = $&ir1_ua"
 echo "en1_nv_rthz = $&en1_nv"
 echo "en2_nv_rthz = $&en2_nv"
