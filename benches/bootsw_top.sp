@@ -14,7 +14,7 @@ XCO vout 0 cap_cmim w=38.3u l=38.3u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save vin vout vg src trk
+save vin vout vg src trk vddb x1.trkd
 tran 0.2n 5.2u
 meas tran e1 find v(vout) at=825n
 meas tran h1 find v(vout) at=925n
@@ -32,5 +32,11 @@ echo "top_vcm_kick_hold_mv = $&khm"
 let vgsv = v(vg) - v(vin)
 meas tran g1 find vgsv at=815n
 echo "top_vgs_track_v = $&g1"
+* TRKD (MN_CB's gate) falls this long after TRK rises (both at VDD/2): the hold of CB at VSS while
+* MP_TOP charges VG, set by the starved inverter into XCTN and TN's wiring (about 0.5 ns meant)
+let vh = v(vddb)[0]/2
+meas tran tkd trig v(trk) val=$&vh rise=1 targ v(x1.trkd) val=$&vh fall=1
+let tkdn = tkd*1e9
+echo "top_trkd_delay_ns = $&tkdn"
 .endc
 .end

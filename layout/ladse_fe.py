@@ -326,8 +326,9 @@ def draw_comp(ly):
 
 # ---- ladse_bootsw -------------------------------------------------------------------------------
 # Floor plan (x to the right, y up), one row of devices over a routing channel, the caps above:
-#   caps    : CTN (TN-VSS) at the left, then the four boot units in a row (CB the merged Metal5
-#             plate, CT their merged TopMetal1 plates), CT taken down at the right end
+#   caps    : CTN (TN-VSS) low, over TN's track between MN_DB and MP_DB; the four boot units in a
+#             row above (CB the merged Metal5 plate, CT their merged TopMetal1 plates), CT taken
+#             down at the right end
 #   row     : NMOS logic | VDD-well PMOS + tap | bootstrap NMOS and the main switch | CT-well PMOS
 #   channel : one Metal2 track a net (nets share a track where their spans do not overlap);
 #             sources and drains come down on Metal1, gates from a pad above the device on Metal3
@@ -453,18 +454,27 @@ def draw_bootsw(ly):
     x_cell = x_ct + 0.31 + 0.42 + 0.85      # TopMetal1 0.85 from the next copy's (TM1.b 1.64)
     span["VIN"] = (0.4, span["VIN"][1])      # ports: VIN at the left end, VOUT at the right end
     span["VOUT"] = (span["VOUT"][0], x_cell - 0.4)
-    tracks = []                              # [ [right end, width, [nets]] ]
-    for net in sorted(span, key=lambda n: (n not in BS_WIDE, span[n][0])):
+    # TN and CT first, on the track next to the row: their drops stay short and cross no other
+    # track (TN on a deep track had 8 fF of wiring, against CTN's 2 fF); then VG, then the rest
+    first = ["TN", "CT", "VG"]
+    order = first + sorted((n for n in span if n not in first),
+                           key=lambda n: (n not in BS_WIDE, span[n][0]))
+    # the rest stay off TN's and CT's track (PD there ran 8 um beside VG: 2.3 fF)
+    tracks = []                              # [ [width, [nets]] ]
+    for net in order:
         lo, hi = span[net]
         wid = BS_WIDE.get(net, 0.3)
         for tr in tracks:
-            if tr[0] + 0.8 < lo and net not in BS_WIDE and not set(tr[2]) & set(BS_WIDE):
-                tr[0], tr[1], tr[2] = hi, max(tr[1], wid), tr[2] + [net]
+            local = {"TN", "CT"}
+            if (net not in BS_WIDE and not set(tr[1]) & set(BS_WIDE)
+                    and (net in local) == bool(set(tr[1]) & local)
+                    and all(hi + 0.8 < span[n][0] or span[n][1] + 0.8 < lo for n in tr[1])):
+                tr[1].append(net)
                 break
         else:
-            tracks.append([hi, wid, [net]])
+            tracks.append([wid, [net]])
     ty, y = {}, -0.35
-    for _, wid, nets in tracks:
+    for wid, nets in tracks:
         y -= BS_PITCH + wid / 2
         for net in nets:
             ty[net] = (y, BS_WIDE.get(net, 0.3))
@@ -506,18 +516,20 @@ def draw_bootsw(ly):
     _bs_via(d, x_ct, yi, "Metal3", "Metal5")
     d.box("Metal3", x_ct - 0.1, ty["CT"][0] - 0.145, x_ct + 0.1, yi + 0.145)
     _bs_via(d, x_ct, ty["CT"][0], "Metal2", "Metal3")
-    # -- CTN (TN on TopMetal1, VSS on its Metal5 plate), left of the boot units ------------------
-    ys = ym - 2.85               # TopMetal1 1.64 below the boot units' (TM1.b)
+    # -- CTN (TN on TopMetal1, VSS on its Metal5 plate), at TN's track beside MN_DB/MP_DB -------
+    # TN comes up from its track (the first below the row) to TopMetal1 at one point, so TN has no
+    # drop through the channel (the first cut's TN, on a deep track with a 9 um drop, had 8 fF)
+    yn = ty["TN"][0]
+    ys = yn - 0.57               # MIM lower left y; its TopMetal1 inside the 1.64 um pad
     # 1.145u, not the schematic's 1.14u: 1.14u x 1.14u is 1.2996 um2, under MIM.f's 1.30 um2 (LVS
     # takes the 0.4% in w and l)
     d.dev("cmim", xs, ys, w="1.145u", l="1.145u")
-    yn = ys + 0.57
     d.box("Metal5", x_tn - 0.31, yn - 0.31, x_tn + 0.31, yn + 0.31)
     d.box("TopVia1", x_tn - 0.21, yn - 0.21, x_tn + 0.21, yn + 0.21)
     d.box("TopMetal1", x_tn - 0.63, yn - 0.82, xs + 1.2, yn + 0.82)
+    _bs_via(d, x_tn, yn, "Metal2", "Metal3")
+    d.box("Metal3", x_tn - 0.1, yn - 0.145, x_tn + 0.1, yn + 0.575)   # 0.2 x 0.72: M3 area
     _bs_via(d, x_tn, yn, "Metal3", "Metal5")
-    d.box("Metal3", x_tn - 0.1, ty["TN"][0] - 0.145, x_tn + 0.1, yn + 0.145)
-    _bs_via(d, x_tn, ty["TN"][0], "Metal2", "Metal3")
     _bs_via(d, x_vss_c, ys, "Metal3", "Metal5")
     d.box("Metal3", x_vss_c - 0.1, y_vss - 0.145, x_vss_c + 0.1, ys + 0.145)
     _bs_via(d, x_vss_c, y_vss, "Metal1", "Metal3")

@@ -130,6 +130,23 @@ schematic, the least Vgs in track 0.901 V against 0.931 V (both within the 700 O
 Cause: Cb / (Cb + Cp) with Cp about 15 fF larger than the schematic's estimates: wiring on VG
 (7.2 fF), CT (9.5 fF) and the junctions that the extracted devices carry (ad/as).
 Open: a shorter CT path (CT drop and the NWell tap beside the plate) and the VG track shortened.
+Second cut: PD moved off the track above VG (it ran 8 um beside it, 2.3 fF), CT on the first
+track: VG 7.2 -> 5.9 fF, Ron max 548 -> 525 Ohm (schematic 476). CT stays at 7.6 fF: 3.7 fF of it
+is the boot plate's TopMetal1 to the substrate as Magic counts it (over the MIM it is not shielded
+by Metal5; widening TopMetal1 over the Metal5 margin made it worse, 3.9 fF), not the drop.
+
+### Drawn switch: TRKD's delay node TN 4x its capacitor in wiring
+Symptom: first cut extracted, TN 8.0 fF of wiring against CTN's 2 fF, so TRKD's delay about 5x the
+schematic's.
+Cause: TN on a deep channel track (the wide nets took the top tracks), with drops of 5 to 9 um
+from the gates and from CTN, which sat above the row.
+Fix: TN and CT packed first, on the track next to the row; CTN's TopMetal1 pad and via stack on
+that track, in the gap between MN_DB and MP_DB. TN 8.0 -> 2.4 fF; bootsw_top's
+top_trkd_delay_ns 1.08 (tt) and 1.83 (slow_cold) against the schematic's 0.45 and 0.80.
+Open: TN at about 1 fF: about 0.5 fF is the 1.64 um TopMetal1 pad over CTN's own Metal5 margin;
+the rest the 4 um track from MN_DA's drain to MP_DA's and the gate drops (reorder the four
+devices so TN's drains and gates meet, or bridge the drains on Metal1); or size the delay for the
+drawn TN.
 
 ## Comparator (ladse_comp)
 
