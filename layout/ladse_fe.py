@@ -92,12 +92,16 @@ class Drawer:
 # cross-coupled quad of 6 um fingers (row 2, gap, row 1); VSS tap rail; stage-2 NMOS row; the
 # cross-coupling region (gate contacts, XP/XN); PMOS row in the NWell; MT2 and CLKD/CLKB; VDD tap
 # rail. Left of the axis is the DN/XP/OUTP side, right the DP/XN/OUTN side; the two clock inverters
-# sit at the right end, outside the matched part.
+# sit at the right end, outside the matched part, the CLKD inverter first (next to the precharge).
 # Pair: row 1 = S | A(INP) | DN | DP | B(INN) | S, row 2 = S | B(INN) | DP | DN | A(INP) | S
-# (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, so that the cross-coupling of DN and
-# DP is a short X in the 0.9 um gap; sources and dummies at the ends, where their capacitance lands
-# on the tail node S, not on DP/DN.
+# (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, 1.35 um apart (COMP_BRK), so that
+# DN and DP neither face each other nor carry their via stacks side by side; the cross-coupling is
+# an S on Metal1 (DN) against a Z on Metal2 (DP) in the 0.9 um gap, crossing once at the axis.
+# Sources and dummies at the ends, where their capacitance lands on the tail node S, not on DP/DN.
+# DN/DP then leave on Metal2 straight up to MR4/MR3's gates and MR1/MR2's drains at x = -/+1.63.
 COMP_Y = dict(r2=2.9, r1=4.3, nbot=7.4, ya=7.9, yb=8.4, pbot=8.9, vdd=12.2)
+COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
+COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
 
 
 def comp_via(d, x, y, bottom, top, patch="v"):
@@ -156,18 +160,19 @@ def draw_comp(ly):
     """ladse_comp: ports INP INN CLK OUTP OUTN VDD VSS (circuits/ladse_comp.sp)"""
     d = Drawer(ly, "ladse_comp")
     Y = COMP_Y
-    XR = 8.5  # half width of the tap rails
+    B = COMP_BRK
+    XR = 9.0  # half width of the tap rails
 
     # ---- tap rails: VSS at the bottom and between pair and stage 2, VDD on top (the NWell tap)
     for yr in (0.0, 5.6):
         d.box("Metal1", -XR, yr + 0.09, XR, yr + 0.69)
-        for xt in (-7.9, -4.4, -0.39, 3.62, 7.12):
+        for xt in (-7.9 - B, -4.4, -0.39, 3.62, 7.12 + B):
             d.dev("ptap1", xt, yr)
     d.box("Metal1", -XR, Y["vdd"] + 0.09, XR, Y["vdd"] + 0.69)
-    for xt in (-8.1, -4.4, -0.39, 3.62, 7.32):
+    for xt in (-8.1 - B, -4.4, -0.39, 3.62, 7.32 + B):
         d.dev("ntap1", xt, Y["vdd"], w="1u", l="1u")  # 1 um: NBL.a
-    d.box("NWell", -9.0, 8.15, 9.0, Y["vdd"] + 1.24)
-    d.box("pSD", -8.8, Y["pbot"] - 0.3, 8.8, 11.9)  # one pSD over the PMOS (pSD.b)
+    d.box("NWell", -9.0 - B, 8.15, 9.0 + B, Y["vdd"] + 1.24)
+    d.box("pSD", -8.8 - B, Y["pbot"] - 0.3, 8.8 + B, 11.9)  # one pSD over the PMOS (pSD.b)
 
     # ---- input pair quad: active finger 0.5u/6u with its drain strip next to the axis, dummy
     # 0.5u/0.3u sharing the source strip. The dummy only gives the outer gate edge the same
@@ -175,10 +180,11 @@ def draw_comp(ly):
     # outer strip tied to S makes it a shorted device.
     for yr in (Y["r2"], Y["r1"]):
         for m in (False, True):
-            comp_dev(d, "nmos", 0.105, yr, m, w="0.5u", l="6u", ng="1")
-            comp_dev(d, "nmos", 6.485, yr, m, w="0.5u", l="0.3u", ng="1")
+            comp_dev(d, "nmos", 0.105 + B, yr, m, w="0.5u", l="6u", ng="1")
+            comp_dev(d, "nmos", 6.485 + B, yr, m, w="0.5u", l="0.3u", ng="1")
     for s in (-1, 1):
-        xs, xg, xo = 6.635 * s, 6.975 * s, 7.315 * s  # source strip, dummy gate, dummy outer strip
+        # source strip, dummy gate, dummy outer strip
+        xs, xg, xo = (6.635 + B) * s, (6.975 + B) * s, (7.315 + B) * s
         for yr in (Y["r2"], Y["r1"]):  # dummy outer strip to S
             d.box("Metal1", xs - 0.08 * s, yr, xo + 0.08 * s, yr + 0.5)
         d.box("Metal1", xs - 0.08, Y["r2"] - 0.95, xs + 0.08, Y["r1"] + 0.5)  # S of both rows
@@ -187,9 +193,9 @@ def draw_comp(ly):
         d.box("GatPoly", xg - 0.15, Y["r2"] + 0.5, xg + 0.15, Y["r1"])
         comp_polycont(d, xg, 3.85)
         d.box("Metal1", xs, 3.75, xg + 0.08 * s, 3.95)  # dummy gate to S: all terminals on S
-        d.dev("ptap1", 7.75 if s > 0 else -8.53, 3.46)
-        d.box("Metal1", 7.89 * s, 0.09, 8.39 * s, 6.29)
-    comp_path(d, "Metal2", [(-6.635, 2.1), (6.635, 2.1)])  # S
+        d.dev("ptap1", 7.75 + B if s > 0 else -8.53 - B, 3.46)
+        d.box("Metal1", (7.89 + B) * s, 0.09, (8.39 + B) * s, 6.29)
+    comp_path(d, "Metal2", [(-6.635 - B, 2.1), (6.635 + B, 2.1)])  # S
     # tail MT (0.3u/0.5u) under the axis: VSS strip left, S strip right, CLK contact below
     comp_dev(d, "nmos", -0.59, 1.4, w="0.3u", l="0.5u", ng="1")
     d.box("Metal1", -0.52, 0.09, -0.36, 1.7)
@@ -213,21 +219,24 @@ def draw_comp(ly):
         comp_m1pad(d, x, yb)
     comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
     comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
-    # DN and DP: a via stack on each drain strip; DN crosses on Metal2, DP on Metal3, as mirror
-    # images (only the crossing layer differs), then both leave upwards on Metal3 alike.
+    # DN and DP across the gap (drain strips at x = -/+xd): DN an S on Metal1 from row 2's right
+    # strip to row 1's left one, DP a Z on Metal2 from row 2's left strip to row 1's right one; they
+    # cross once, at the axis. Each is the other turned by 180 degrees about the gap's centre.
+    xd = 0.255 + B
     y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
-    for x, y in ((-0.255, y1c), (0.255, y2c), (0.255, y1c), (-0.255, y2c)):
-        comp_via(d, x, y, "Metal1", "Metal3")
-    comp_path(d, "Metal2", [(-0.255, y1c), (-0.255, ym), (0.255, ym), (0.255, y2c)])  # DN
-    comp_path(d, "Metal3", [(0.255, y1c), (0.255, ym), (-0.255, ym), (-0.255, y2c)])  # DP
-    for x in (0.255, -0.255):  # lone pads: DP's Metal2, DN's Metal3
-        d.box("Metal2", x - 0.15, (y1c if x > 0 else y2c) - 0.25, x + 0.15, (y1c if x > 0 else y2c) + 0.25)
-    d.box("Metal3", 0.105, y2c - 0.25, 0.405, y2c + 0.25)
+    comp_path(d, "Metal1", [(xd, Y["r2"] + 0.4), (xd, ym), (-xd, ym), (-xd, Y["r1"] + 0.1)], 0.16)
+    comp_via(d, -xd, y2c, "Metal1", "Metal2")
+    comp_via(d, xd, y1c, "Metal1", "Metal2")
+    comp_path(d, "Metal2", [(-xd, y2c), (0.0, y2c), (0.0, y1c), (xd, y1c)])  # DP
+    comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up
+    yj = 5.1  # both leave on Metal2: up, out to x = -/+1.63, up to MR4/MR3 and MR1/MR2
     for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
-        comp_path(d, "Metal3", [(0.255 * s, y1c), (0.255 * s, 5.0), (1.63 * s, 5.0), (1.63 * s, 9.05)])
+        comp_path(d, "Metal2", [(xd * s, y1c), (xd * s, yj), (1.63 * s, yj),
+                                (1.63 * s, Y["pbot"] + 0.15)])
 
     # ---- stage 2, buffers, precharge: NMOS row (tops at nbot), PMOS row (bottoms at pbot)
     nt, pb = Y["nbot"], Y["pbot"]
+    ycd = pb + 0.85  # CLKD's Metal2 line over the PMOS row, 0.45 um above DP/DN's ends
     comp_dev(d, "nmos", -0.83, nt - 0.5, w="1u", l="0.3u", ng="2")  # MN4 | MN3, VSS shared
     comp_dev(d, "pmos", -0.83, pb, w="1.2u", l="0.3u", ng="2")  # MP4 | MP3, T2 shared
     for xg in (-0.34, 0.34):  # latch gates joined N to P
@@ -244,29 +253,29 @@ def draw_comp(ly):
         d.box("Metal1", 1.99 * s, nt - 1.11, 2.15 * s, nt - 0.4)
         d.box("GatPoly", (1.63 - 0.15) * s, nt - 0.9, (1.63 + 0.15) * s, nt - 0.4)
         comp_polycont(d, 1.63 * s, nt - 0.72)
-        comp_via(d, 1.63 * s, nt - 0.72, "Metal1", "Metal3")
+        comp_via(d, 1.63 * s, nt - 0.72, "Metal1", "Metal2")
         comp_m1pad(d, 1.63 * s, nt - 0.72)
-        # MR2 (right) / MR1 (left): precharge 0.15u/0.13u, drain strip centred on D's Metal3
+        # MR2 (right) / MR1 (left): precharge 0.15u/0.13u, drain strip centred on D's Metal2
         comp_dev(d, "pmos", 1.48, pb, m, w="0.15u", l="0.13u", ng="1")
-        comp_via(d, 1.63 * s, pb + 0.15, "Metal1", "Metal3", "h")
+        comp_via(d, 1.63 * s, pb + 0.15, "Metal1", "Metal2")
         d.box("Metal1", 1.485 * s, pb - 0.15, 1.775 * s, pb + 0.3)  # M1.d
         d.box("Metal1", 2.12 * s, pb, 2.28 * s, Y["vdd"] + 0.2)
-        d.box("GatPoly", 1.61 * s, pb + 0.38, 1.98 * s, pb + 0.8)
-        comp_polycont(d, 1.76 * s, pb + 0.65)
-        comp_via(d, 1.76 * s, pb + 0.65, "Metal1", "Metal2")
-        comp_m1pad(d, 1.76 * s, pb + 0.65)
+        d.box("GatPoly", 1.61 * s, pb + 0.38, 1.98 * s, ycd + 0.15)  # gate up to CLKD's line
+        comp_polycont(d, 1.76 * s, ycd)
+        comp_via(d, 1.76 * s, ycd, "Metal1", "Metal2")
+        comp_m1pad(d, 1.76 * s, ycd)
         # first buffer inverter (gate XN right / XP left) and second (gate YN / YP)
         for xn0, xp0, pn, pp, ygate in ((2.565, 2.595, "0.15u", "0.3u", "first"),
                                         (3.66, 3.66, "0.3u", "0.6u", "second")):
             comp_dev(d, "nmos", xn0, nt - 0.3, m, w=pn, l="0.13u", ng="1")
             comp_dev(d, "pmos", xp0, pb, m, w=pp, l="0.13u", ng="1")
         # inverter 1 (gate centre 3.0): gate joined N to P, contact 0.09 inside, drains joined
-        for xg, xcon, ycon, xd in ((3.0, 2.91, Y["yb"] if s > 0 else Y["ya"], (3.175, 3.365)),
-                                   (4.065, 3.975, Y["ya"] if s > 0 else Y["yb"], (4.24, 4.40))):
+        for xg, xcon, ycon, xdr in ((3.0, 2.91, Y["yb"] if s > 0 else Y["ya"], (3.175, 3.365)),
+                                    (4.065, 3.975, Y["ya"] if s > 0 else Y["yb"], (4.24, 4.40))):
             d.box("GatPoly", (xg - 0.065) * s, nt, (xg + 0.065) * s, pb)
             d.box("GatPoly", (xcon - 0.15) * s, ycon - 0.15, (xg + 0.065) * s, ycon + 0.15)
             comp_polycont(d, xcon * s, ycon)
-            d.box("Metal1", xd[0] * s, nt - 0.3, xd[1] * s, pb + 0.3)
+            d.box("Metal1", xdr[0] * s, nt - 0.3, xdr[1] * s, pb + 0.3)
         # sources: N to the VSS rail, P to the VDD rail
         for xn in (2.635, 3.73):
             d.box("Metal1", xn * s, nt - 1.11, (xn + 0.16) * s, nt - 0.15)
@@ -280,38 +289,45 @@ def draw_comp(ly):
         d.box("Metal1", 3.175 * s, yy - 0.13, 4.055 * s, yy + 0.13)
     # T2: latch P source strip up to MT2 (0.3u/1u, turned: drain strip below, gate across)
     d.box("Metal1", -0.08, pb + 0.6, 0.08, 10.15)
-    mt2 = d.dev("pmos", 0.15, 10.0, rot=1, w="0.3u", l="1u", ng="1")
+    d.dev("pmos", 0.15, 10.0, rot=1, w="0.3u", l="1u", ng="1")
     d.box("Metal1", -0.08, 11.45, 0.08, Y["vdd"] + 0.2)
     d.box("GatPoly", 0.15, 10.69, 0.7, 10.99)
     comp_polycont(d, 0.55, 10.84)
     comp_via(d, 0.55, 10.84, "Metal1", "Metal3")
     comp_m1pad(d, 0.55, 10.84)
 
-    # ---- clock inverters at the right end: MC (CLK -> CLKB), MD (CLKB -> CLKD)
-    comp_dev(d, "nmos", 4.72, nt - 0.3, w="0.3u", l="0.13u", ng="1")
-    comp_dev(d, "pmos", 4.72, pb, w="0.5u", l="0.13u", ng="1")
-    d.box("GatPoly", 5.06, nt, 5.19, pb)
-    d.box("GatPoly", 4.885, Y["ya"] - 0.15, 5.19, Y["ya"] + 0.15)
-    comp_polycont(d, 5.035, Y["ya"])
-    d.box("Metal1", 4.705, Y["ya"] - 0.13, 5.115, Y["ya"] + 0.13)
-    comp_via(d, 4.85, Y["ya"], "Metal1", "Metal3")
-    d.box("Metal1", 4.79, nt - 1.11, 4.95, nt - 0.3)
-    d.box("Metal1", 4.79, pb, 4.95, Y["vdd"] + 0.2)
-    d.box("Metal1", 5.30, nt - 0.3, 5.46, pb + 0.5)  # CLKB
-    comp_dev(d, "nmos", 7.64, nt - 0.3, w="0.15u", l="0.13u", ng="1")
-    comp_dev(d, "pmos", 5.77, pb, w="0.15u", l="2u", ng="1")
-    d.box("GatPoly", 8.01, nt, 8.14, pb)
-    d.box("GatPoly", 6.32, Y["yb"] - 0.15, 6.62, pb)
-    comp_polycont(d, 6.47, Y["yb"])
-    d.box("Metal1", 5.30, Y["yb"] - 0.13, 6.55, Y["yb"] + 0.13)  # CLKB to MD's gate
-    comp_via(d, 5.9, Y["yb"], "Metal1", "Metal3", "h")
-    d.box("Metal1", 7.71, nt - 1.11, 7.87, nt - 0.15)
-    d.box("Metal1", 5.84, pb, 6.0, Y["vdd"] + 0.2)
-    d.box("Metal1", 8.28, nt - 0.3, 8.44, pb + 0.8)  # CLKD
-    comp_via(d, 8.36, pb + 0.65, "Metal1", "Metal2")
-    comp_path(d, "Metal2", [(-1.76, pb + 0.65), (8.36, pb + 0.65)])  # CLKD to MR1, MR2
-    comp_path(d, "Metal3", [(5.9, Y["yb"]), (5.9, 10.84), (0.55, 10.84)])  # CLKB to MT2
-    comp_path(d, "Metal3", [(4.85, Y["ya"]), (4.85, 1.1), (0.0, 1.1)])  # CLK to MT
+    # ---- clock inverters at the right end: MD (CLKB -> CLKD) next to the second buffer, its
+    # drains on the left strips (CLKD a short Metal1 line, then CLKD's Metal2 line to MR1/MR2's
+    # gates), then MC (CLK -> CLKB)
+    xm = 4.72
+    comp_dev(d, "nmos", xm, nt - 0.3, w="0.15u", l="0.13u", ng="1")  # MDN
+    comp_dev(d, "pmos", xm, pb, w="0.15u", l="%gu" % COMP_LD, ng="1")  # MDP
+    d.box("Metal1", xm + 0.07, nt - 0.3, xm + 0.23, ycd + 0.15)  # CLKD
+    comp_via(d, xm + 0.15, ycd, "Metal1", "Metal2")
+    comp_m1pad(d, xm + 0.15, ycd)
+    comp_path(d, "Metal2", [(-1.76, ycd), (xm + 0.15, ycd)])  # CLKD to MR1, MR2
+    d.box("Metal1", xm + 0.64, nt - 1.11, xm + 0.80, nt - 0.15)  # MDN source
+    xps = xm + 0.64 + COMP_LD - 0.13  # MDP source strip
+    d.box("Metal1", xps, pb, xps + 0.16, Y["vdd"] + 0.2)
+    d.box("GatPoly", xm + 0.37, nt, xm + 0.5, pb)
+    d.box("GatPoly", xm + 0.37, Y["yb"] - 0.15, xm + 0.83, Y["yb"] + 0.15)
+    comp_polycont(d, xm + 0.68, Y["yb"])
+    xc = xm + 0.87 + COMP_LD - 0.13 + 0.34  # MC
+    comp_dev(d, "nmos", xc, nt - 0.3, w="0.3u", l="0.13u", ng="1")
+    comp_dev(d, "pmos", xc, pb, w="0.5u", l="0.13u", ng="1")
+    d.box("Metal1", xc + 0.07, nt - 0.3, xc + 0.23, 10.84)  # CLKB
+    d.box("Metal1", xm + 0.6, Y["yb"] - 0.13, xc + 0.23, Y["yb"] + 0.13)  # CLKB to MD's gate
+    comp_via(d, xc + 0.15, 10.84, "Metal1", "Metal3")
+    comp_m1pad(d, xc + 0.15, 10.84)
+    d.box("GatPoly", xc + 0.34, nt, xc + 0.47, pb)  # (0.3 um and wider: strips 0.03 closer)
+    d.box("GatPoly", xc + 0.34, Y["ya"] - 0.15, xc + 0.83, Y["ya"] + 0.15)
+    comp_polycont(d, xc + 0.68, Y["ya"])
+    comp_via(d, xc + 0.68, Y["ya"], "Metal1", "Metal3")
+    comp_m1pad(d, xc + 0.68, Y["ya"])
+    d.box("Metal1", xc + 0.58, nt - 1.11, xc + 0.74, nt - 0.15)  # MCN source
+    d.box("Metal1", xc + 0.58, pb, xc + 0.74, Y["vdd"] + 0.2)  # MCP source
+    comp_path(d, "Metal3", [(xc + 0.15, 10.84), (0.55, 10.84)])  # CLKB to MT2
+    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.1), (0.0, 1.1)])  # CLK to MT
 
     # ---- ports
     d.label("Metal4", "INP", -2.5, 3.85)

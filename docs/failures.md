@@ -332,3 +332,21 @@ Cause: the dummies (0.5u/0.3u, outer strip tied to the source strip S) had their
 with source = drain but the gate on another net the match keeps them as a device.
 Fix: the dummy gates are tied to S as well (gate, source and drain on one net; the device is
 off, Vgs = 0), and LVS drops them: 24 devices and 7 ports match.
+
+### The first cut's CLKD was too slow and DP/DN carried 2 fF of wiring each
+Symptom (extracted, slow_cold): CLKD at 0.58 V at 4 ns where the schematic has 1.04 V; the
+precharge PMOS stayed half on in integration; A1 0.84 against 6.35, sigma_lsb 1.15.
+Cause: CLKD ran 10 um on Metal2 from the clock inverters at the right end, over the NWell and
+beside DP/DN's Metal3 ends (1.9 fF on a 0.15u/2u pull-up); DP/DN's via stacks sat 0.21 um apart on
+three metals at the axis and crossed as stacked Metal2/Metal3 lines (2.05 / 2.07 fF, 0.775 DP-DN).
+Fix (second cut): the drain strips 1.35 um apart (the quad 0.5 um further out each side); DN an S
+on Metal1 and DP a Z on Metal2 across the gap, crossing once at the axis; both leave on Metal2 with
+no unused pads (DP 1.48, DN 1.40, DP-DN 0.21 fF). The CLKD inverter now sits next to the second
+buffer, drains on one short Metal1 line, and CLKD reaches MR1/MR2 on a 6.6 um Metal2 line 0.45 um
+above DP/DN's ends (1.62 fF, 0.07 to each D). XMDP shortened from 2 to 1 um so that the extracted
+CLKD crosses VDD/2 0.56 ns after CLK at slow_cold, as the unwired 2 um schematic did (0.55 ns).
+Tried: DP/DN and CLKD on Metal3 instead (1.54 / 1.49 / 1.78 fF: the stacks' pads cost more than the
+farther metal saves); not kept.
+Open: DP/DN above the 1 fF aim, most of it to the substrate under the 5 um run to stage 2; CLKD
+still 6.6 um long (the inverter is not on the axis: the latch and MT2 hold it, and the NWell has no
+room for its NMOS). The tail node S carries 2.7 fF (the 14 um Metal2 line to the quad's ends).
