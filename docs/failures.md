@@ -350,3 +350,9 @@ farther metal saves); not kept.
 Open: DP/DN above the 1 fF aim, most of it to the substrate under the 5 um run to stage 2; CLKD
 still 6.6 um long (the inverter is not on the axis: the latch and MT2 hold it, and the NWell has no
 room for its NMOS). The tail node S carries 2.7 fF (the 14 um Metal2 line to the quad's ends).
+Open, and the larger problem: DP carries 0.08 fF more than DN (1.48 against 1.40; more to S, XN
+and INN, less to VSS). With INP = INN (slow_cold, transient) the extracted DP - DN is +4.1 mV at
+4.8 ns against 0 in the schematic: a layout offset, and comp_noise's A1 (taken at a 0.5 mV input)
+reads 21-22 at every corner against 6-8 in the schematic, so its reset and stage-2 parts come out
+too small. comp_noise extracted: sigma_lsb 0.436 / 0.553 / 0.770 at slow_cold / tt / fast_hot,
+outside the window at both ends. DP and DN must be balanced before these figures mean anything.
