@@ -28,10 +28,12 @@ ladse_comp input-referred noise, referred to the converter input (ESTIMATE from 
 *    repeats, 2.3 us: an offset to them): sig_s1. sig_s1_white_mv = sqrt(S1(100 MHz) / (2 Tint)) and
 *    sigma_fl_mv (from 1 kHz up) are printed as checks.
 * 3. Reset kT/C of DP/DN, sampled as the precharge opens: 2 kT / C_D differential, referred to the
-*    input by the stage-1 gain at the trigger, A1 = (DP - DN)/(INP - INN) at t_trig in the run with
-*    no step. C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current, from the stage-1 replica
-*    at that bias, over the node's slope in the transient:
-*    every capacitance on the node, stage-2 gates included).
+*    input by the stage-1 gain at the trigger, A1 = (DP - DN)/(INP - INN) at t_trig from the runs
+*    with no step at +A0 and at -A0 (their difference: a systematic offset of the drawn cell drops
+*    out; half their sum, DP - DN at zero input, is printed as stage1_offset_mv).
+*    C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current, from the stage-1 replica at that
+*    bias, over the node's slope in the transient: every capacitance on the node, stage-2 gates
+*    included).
 * 4. Stage 2: .noise on ladse_comp_s2 (its very devices) biased with DP = DN at the stage-1 output
 *    common mode at t_trig and XP, XN held at their common mode then (sources, H-sensed output
 *    currents), CLKB = 0 (tail on); S2 = PSD referred to the D difference at 100 MHz; box filter over
@@ -274,19 +276,37 @@ meas tran tx2 when xcm=$&x2 rise=1
 meas tran tx25 when xcm=$&x25 rise=1
 let vdmid = (vdpm + vdnm)/2
 let vcmid = (vipm + vinm)/2
-let a1 = (vdpt - vdnt)/(vipt - vint)
+let dd_pos = vdpt - vdnt
+let di_pos = vipt - vint
+set s_dd_pos = "$&dd_pos"
+set s_di_pos = "$&di_pos"
 let vdtrig = (vdpt + vdnt)/2
 let vxtrig = (vxpt + vxnt)/2
 let t2 = tx25 - tx2
 set s_vdmid = "$&vdmid"
 set s_vcmid = "$&vcmid"
 set s_sdn = "$&sdn"
-set s_a1 = "$&a1"
 set s_vdtrig = "$&vdtrig"
 set s_vxtrig = "$&vxtrig"
 set s_t2 = "$&t2"
 set s_tx2 = "$&tx2"
 destroy all
+* ---- the same run with the input reversed (-A0): A1 from the difference of the two, so that a
+* systematic offset of the drawn cell (unequal wiring on DP and DN) does not enter the gain
+alterparam a0 = -0.5m
+reset
+save v(x1.dp) v(x1.dn) v(inp) v(inn)
+tran 5p 30n 0 20p
+meas tran vdpt2 find v(x1.dp) at=$s_ttrig
+meas tran vdnt2 find v(x1.dn) at=$s_ttrig
+meas tran vipt2 find v(inp) at=$s_ttrig
+meas tran vint2 find v(inn) at=$s_ttrig
+let a1 = ($s_dd_pos - (vdpt2 - vdnt2))/($s_di_pos - (vipt2 - vint2))
+let dd0_mv = ($s_dd_pos + (vdpt2 - vdnt2))/2*1e3
+set s_a1 = "$&a1"
+set s_dd0_mv = "$&dd0_mv"
+destroy all
+alterparam a0 = 0.5m
 * ---- attenuation: a small step of the same sign as A0 at mid-window
 alterparam dbot = -1.0m
 alterparam ts = $s_tmid
@@ -392,6 +412,8 @@ echo "tx2_ns = $&tx2_ns"
 echo "tint_ns = $&tint_ns"
 echo "t2_ns = $&t2_ns"
 echo "a1 = $&a1"
+let dd0 = $s_dd0_mv
+echo "stage1_offset_mv = $&dd0"
 echo "cd_ff = $&cd_ff"
 echo "gm1_us = $&gm1_us"
 echo "ct1_ff = $&ct1_ff"
