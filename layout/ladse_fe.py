@@ -99,7 +99,7 @@ class Drawer:
 # an S on Metal1 (DN) against a Z on Metal2 (DP) in the 0.9 um gap, crossing once at the axis.
 # Sources and dummies at the ends, where their capacitance lands on the tail node S, not on DP/DN.
 # DN/DP then leave on Metal2 straight up to MR4/MR3's gates and MR1/MR2's drains at x = -/+1.63.
-COMP_Y = dict(r2=2.9, r1=4.3, nbot=7.4, ya=7.9, yb=8.4, pbot=8.9, vdd=12.2)
+COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.4, ya=7.9, yb=8.4, pbot=8.9, vdd=12.2)
 COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
 COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
 
@@ -169,7 +169,7 @@ def draw_comp(ly):
         for xt in (-7.9 - B, -4.4, -0.39, 3.62, 7.12 + B):
             d.dev("ptap1", xt, yr)
     d.box("Metal1", -XR, Y["vdd"] + 0.09, XR, Y["vdd"] + 0.69)
-    for xt in (-8.1 - B, -4.4, -0.39, 3.62, 7.32 + B):
+    for xt in (-8.32 - B, -4.5, -0.5, 3.5, 7.32 + B):  # 1 um wide, mirror images about the axis
         d.dev("ntap1", xt, Y["vdd"], w="1u", l="1u")  # 1 um: NBL.a
     d.box("NWell", -9.0 - B, 8.15, 9.0 + B, Y["vdd"] + 1.24)
     d.box("pSD", -8.8 - B, Y["pbot"] - 0.3, 8.8 + B, 11.9)  # one pSD over the PMOS (pSD.b)
@@ -196,15 +196,16 @@ def draw_comp(ly):
         d.dev("ptap1", 7.75 + B if s > 0 else -8.53 - B, 3.46)
         d.box("Metal1", (7.89 + B) * s, 0.09, (8.39 + B) * s, 6.29)
     comp_path(d, "Metal2", [(-6.635 - B, 2.1), (6.635 + B, 2.1)])  # S
-    # tail MT (0.3u/0.5u) under the axis: VSS strip left, S strip right, CLK contact below
-    comp_dev(d, "nmos", -0.59, 1.4, w="0.3u", l="0.5u", ng="1")
-    d.box("Metal1", -0.52, 0.09, -0.36, 1.7)
-    d.box("Metal1", 0.36, 1.4, 0.52, 2.2)
-    comp_via(d, 0.44, 2.1, "Metal1", "Metal2")
-    d.box("GatPoly", -0.25, 0.95, 0.25, 1.4)
-    comp_polycont(d, 0.0, 1.1)
-    comp_via(d, 0.0, 1.1, "Metal1", "Metal3", "h")
-    comp_m1pad(d, 0.0, 1.1)
+    # tail MT (0.3u/0.5u) turned, centred on the axis: VSS strip below, S strip above, gate across
+    # with its contact right of the axis (CLK)
+    d.dev("nmos", 0.15, 1.05, rot=1, w="0.3u", l="0.5u", ng="1")
+    d.box("Metal1", -0.08, 0.5, 0.08, 1.35)
+    d.box("Metal1", -0.08, 1.85, 0.08, 2.25)
+    comp_via(d, 0.0, 2.1, "Metal1", "Metal2")
+    d.box("GatPoly", 0.15, 1.45, 0.7, 1.75)
+    comp_polycont(d, 0.55, 1.6)
+    comp_via(d, 0.55, 1.6, "Metal1", "Metal3", "h")
+    comp_m1pad(d, 0.55, 1.6)
     # gates: row 1 contacted above (INP left, INN right), row 2 below (INN left, INP right)
     yt, yb = Y["r1"] + 0.82, Y["r2"] - 0.32
     for x, top in ((-2.5, "Metal4"), (2.5, "Metal5")):
@@ -219,15 +220,27 @@ def draw_comp(ly):
         comp_m1pad(d, x, yb)
     comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
     comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
-    # DN and DP across the gap (drain strips at x = -/+xd): DN an S on Metal1 from row 2's right
-    # strip to row 1's left one, DP a Z on Metal2 from row 2's left strip to row 1's right one; they
-    # cross once, at the axis. Each is the other turned by 180 degrees about the gap's centre.
+    # DN and DP across the gap (drain strips at x = -/+xd): each net is Metal1 on the side of its
+    # row-1 strip and Metal2 on the other, with its Via1 0.3 um short of the axis on its Metal1
+    # side; DN runs 0.24 um above the gap's centre, DP 0.24 um below. The verticals are each
+    # other's mirror images (Metal1 from row 1 down to the lower track, Metal2 from row 2 up to the
+    # upper track, on both sides) and the two tracks each other's image turned by 180 degrees
+    # about the gap's centre, where a net's neighbours are only the other net and its own strips:
+    # every third net sees DN as it sees DP.
     xd = 0.255 + B
+    xv = 0.3  # the Via1 of each net, on its Metal1 side of the axis
     y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
-    comp_path(d, "Metal1", [(xd, Y["r2"] + 0.4), (xd, ym), (-xd, ym), (-xd, Y["r1"] + 0.1)], 0.16)
-    comp_via(d, -xd, y2c, "Metal1", "Metal2")
+    yu, yl = ym + 0.24, ym - 0.24  # DN's track, DP's track
+    for s, y in ((-1, yu), (1, yl)):  # s = -1: DN (row 1 left), s = +1: DP
+        comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, yl), (xd * s, y), (xv * s, y)],
+                  0.16)
+        comp_via(d, xv * s, y, "Metal1", "Metal2")
+        # Metal2 from the upper track down 0.35 um outside the other net's Metal1 (not over it), in
+        # to the row-2 strip's via
+        comp_path(d, "Metal2", [(xv * s, y), (-(xd + 0.35) * s, y), (-(xd + 0.35) * s, yu),
+                                (-(xd + 0.35) * s, y2c), (-xd * s, y2c)])
+        comp_via(d, -xd * s, y2c, "Metal1", "Metal2")
     comp_via(d, xd, y1c, "Metal1", "Metal2")
-    comp_path(d, "Metal2", [(-xd, y2c), (0.0, y2c), (0.0, y1c), (xd, y1c)])  # DP
     comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up
     yj = 5.1  # both leave on Metal2: up, out to x = -/+1.63, up to MR4/MR3 and MR1/MR2
     for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
@@ -237,6 +250,7 @@ def draw_comp(ly):
     # ---- stage 2, buffers, precharge: NMOS row (tops at nbot), PMOS row (bottoms at pbot)
     nt, pb = Y["nbot"], Y["pbot"]
     ycd = pb + 0.85  # CLKD's Metal2 line over the PMOS row, 0.45 um above DP/DN's ends
+    yh = (Y["ya"] + Y["yb"]) / 2  # XP / XN / YP / YN lines and buffer gate contacts, both sides
     comp_dev(d, "nmos", -0.83, nt - 0.5, w="1u", l="0.3u", ng="2")  # MN4 | MN3, VSS shared
     comp_dev(d, "pmos", -0.83, pb, w="1.2u", l="0.3u", ng="2")  # MP4 | MP3, T2 shared
     for xg in (-0.34, 0.34):  # latch gates joined N to P
@@ -270,8 +284,7 @@ def draw_comp(ly):
             comp_dev(d, "nmos", xn0, nt - 0.3, m, w=pn, l="0.13u", ng="1")
             comp_dev(d, "pmos", xp0, pb, m, w=pp, l="0.13u", ng="1")
         # inverter 1 (gate centre 3.0): gate joined N to P, contact 0.09 inside, drains joined
-        for xg, xcon, ycon, xdr in ((3.0, 2.91, Y["yb"] if s > 0 else Y["ya"], (3.175, 3.365)),
-                                    (4.065, 3.975, Y["ya"] if s > 0 else Y["yb"], (4.24, 4.40))):
+        for xg, xcon, ycon, xdr in ((3.0, 2.91, yh, (3.175, 3.365)), (4.065, 3.975, yh, (4.24, 4.40))):
             d.box("GatPoly", (xg - 0.065) * s, nt, (xg + 0.065) * s, pb)
             d.box("GatPoly", (xcon - 0.15) * s, ycon - 0.15, (xg + 0.065) * s, ycon + 0.15)
             comp_polycont(d, xcon * s, ycon)
@@ -282,11 +295,13 @@ def draw_comp(ly):
         d.box("Metal1", 2.665 * s, pb, 2.825 * s, Y["vdd"] + 0.2)
         d.box("Metal1", 3.73 * s, pb, 3.89 * s, Y["vdd"] + 0.2)
         # XP / XN lines: from the latch drain to the far latch gate and the first buffer
+        # (the crossing between the latch drains at ya / yb, each the other's image turned about
+        # the latch's centre; outside the drains both lines at yh, mirror images)
         ylat = Y["ya"] if s < 0 else Y["yb"]
-        d.box("Metal1", (-0.42 if s > 0 else 0.42), ylat - 0.13, 2.99 * s, ylat + 0.13)
+        d.box("Metal1", (-0.42 if s > 0 else 0.42), ylat - 0.13, 0.76 * s, ylat + 0.13)
+        d.box("Metal1", 0.6 * s, yh - 0.13, 2.99 * s, yh + 0.13)
         # YN / YP to the second inverter's gate
-        yy = Y["ya"] if s > 0 else Y["yb"]
-        d.box("Metal1", 3.175 * s, yy - 0.13, 4.055 * s, yy + 0.13)
+        d.box("Metal1", 3.175 * s, yh - 0.13, 4.055 * s, yh + 0.13)
     # T2: latch P source strip up to MT2 (0.3u/1u, turned: drain strip below, gate across)
     d.box("Metal1", -0.08, pb + 0.6, 0.08, 10.15)
     d.dev("pmos", 0.15, 10.0, rot=1, w="0.3u", l="1u", ng="1")
@@ -305,7 +320,9 @@ def draw_comp(ly):
     d.box("Metal1", xm + 0.07, nt - 0.3, xm + 0.23, ycd + 0.15)  # CLKD
     comp_via(d, xm + 0.15, ycd, "Metal1", "Metal2")
     comp_m1pad(d, xm + 0.15, ycd)
-    comp_path(d, "Metal2", [(-1.76, ycd), (xm + 0.15, ycd)])  # CLKD to MR1, MR2
+    comp_path(d, "Metal2", [(-3.3, ycd), (xm + 0.15, ycd)])  # CLKD to MR1, MR2
+    # (on past MR1 to -3.3, the image of its run over MR2, XN's line and YN's inverter: each D and
+    # X sees CLKD alike)
     d.box("Metal1", xm + 0.64, nt - 1.11, xm + 0.80, nt - 0.15)  # MDN source
     xps = xm + 0.64 + COMP_LD - 0.13  # MDP source strip
     d.box("Metal1", xps, pb, xps + 0.16, Y["vdd"] + 0.2)
@@ -327,12 +344,12 @@ def draw_comp(ly):
     d.box("Metal1", xc + 0.58, nt - 1.11, xc + 0.74, nt - 0.15)  # MCN source
     d.box("Metal1", xc + 0.58, pb, xc + 0.74, Y["vdd"] + 0.2)  # MCP source
     comp_path(d, "Metal3", [(xc + 0.15, 10.84), (0.55, 10.84)])  # CLKB to MT2
-    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.1), (0.0, 1.1)])  # CLK to MT
+    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.6), (0.55, 1.6)])  # CLK to MT
 
     # ---- ports
     d.label("Metal4", "INP", -2.5, 3.85)
     d.label("Metal5", "INN", 2.5, 3.85)
-    d.label("Metal3", "CLK", 2.5, 1.1)
+    d.label("Metal3", "CLK", 2.5, 1.6)
     d.label("Metal1", "OUTP", -4.32, 8.15)
     d.label("Metal1", "OUTN", 4.32, 8.15)
     d.label("Metal1", "VDD", 0.0, Y["vdd"] + 0.39)

@@ -373,3 +373,21 @@ and INN, less to VSS). With INP = INN (slow_cold, transient) the extracted DP - 
 reads 21-22 at every corner against 6-8 in the schematic, so its reset and stage-2 parts come out
 too small. comp_noise extracted: sigma_lsb 0.436 / 0.553 / 0.770 at slow_cold / tt / fast_hot,
 outside the window at both ends. DP and DN must be balanced before these figures mean anything.
+
+### The second cut's drain crossing made an offset of +11 mV at D
+Symptom (extracted second cut, fast_hot, inputs +-0.25 mV, DP - DN when D's common mode falls
+through 0.7 V): +13.5 / +8.9 mV, an offset of +11.2 mV at D against +-2.55 mV with the wiring
+capacitors removed; comp_kick's thresholds at -2.45 / -2.09 mV (schematic +-0.2).
+Cause: DN crossed the gap as an S on Metal1 and DP as a Z on Metal2, which no symmetry maps onto
+each other; the imbalance was spread over DP/DN's couplings to VSS, xs1_s, XN/XP, INN/INP and CLKD.
+The stage-2 XP/XN and buffer lines also sat at different heights on the two sides.
+Fix (third cut): each D is Metal1 on its row-1 side and Metal2 on the other, Via1 0.3 um short of
+the axis, the two tracks 0.24 um above and below the gap's centre (each the other's image turned
+about that centre), the verticals mirror images; the tail MT turned and centred on the axis; XP/XN
+cross only between the latch drains (ya / yb, turned images), outside it both lines and all buffer
+contacts at one height; CLKD's Metal2 on past MR1 to -3.3 um; VDD taps mirror images. A check of
+the GDS against its own mirror image (XOR per layer) leaves, below stage 2, only the crossing's two
+tracks, MT's gate contact and the INP/INN Metal4/Metal5 lines. Extracted: DP 1.805, DN 1.793 fF.
+Lesson: a Metal2 track sees the tail's Metal2 line (1.4 to 1.8 um below) through the gap between
+the row-2 jogs; the track nearer row 2 takes ~30 aF more to xs1_s (swapping the two tracks moves it
+to the other net), so the two turned tracks are not equal to Magic.
