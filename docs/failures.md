@@ -388,6 +388,12 @@ cross only between the latch drains (ya / yb, turned images), outside it both li
 contacts at one height; CLKD's Metal2 on past MR1 to -3.3 um; VDD taps mirror images. A check of
 the GDS against its own mirror image (XOR per layer) leaves, below stage 2, only the crossing's two
 tracks, MT's gate contact and the INP/INN Metal4/Metal5 lines. Extracted: DP 1.805, DN 1.793 fF.
+Result (fast_hot, same bench): +2.59 / -1.43 mV, offset +0.58 mV at D, but the gain 4.0 mV against
+5.1 unwired (DP-DN coupling 0.54 fF against 0.21). comp_kick tt: thresholds -0.30 / +0.09 mV,
+kick_lsb 0.20. comp_noise sigma_lsb 0.414 / 0.496 / 0.643 (slow_cold / tt / fast_hot), A1 5.54 /
+5.34 / 4.56, stage1_offset_mv 0.10 / 0.48 / 1.00.
+Open: slow_cold's sigma under the 0.45 window; comp_kick's kick over its 0.1 LSB limit; the
+crossing's DP-DN coupling (the Metal2 verticals 0.35 um beside the other net's Metal1).
 Lesson: a Metal2 track sees the tail's Metal2 line (1.4 to 1.8 um below) through the gap between
 the row-2 jogs; the track nearer row 2 takes ~30 aF more to xs1_s (swapping the two tracks moves it
 to the other net), so the two turned tracks are not equal to Magic.
