@@ -121,8 +121,7 @@ Fix: one pSD box over each well's PMOS (layout/ladse_fe.py, draw_bootsw).
 Symptom: MIM.f, "Min. MIM area per MIM device 1.30 um2", on CTN.
 Cause: the schematic's 1.14u x 1.14u is 1.2996 um2; 1.14 um is the minimum side (MIM.a), not
 the minimum area.
-Fix: CTN drawn 1.145u x 1.145u (1.311 um2); LVS takes the 0.4 % in w and l. The schematic keeps
-1.14u (not changed by the layout helper); the lead may set it to 1.145u so both agree.
+Fix: CTN 1.145u x 1.145u (1.311 um2) in the drawing and in circuits/ladse_bootsw.sp.
 
 ### Drawn switch: the boost falls 30 mV with the layout's parasitics
 Symptom: bootsw_ron at slow_cold, extracted: Ron at VIN = 1.0 V 548 Ohm against 476 Ohm on the
@@ -330,8 +329,8 @@ Symptom: `Drawer.via()` gave an empty cell and KLayout printed "TypeError: '>' n
 between instances of 'str' and 'int'" from via_stack_code.py.
 Cause: `Drawer.pcell()` turns every parameter into a string; via_stack compares vn_columns and
 vn_rows with integers.
-Fix: the comparator section places its via stacks with integer counts (`comp_via`); the shared
-helper is left as it is for its owner to mend.
+Fix: `Drawer.pcell()` passes whole numbers as numbers. (The comparator section had placed its
+via stacks with integer counts of its own, `comp_via`, before that.)
 
 ### DRC: NBL.a, pSD.b and Metal1 area on the first drawing
 Symptom: NBL.a at each ntap1; pSD.b between the latch PMOS and the precharge PMOS and MT2;
@@ -373,6 +372,9 @@ and INN, less to VSS). With INP = INN (slow_cold, transient) the extracted DP - 
 reads 21-22 at every corner against 6-8 in the schematic, so its reset and stage-2 parts come out
 too small. comp_noise extracted: sigma_lsb 0.436 / 0.553 / 0.770 at slow_cold / tt / fast_hot,
 outside the window at both ends. DP and DN must be balanced before these figures mean anything.
+Bench mended: benches/comp_noise.sp now takes A1 from runs at +A0 and -A0 (the offset drops out)
+and prints the offset at D as stage1_offset_mv; with it the second cut read sigma_lsb 0.555 / 0.797
+/ 1.050, A1 5.5 / 5.0 / 3.9, stage1_offset_mv 7.8 / 8.7 / 8.8.
 
 ### The second cut's drain crossing made an offset of +11 mV at D
 Symptom (extracted second cut, fast_hot, inputs +-0.25 mV, DP - DN when D's common mode falls
