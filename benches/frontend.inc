@@ -23,6 +23,10 @@
 * Code pins: DG9 DG8 DG7 DG6 DGL are the P side's bits (1: P group to VREF, N group to VSS).
 * Nodes the benches read: xfe.topp xfe.topn (top plates), xfe.outp xfe.outn (comparator outputs;
 * both low in reset, OUTP high for "input above the test threshold"), xfe.xcmp.dp, xfe.xcmp.dn.
+* The drivers' file is included here: a configuration that lists ladse_drv as a cell (ladse.toml)
+* supplies it and drops this copy; the front end's own (ladse_fe.toml, which lists only the drawn
+* comparator and switch) takes the schematic from here.
+.include ../circuits/ladse_drv.sp
 .subckt ladse_fe VINP VINN VCM VREF CLK TRK_TOP TRK_IN DRV_EN CMP_EN_N
 + DG9 DG8 DG7 DG6 DGL CMP VDD VSS
 
