@@ -276,6 +276,46 @@ The comparator stays as it was; the row stays listed. Open: attempt 3 with the c
 until the latch has resolved (both output inverters past their threshold), or attempt 1 with
 stage 2's start tied to CLK1, each run through the whole converter at every corner.
 
+### Front-end offset 6.0 mV at fast_hot (not met: 5 mV)
+Symptom (offset, 30 samples, schematic): 6.04 mV sigma at fast_hot (mean -1.65; 4.47 at tt).
+Cause, by attribution at fast_hot: the bench's own decks with mismatch left on in one part only
+(`mm_ok=0` on every other MOS and cap_cmim instance, in a scratch copy of a kit model library whose
+`agauss` draws its number even when a device's mismatch is off, so each part keeps the random
+numbers that it has in the whole), bisection of 6 steps (0.5 mV), the same 30 seeds:
+
+| mismatch on only in | sigma (mV) | mean (mV) |
+|---|---|---|
+| input pair XM1/XM2 | 2.65 | -0.33 |
+| stage 2 (ladse_comp_s2), all 7 devices | 5.29 | -1.23 |
+| - of which MR3/MR4 (sensing, 0.4u/0.5u) | 3.56 | -0.57 |
+| - of which MP3/MP4 and MT2 (latch PMOS, tail) | 3.36 | -0.83 |
+| - of which MN3/MN4 (latch NMOS) | 0.60 | -0.48 |
+| rest of the comparator (clocks, tail, precharge, buffers) | 2.25 | -0.65 |
+| - of which the precharge MR1/MR2 (0.15u/0.13u) | 2.22 | -0.65 |
+| four sampling switches and the arrays | 0.39 | -0.37 |
+| kit cells and drivers | 0.00 | -0.25 |
+| all (same 0.5 mV bisection) | 6.00 | -1.65 |
+
+The parts add in power to 6.34 mV; the sample-by-sample sum of the five parts has a sigma of 6.02
+and lies 1.22 mV rms from the whole. Stage 2 dominates, then the pair and the minimum-size
+precharge devices (whose threshold mismatch, against the slow CLKD edge, decides when each D is
+let go). With the 0.5 mV bisection the mean of the nominal front end is -0.25 mV.
+Attempts (schematic; `signoff sim signoff/ladse.toml offset --corner fast_hot,tt --samples 30 -j 3`,
+`comp_noise --corner slow_cold,tt,fast_hot`, `comp_kick --corner tt`, in a helper's clone):
+1. precharge MR1/MR2 0.15u/0.6u and latch PMOS MP3/MP4 1.2u/0.6u: offset 5.84 / 4.30 mV
+   (fast_hot / tt), noise 0.427 / 0.477 / 0.540 LSB (slow_cold / tt / fast_hot: slow_cold under
+   0.45), kick 0.232 LSB at tt. Not kept.
+2. precharge 0.15u/0.6u alone: offset 6.30 / 4.71 mV, noise 0.440 / 0.488 / 0.556 LSB (A1 5.9 /
+   5.9 / 5.2 against 6.3 / 6.4 / 5.4; stage 2's rise T2 at fast_hot 3.7 ns against about 1 ns: the
+   slower release lowers both), kick 0.232 LSB. Not kept. The precharge's own part fell from
+   2.22 to 0.60 mV (same attribution, 30 samples): the rest grew as A1 fell.
+The offsets of the attempts differ from the 6.04 mV of the first run by less than the row's own
+resolution (2 mV bisection, about 0.8 mV of sampling error on a sigma of 30), and each lowered the
+noise at slow_cold under its window: noise and stage 2's offset both fall as 1/A1 and with the
+capacitance on D, so stage 2 cannot be made larger at fixed noise. The comparator stays as it was.
+Open: a stage 2 whose sensing and latch offset is trimmed or stored, or noise added at the
+latch trigger (a smaller C_D, then larger stage-2 devices).
+
 ### The offset bench read missing decisions as ones (review R-3)
 Symptom: the first cut's offset deck gave 30-sample means of -5.85 mV (tt) and -4.03 (fast_hot).
 Cause, found by rerunning it on mismatch sample 1 at tt: at vd = 0, -6.25 and -9.375 mV neither
