@@ -221,16 +221,18 @@ def draw_comp(ly):
     comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
     comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
     # DN and DP across the gap (drain strips at x = -/+xd): each net is Metal1 on the side of its
-    # row-1 strip and Metal2 on the other, with its Via1 0.3 um short of the axis on its Metal1
-    # side; DN runs 0.24 um above the gap's centre, DP 0.24 um below. The verticals are each
+    # row-1 strip and Metal2 on the other, with its Via1 on the axis (fourth cut; 0.3 um off it in
+    # the third, where the tracks' Metal2 ran 0.6 um side by side); DN runs 0.30 um above the
+    # gap's centre, DP 0.18 um below (both 0.06 up from the third cut, so that the Metal1
+    # verticals end farther from the other net's row-2 strips). The verticals are each
     # other's mirror images (Metal1 from row 1 down to the lower track, Metal2 from row 2 up to the
     # upper track, on both sides) and the two tracks each other's image turned by 180 degrees
     # about the gap's centre, where a net's neighbours are only the other net and its own strips:
     # every third net sees DN as it sees DP.
     xd = 0.255 + B
-    xv = 0.3  # the Via1 of each net, on its Metal1 side of the axis
+    xv = 0.0  # the Via1 of each net, on the axis, the two 0.48 um apart (M2 space 0.22)
     y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
-    yu, yl = ym + 0.24, ym - 0.24  # DN's track, DP's track
+    yu, yl = ym + 0.30, ym - 0.18  # DN's track, DP's track (DN's Metal2 0.23 under DP's row-1 via)
     for s, y in ((-1, yu), (1, yl)):  # s = -1: DN (row 1 left), s = +1: DP
         comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, yl), (xd * s, y), (xv * s, y)],
                   0.16)

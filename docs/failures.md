@@ -397,3 +397,25 @@ crossing's DP-DN coupling (the Metal2 verticals 0.35 um beside the other net's M
 Lesson: a Metal2 track sees the tail's Metal2 line (1.4 to 1.8 um below) through the gap between
 the row-2 jogs; the track nearer row 2 takes ~30 aF more to xs1_s (swapping the two tracks moves it
 to the other net), so the two turned tracks are not equal to Magic.
+
+### The third cut's DP-DN coupling, 0.54 fF, sits in the gap's crossing (fourth cut: 0.47)
+Symptom (extracted third cut): DN-DP 0.54 fF against 0.21 in the second cut; it counts twice in
+D's differential capacitance (C_D about 5.1 fF).
+Cause: the crossing's two tracks run in parallel across the whole 2.2 um of the gap, 0.48 um
+apart, with both Metal2 halves side by side over the middle 0.6 um, and each net's Metal1 vertical
+ends 0.18 um short of the other net's row-2 strip. Magic on a drawing without the crossing gives
+0.12 fF between the D halves, so the crossing makes about 0.42 fF. The Metal2 verticals beside the
+other net's Metal1 are not the cause: moving them from 0.35 to 1.0 um out adds 20 aF (longer
+tracks); spreading the tracks to +-0.3 um adds 33 aF (the Metal1 verticals come nearer row 2),
+closing them to +-0.15 um adds 0.33 fF.
+Fix (fourth cut, small): both Via1 on the axis (the Metal2 halves no longer side by side) and both
+tracks 0.06 um up (DN +0.30, DP -0.18 about the gap's centre): DN-DP 0.474 fF; DN 1.739, DP
+1.744 fF of wiring; couplings DN/DP to XP/XN 126.5/126.0, INP/INN 157.5/153.3, CLKD 66.4/64.9,
+VSS 697/676, xs1_s 59.5/79.1 aF. comp_noise extracted: sigma_lsb 0.412 / 0.625 (slow_cold /
+fast_hot; third cut 0.414 / 0.643), A1 5.66 / 4.68 (5.54 / 4.56), cd_ff 5.13 / 4.91,
+stage1_offset_mv 0.13 / 0.46 (0.10 / 1.00).
+Lesson: less DP-DN coupling raises A1 and so lowers the input-referred sigma; it does not bring
+slow_cold's sigma up into the window, it moves it (slightly) further out.
+Open: 0.1-0.15 fF needs a crossing at right angles only (the second cut's S/Z, 0.21 fF total) made
+balanced; each mirror-image form tried on paper either needs the two nets' jogs at one point or
+stacks one net's Metal1 under the other's Metal2.
