@@ -309,6 +309,29 @@ Attempts (schematic; `signoff sim signoff/ladse.toml offset --corner fast_hot,tt
    5.9 / 5.2 against 6.3 / 6.4 / 5.4; stage 2's rise T2 at fast_hot 3.7 ns against about 1 ns: the
    slower release lowers both), kick 0.232 LSB. Not kept. The precharge's own part fell from
    2.22 to 0.60 mV (same attribution, 30 samples): the rest grew as A1 fell.
+3. latch PMOS MP3/MP4 alone 1.2u/0.6u (from 0.6u/0.3u: 4x area, same W/L), XMDP 1 um, all else as
+   now; against the present sizes on the same schematic, 30 samples, same seeds (`signoff sim
+   signoff/ladse.toml offset --corner fast_hot,tt --samples 30 -j 2 --schematic`, `comp_noise
+   --corner slow_cold,tt,fast_hot -j 2 --schematic`, `comp_kick --corner tt --schematic`; the
+   baseline at fast_hot only for offset and slow_cold, fast_hot for noise):
+
+   | | baseline | attempt 3 |
+   |---|---|---|
+   | offset sigma / mean, fast_hot (mV) | 6.24 / -1.67 | 5.75 / -1.53 |
+   | offset sigma / mean, tt (mV) | not run | 3.86 / -1.00 |
+   | noise slow_cold (LSB; A1, C_D fF) | 0.424 (7.73, 3.78) | 0.417 (8.07, 3.78) |
+   | noise tt (LSB; A1, C_D fF) | not run | 0.465 (8.03, 3.86) |
+   | noise fast_hot (LSB; A1, C_D fF) | 0.588 (5.71, 4.12) | 0.568 (5.95, 4.10) |
+   | stage 2's rise T2, slow_cold / fast_hot (ns) | 0.94 / 3.88 | 1.03 / 4.63 |
+   | kick, tt (LSB) | 0.168 | 0.168 |
+
+   C_D does not move; the larger latch slows stage 2's rise, A1 grows by 4 % and the noise falls
+   with it. The offset at fast_hot fell by 0.49 mV, still over 5: 16 of the 30 samples kept their
+   value, 14 moved by one or two of the bench's 2 mV steps (8 toward zero, 4 away), mean of the
+   differences +0.13 mV, sd 1.66. Not kept. With XMDP at 1 um (sized for the drawn CLKD wiring) the
+   unwired schematic's CLKD is faster than the 2 um device's: its baseline A1 is 7.73 at slow_cold
+   (6.3 in the comparator's header) and its noise there already 0.424 LSB, under 0.45, so
+   these schematic noise figures are not those of the drawn comparator.
 The offsets of the attempts differ from the 6.04 mV of the first run by less than the row's own
 resolution (2 mV bisection, about 0.8 mV of sampling error on a sigma of 30), and each lowered the
 noise at slow_cold under its window: noise and stage 2's offset both fall as 1/A1 and with the
