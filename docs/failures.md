@@ -461,3 +461,25 @@ slow_cold's sigma up into the window, it moves it (slightly) further out.
 Open: 0.1-0.15 fF needs a crossing at right angles only (the second cut's S/Z, 0.21 fF total) made
 balanced; each mirror-image form tried on paper either needs the two nets' jogs at one point or
 stacks one net's Metal1 under the other's Metal2.
+
+### The fifth cut could not take 0.8 fF off DP/DN by trimming the drawn wires (not met)
+Symptom: the comparator's noise at slow_cold sits under its window (sigma_lsb 0.412, at least
+0.45) because the drawing puts 1.27 fF of wiring to other nets than the opposite D on each D
+(cd_ff 5.13 against 3.84 on the schematic); the target was about 0.8 fF less.
+Cause: Magic's model for SG13G2 gives a minimum-width wire mostly fringe, not area: per um of a
+0.2 um line to substrate, Metal2 3.6 + 2 x 34.8 aF, Metal3 2.4 + 2 x 31.4, Metal4 1.8 + 2 x 29.1
+(about 73 / 65 / 60 aF/um), and each via stack's 0.3 x 0.5 patch on an intermediate metal costs
+about 50 aF. D's run from the pair up to stage 2 moved to Metal3 (Metal2 only from the drain
+via up to the jog, stacks Metal1-Metal3 at MR3/MR4's gate and MR1/MR2's drain) gave DN 1782,
+DP 1759 aF of wiring (fourth cut 1739 / 1744) and VSS 727 / 646 (unbalanced); on Metal4 1883 /
+1889. Narrower lines are not open (Metal2 is at its 0.2 um minimum). An ablation (D's Metal2
+cut at MR3/MR4's gate, LVS failing, Magic's own netlist) puts the link from MR3/MR4's gate up to
+the precharge drain in the PMOS row at 0.17 fF of line (2.37 um, 73 aF/um as modelled) plus
+0.17 fF for the drain end (via, Metal1 pad, strip): 0.34 fF a side lies in reaching MR1/MR2.
+Fix (fifth cut, small): MR1/MR2's Via1 0.2 um lower in the drain's Metal1 (pbot - 0.05), D's
+Metal2 0.2 um shorter: DN 1717.8, DP 1723.9 aF of wiring (-21 / -20), DN-DP 471.2, VSS
+695.2 / 674.6, XP/XN 125.6 / 125.0, CLKD 60.2 / 58.5 aF. comp_noise extracted: sigma_lsb 0.414 /
+0.632 (slow_cold / fast_hot), cd_ff 5.117 / 4.893, A1 5.65 / 4.68, stage1_offset_mv 0.24 / 0.66.
+Open: the window needs a floor plan, not trimming: the precharge devices (or all of stage 2)
+next to the pair's drains, so that D's line from the pair to MR1/MR2 (5.3 um of Metal2 and two
+pads now, about 0.5 fF a side) shrinks to a few tenths of a um.
