@@ -247,7 +247,7 @@ def draw_comp(ly):
     yj = 5.1  # both leave on Metal2: up, out to x = -/+1.63, up to MR4/MR3 and MR1/MR2
     for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
         comp_path(d, "Metal2", [(xd * s, y1c), (xd * s, yj), (1.63 * s, yj),
-                                (1.63 * s, Y["pbot"] - 0.05)])
+                                (1.63 * s, Y["pbot"] + 0.15)])
 
     # ---- stage 2, buffers, precharge: NMOS row (tops at nbot), PMOS row (bottoms at pbot)
     nt, pb = Y["nbot"], Y["pbot"]
@@ -273,7 +273,7 @@ def draw_comp(ly):
         comp_m1pad(d, 1.63 * s, nt - 0.72)
         # MR2 (right) / MR1 (left): precharge 0.15u/0.13u, drain strip centred on D's Metal2
         comp_dev(d, "pmos", 1.48, pb, m, w="0.15u", l="0.13u", ng="1")
-        comp_via(d, 1.63 * s, pb - 0.05, "Metal1", "Metal2")  # low in M1.d: D's Metal2 0.2 um shorter
+        comp_via(d, 1.63 * s, pb + 0.15, "Metal1", "Metal2")
         d.box("Metal1", 1.485 * s, pb - 0.15, 1.775 * s, pb + 0.3)  # M1.d
         d.box("Metal1", 2.12 * s, pb, 2.28 * s, Y["vdd"] + 0.2)
         d.box("GatPoly", 1.61 * s, pb + 0.38, 1.98 * s, ycd + 0.15)  # gate up to CLKD's line

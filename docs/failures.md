@@ -476,10 +476,13 @@ DP 1759 aF of wiring (fourth cut 1739 / 1744) and VSS 727 / 646 (unbalanced); on
 cut at MR3/MR4's gate, LVS failing, Magic's own netlist) puts the link from MR3/MR4's gate up to
 the precharge drain in the PMOS row at 0.17 fF of line (2.37 um, 73 aF/um as modelled) plus
 0.17 fF for the drain end (via, Metal1 pad, strip): 0.34 fF a side lies in reaching MR1/MR2.
-Fix (fifth cut, small): MR1/MR2's Via1 0.2 um lower in the drain's Metal1 (pbot - 0.05), D's
+Tried (fifth cut, small, not kept): MR1/MR2's Via1 0.2 um lower in the drain's Metal1 (pbot - 0.05), D's
 Metal2 0.2 um shorter: DN 1717.8, DP 1723.9 aF of wiring (-21 / -20), DN-DP 471.2, VSS
 695.2 / 674.6, XP/XN 125.6 / 125.0, CLKD 60.2 / 58.5 aF. comp_noise extracted: sigma_lsb 0.414 /
 0.632 (slow_cold / fast_hot), cd_ff 5.117 / 4.893, A1 5.65 / 4.68, stage1_offset_mv 0.24 / 0.66.
+tt: sigma_lsb 0.492, cd_ff 4.878. comp_kick at tt then stopped in one case's operating point
+("timestep too small" at node vref; the fourth cut's drawing runs: kick 0.184 LSB): a 20 aF gain is
+not worth a bench that does not converge, so the drawing stays the fourth cut's.
 Open: the window needs a floor plan, not trimming: the precharge devices (or all of stage 2)
 next to the pair's drains, so that D's line from the pair to MR1/MR2 (5.3 um of Metal2 and two
 pads now, about 0.5 fF a side) shrinks to a few tenths of a um.
