@@ -20,7 +20,11 @@ Ladse offset: input-referred offset of the front end (sampling switches, compara
 * Bisection on vd over +-16 mV (3.5 sigma of the 4.5 mV found at tt), 4 steps: 2 mV final interval,
 * offset_mv its middle. The quantisation adds (2 mV)^2 / 12, 0.58 mV rms, in power to the sigma that
 * signoff takes over the samples: 4.5 mV reads as 4.54, 3 mV as 3.06 (the row is judged a little
-* pessimistically). A threshold outside the range stops the run with an error.
+* pessimistically). A threshold outside the range takes a second search of 4 steps over the next
+* 32 mV on that side (-46 to -14 or 14 to 46 mV, the same 2 mV final interval): the drawn front end
+* gave one sample of 30 at -16.5 mV at tt (precharge, pair and stage 2 all drawn the same way), past
+* the first range; only such samples pay the four extra trials. A threshold outside +-46 mV stops
+* the run with an error.
 * Cost, three things (measured on one sample at tt, 2026-12-23, ngspice's rusage and time -f %U):
 * - the clock starts at rising 6 (tclk0, the first edge that the comparator sees: before it
 *   CMP_EN_N holds the comparator's clock, the NOR's output, low). The twelve earlier edges only
@@ -62,8 +66,9 @@ let hi = 0.016
 let moved_lo = 0
 let moved_hi = 0
 let step = 0
+let nsteps = 4
 stop when v(bdec) gt 0.75
-while step < 4
+while step < nsteps
   let mid = (lo + hi) / 2
   let vp = vcm_in + mid / 2
   let vn = vcm_in - mid / 2
@@ -109,6 +114,19 @@ while step < 4
     let moved_lo = 1
   end
   let step = step + 1
+  * the first search ended on one side: search the next 32 mV beyond it
+  if step = 4
+    if moved_lo = 0
+      let hi = lo + 0.002
+      let lo = hi - 0.032
+      let nsteps = 8
+    end
+    if moved_hi = 0
+      let lo = hi - 0.002
+      let hi = lo + 0.032
+      let nsteps = 8
+    end
+  end
 end
 if moved_lo = 0
   echo "offset: threshold below the search range"
