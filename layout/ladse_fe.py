@@ -89,17 +89,20 @@ class Drawer:
 
 # ---- ladse_comp ---------------------------------------------------------------------------------
 # Floor plan (um, symmetry axis x = 0), bottom to top: VSS tap rail; tail MT; the input pair as a
-# cross-coupled quad of 6 um fingers (row 2, gap, row 1); VSS tap rail; stage-2 NMOS row; the
-# cross-coupling region (gate contacts, XP/XN); PMOS row in the NWell; MT2 and CLKD/CLKB; VDD tap
+# cross-coupled quad of 6 um fingers (row 2, gap, row 1); the precharge MR1/MR2, each in a small
+# NWell island just above the pair, within the VSS tap rail (cut there); stage-2 NMOS row; the
+# cross-coupling region (gate contacts, XP/XN); PMOS row in the NWell; MT2 and CLKB; VDD tap
 # rail. Left of the axis is the DN/XP/OUTP side, right the DP/XN/OUTN side; the two clock inverters
-# sit at the right end, outside the matched part, the CLKD inverter first (next to the precharge).
+# sit at the right end, outside the matched part, the CLKD inverter first (nearer the precharge).
 # Pair: row 1 = S | A(INP) | DN | DP | B(INN) | S, row 2 = S | B(INN) | DP | DN | A(INP) | S
 # (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, 1.35 um apart (COMP_BRK), so that
 # DN and DP neither face each other nor carry their via stacks side by side; the cross-coupling is
 # an S on Metal1 (DN) against a Z on Metal2 (DP) in the 0.9 um gap, crossing once at the axis.
 # Sources and dummies at the ends, where their capacitance lands on the tail node S, not on DP/DN.
-# DN/DP then leave on Metal2 straight up to MR4/MR3's gates and MR1/MR2's drains at x = -/+1.63.
-COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.4, ya=7.9, yb=8.4, pbot=8.9, vdd=12.2)
+# DN/DP then leave on Metal2 (2.3 um) to MR1/MR2's drains at x = -/+1.63 and on Metal1 (0.8 um)
+# up to MR4/MR3's gates right above (sixth cut; before, 5.3 um of Metal2 up to the PMOS row).
+COMP_DY = 0.2  # stage 2 and above raised (sixth cut) to make room for the precharge islands
+COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.6, ya=8.1, yb=8.6, pbot=9.1, vdd=12.4)
 COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
 COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
 
@@ -164,15 +167,23 @@ def draw_comp(ly):
     XR = 9.0  # half width of the tap rails
 
     # ---- tap rails: VSS at the bottom and between pair and stage 2, VDD on top (the NWell tap)
+    Z = COMP_DY
+    yrt = 6.29  # top of the VSS rail between pair and stage 2
+    d.box("Metal1", -XR, 0.09, XR, 0.69)
+    # between pair and stage 2 the rail leaves room for the precharge islands (|x| 1.17..3.12):
+    # a middle piece (axis tap, latch source), the outer pieces, and a 0.2 um bar under the islands
+    d.box("Metal1", -0.9, 5.69, 0.9, yrt)
+    for s in (-1, 1):
+        d.box("Metal1", 3.45 * s, 5.69, XR * s, yrt)
+    d.box("Metal1", -3.6, 5.56, 3.6, 5.76)
     for yr in (0.0, 5.6):
-        d.box("Metal1", -XR, yr + 0.09, XR, yr + 0.69)
         for xt in (-7.9 - B, -4.4, -0.39, 3.62, 7.12 + B):
             d.dev("ptap1", xt, yr)
     d.box("Metal1", -XR, Y["vdd"] + 0.09, XR, Y["vdd"] + 0.69)
     for xt in (-8.32 - B, -4.5, -0.5, 3.5, 7.32 + B):  # 1 um wide, mirror images about the axis
         d.dev("ntap1", xt, Y["vdd"], w="1u", l="1u")  # 1 um: NBL.a
-    d.box("NWell", -9.0 - B, 8.15, 9.0 + B, Y["vdd"] + 1.24)
-    d.box("pSD", -8.8 - B, Y["pbot"] - 0.3, 8.8 + B, 11.9)  # one pSD over the PMOS (pSD.b)
+    d.box("NWell", -9.0 - B, 8.15 + Z, 9.0 + B, Y["vdd"] + 1.24)
+    d.box("pSD", -8.8 - B, Y["pbot"] - 0.3, 8.8 + B, 11.9 + Z)  # one pSD over the PMOS (pSD.b)
 
     # ---- input pair quad: active finger 0.5u/6u with its drain strip next to the axis, dummy
     # 0.5u/0.3u sharing the source strip. The dummy only gives the outer gate edge the same
@@ -244,14 +255,37 @@ def draw_comp(ly):
         comp_via(d, -xd * s, y2c, "Metal1", "Metal2")
     comp_via(d, xd, y1c, "Metal1", "Metal2")
     comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up
-    yj = 5.1  # both leave on Metal2: up, out to x = -/+1.63, up to MR4/MR3 and MR1/MR2
+    yj = 5.1  # both leave on Metal2: up, out to x = -/+1.63, up to MR1/MR2's drain in its island
+    yi = 5.95  # bottom of the precharge islands' active
     for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
-        comp_path(d, "Metal2", [(xd * s, y1c), (xd * s, yj), (1.63 * s, yj),
-                                (1.63 * s, Y["pbot"] + 0.15)])
+        comp_path(d, "Metal2", [(xd * s, y1c), (xd * s, yj), (1.63 * s, yj), (1.63 * s, yi + 0.13)])
+        comp_via(d, 1.63 * s, yi + 0.13, "Metal1", "Metal2")
+    # ---- precharge MR1 (left) / MR2 (right), 0.15u/0.13u, each in a small NWell just above the
+    # pair (sixth cut; before, in the PMOS row at the top, 2.4 um further along D): drain strip
+    # under MR4/MR3's gate contact (D joins the two on 0.8 um of Metal1), gate and its contact
+    # outside, source with an abutted NWell tie, VDD from the top rail on Metal4
+    for m, s in ((False, 1), (True, -1)):
+        comp_dev(d, "pmos", 1.48, yi, m, w="0.15u", l="0.13u", ng="1")
+        d.box("NWell", 1.17 * s, yi - 0.5, 3.12 * s, yi + 0.8)
+        d.box("Activ", 2.35 * s, yi, 2.88 * s, yi + 0.3)  # N+ tie beyond the device's pSD (2.53)
+        d.box("Cont", 2.64 * s, yi + 0.07, 2.80 * s, yi + 0.23)
+        d.box("Metal1", 2.12 * s, yi + 0.015, 3.16 * s, yi + 0.285)
+        comp_via(d, 3.0 * s, yi + 0.13, "Metal1", "Metal4", "h")
+        comp_path(d, "Metal4", [(3.0 * s, yi + 0.13), (3.0 * s, Y["vdd"] + 0.39)])
+        comp_via(d, 3.0 * s, Y["vdd"] + 0.39, "Metal1", "Metal4", "h")
+        # gate: up 0.28 um and out over the source strip's end to its contact (CLKD, Metal2)
+        d.box("GatPoly", 1.85 * s, yi + 0.3, 1.98 * s, yi + 0.58)
+        d.box("GatPoly", 1.85 * s, yi + 0.38, 2.35 * s, yi + 0.58)
+        comp_polycont(d, 2.2 * s, yi + 0.61)
+        comp_via(d, 2.2 * s, yi + 0.61, "Metal1", "Metal3", "h")
+        d.box("Metal1", 1.98 * s, yi + 0.505, 2.42 * s, yi + 0.715)  # M1.d
+        d.box("Metal1", 1.55 * s, yi + 0.05, 1.71 * s, Y["nbot"] - 0.72)  # D up to MR4/MR3's gate
+    # VSS over the islands: MR3/MR4's and the first buffers' sources, to the second buffers'
+    for s in (-1, 1):
+        d.box("Metal1", 1.99 * s, 6.9, 3.89 * s, 7.1)
 
     # ---- stage 2, buffers, precharge: NMOS row (tops at nbot), PMOS row (bottoms at pbot)
     nt, pb = Y["nbot"], Y["pbot"]
-    ycd = pb + 0.85  # CLKD's Metal2 line over the PMOS row, 0.45 um above DP/DN's ends
     yh = (Y["ya"] + Y["yb"]) / 2  # XP / XN / YP / YN lines and buffer gate contacts, both sides
     comp_dev(d, "nmos", -0.83, nt - 0.5, w="1u", l="0.3u", ng="2")  # MN4 | MN3, VSS shared
     comp_dev(d, "pmos", -0.83, pb, w="1.2u", l="0.3u", ng="2")  # MP4 | MP3, T2 shared
@@ -259,27 +293,16 @@ def draw_comp(ly):
         d.box("GatPoly", xg - 0.15, nt, xg + 0.15, pb)
     comp_polycont(d, 0.34, Y["ya"], m1=False)  # g2 = XP
     comp_polycont(d, -0.34, Y["yb"], m1=False)  # g1 = XN
-    d.box("Metal1", -0.08, nt - 1.11, 0.08, nt - 0.5)  # latch N source to VSS
+    d.box("Metal1", -0.08, yrt - 0.1, 0.08, nt - 0.5)  # latch N source to VSS
     for s in (-1, 1):
         d.box("Metal1", 0.6 * s, nt - 0.4, 0.76 * s, pb + 0.6)  # latch drains N to P (XP, XN)
     # MR3 (right) / MR4 (left): 0.4u/0.5u, drain strip beside the latch drain, gate from below
     for m, s in ((False, 1), (True, -1)):
         comp_dev(d, "nmos", 1.04, nt - 0.4, m, w="0.4u", l="0.5u", ng="1")
         d.box("Metal1", 0.6 * s, nt - 0.35, 1.27 * s, nt - 0.05)
-        d.box("Metal1", 1.99 * s, nt - 1.11, 2.15 * s, nt - 0.4)
-        d.box("GatPoly", (1.63 - 0.15) * s, nt - 0.9, (1.63 + 0.15) * s, nt - 0.4)
+        d.box("Metal1", 1.99 * s, 6.9, 2.15 * s, nt - 0.4)
+        d.box("GatPoly", (1.63 - 0.15) * s, nt - 0.87, (1.63 + 0.15) * s, nt - 0.4)
         comp_polycont(d, 1.63 * s, nt - 0.72)
-        comp_via(d, 1.63 * s, nt - 0.72, "Metal1", "Metal2")
-        comp_m1pad(d, 1.63 * s, nt - 0.72)
-        # MR2 (right) / MR1 (left): precharge 0.15u/0.13u, drain strip centred on D's Metal2
-        comp_dev(d, "pmos", 1.48, pb, m, w="0.15u", l="0.13u", ng="1")
-        comp_via(d, 1.63 * s, pb + 0.15, "Metal1", "Metal2")
-        d.box("Metal1", 1.485 * s, pb - 0.15, 1.775 * s, pb + 0.3)  # M1.d
-        d.box("Metal1", 2.12 * s, pb, 2.28 * s, Y["vdd"] + 0.2)
-        d.box("GatPoly", 1.61 * s, pb + 0.38, 1.98 * s, ycd + 0.15)  # gate up to CLKD's line
-        comp_polycont(d, 1.76 * s, ycd)
-        comp_via(d, 1.76 * s, ycd, "Metal1", "Metal2")
-        comp_m1pad(d, 1.76 * s, ycd)
         # first buffer inverter (gate XN right / XP left) and second (gate YN / YP)
         for xn0, xp0, pn, pp, ygate in ((2.565, 2.595, "0.15u", "0.3u", "first"),
                                         (3.66, 3.66, "0.3u", "0.6u", "second")):
@@ -292,8 +315,8 @@ def draw_comp(ly):
             comp_polycont(d, xcon * s, ycon)
             d.box("Metal1", xdr[0] * s, nt - 0.3, xdr[1] * s, pb + 0.3)
         # sources: N to the VSS rail, P to the VDD rail
-        for xn in (2.635, 3.73):
-            d.box("Metal1", xn * s, nt - 1.11, (xn + 0.16) * s, nt - 0.15)
+        for xn, ys in ((2.635, 6.9), (3.73, yrt - 0.1)):
+            d.box("Metal1", xn * s, ys, (xn + 0.16) * s, nt - 0.15)
         d.box("Metal1", 2.665 * s, pb, 2.825 * s, Y["vdd"] + 0.2)
         d.box("Metal1", 3.73 * s, pb, 3.89 * s, Y["vdd"] + 0.2)
         # XP / XN lines: from the latch drain to the far latch gate and the first buffer
@@ -305,27 +328,28 @@ def draw_comp(ly):
         # YN / YP to the second inverter's gate
         d.box("Metal1", 3.175 * s, yh - 0.13, 4.055 * s, yh + 0.13)
     # T2: latch P source strip up to MT2 (0.3u/1u, turned: drain strip below, gate across)
-    d.box("Metal1", -0.08, pb + 0.6, 0.08, 10.15)
-    d.dev("pmos", 0.15, 10.0, rot=1, w="0.3u", l="1u", ng="1")
-    d.box("Metal1", -0.08, 11.45, 0.08, Y["vdd"] + 0.2)
-    d.box("GatPoly", 0.15, 10.69, 0.7, 10.99)
-    comp_polycont(d, 0.55, 10.84)
-    comp_via(d, 0.55, 10.84, "Metal1", "Metal3")
-    comp_m1pad(d, 0.55, 10.84)
+    d.box("Metal1", -0.08, pb + 0.6, 0.08, 10.15 + Z)
+    d.dev("pmos", 0.15, 10.0 + Z, rot=1, w="0.3u", l="1u", ng="1")
+    d.box("Metal1", -0.08, 11.45 + Z, 0.08, Y["vdd"] + 0.2)
+    d.box("GatPoly", 0.15, 10.69 + Z, 0.7, 10.99 + Z)
+    comp_polycont(d, 0.55, 10.84 + Z)
+    comp_via(d, 0.55, 10.84 + Z, "Metal1", "Metal3")
+    comp_m1pad(d, 0.55, 10.84 + Z)
 
     # ---- clock inverters at the right end: MD (CLKB -> CLKD) next to the second buffer, its
-    # drains on the left strips (CLKD a short Metal1 line, then CLKD's Metal2 line to MR1/MR2's
-    # gates), then MC (CLK -> CLKB)
+    # drains on the left strips (CLKD a short Metal1 line down to 6.9, then a Metal3 line at the
+    # islands' gate contacts, 7.1 um), then MC (CLK -> CLKB)
     xm = 4.72
     comp_dev(d, "nmos", xm, nt - 0.3, w="0.15u", l="0.13u", ng="1")  # MDN
     comp_dev(d, "pmos", xm, pb, w="0.15u", l="%gu" % COMP_LD, ng="1")  # MDP
-    d.box("Metal1", xm + 0.07, nt - 0.3, xm + 0.23, ycd + 0.15)  # CLKD
-    comp_via(d, xm + 0.15, ycd, "Metal1", "Metal2")
-    comp_m1pad(d, xm + 0.15, ycd)
-    comp_path(d, "Metal2", [(-3.3, ycd), (xm + 0.15, ycd)])  # CLKD to MR1, MR2
-    # (on past MR1 to -3.3, the image of its run over MR2, XN's line and YN's inverter: each D and
-    # X sees CLKD alike)
-    d.box("Metal1", xm + 0.64, nt - 1.11, xm + 0.80, nt - 0.15)  # MDN source
+    yk = 6.9  # CLKD's via down at MD's drain, over the VSS rail
+    d.box("Metal1", xm + 0.07, yk, xm + 0.23, pb + 0.3)  # CLKD
+    comp_via(d, xm + 0.15, yk, "Metal1", "Metal3")
+    comp_m1pad(d, xm + 0.15, yk)
+    # CLKD to MR1/MR2's gate contacts, 0.5 um above the islands' D vias, the same for both
+    ycl = yi + 0.61
+    comp_path(d, "Metal3", [(-2.2, ycl), (4.3, ycl), (4.3, yk), (xm + 0.15, yk)])
+    d.box("Metal1", xm + 0.64, yrt - 0.1, xm + 0.80, nt - 0.15)  # MDN source
     xps = xm + 0.64 + COMP_LD - 0.13  # MDP source strip
     d.box("Metal1", xps, pb, xps + 0.16, Y["vdd"] + 0.2)
     d.box("GatPoly", xm + 0.37, nt, xm + 0.5, pb)
@@ -334,26 +358,26 @@ def draw_comp(ly):
     xc = xm + 0.87 + COMP_LD - 0.13 + 0.34  # MC
     comp_dev(d, "nmos", xc, nt - 0.3, w="0.3u", l="0.13u", ng="1")
     comp_dev(d, "pmos", xc, pb, w="0.5u", l="0.13u", ng="1")
-    d.box("Metal1", xc + 0.07, nt - 0.3, xc + 0.23, 10.84)  # CLKB
+    d.box("Metal1", xc + 0.07, nt - 0.3, xc + 0.23, 10.84 + Z)  # CLKB
     d.box("Metal1", xm + 0.6, Y["yb"] - 0.13, xc + 0.23, Y["yb"] + 0.13)  # CLKB to MD's gate
-    comp_via(d, xc + 0.15, 10.84, "Metal1", "Metal3")
-    comp_m1pad(d, xc + 0.15, 10.84)
+    comp_via(d, xc + 0.15, 10.84 + Z, "Metal1", "Metal3")
+    comp_m1pad(d, xc + 0.15, 10.84 + Z)
     d.box("GatPoly", xc + 0.34, nt, xc + 0.47, pb)  # (0.3 um and wider: strips 0.03 closer)
     d.box("GatPoly", xc + 0.34, Y["ya"] - 0.15, xc + 0.83, Y["ya"] + 0.15)
     comp_polycont(d, xc + 0.68, Y["ya"])
     comp_via(d, xc + 0.68, Y["ya"], "Metal1", "Metal3")
     comp_m1pad(d, xc + 0.68, Y["ya"])
-    d.box("Metal1", xc + 0.58, nt - 1.11, xc + 0.74, nt - 0.15)  # MCN source
+    d.box("Metal1", xc + 0.58, yrt - 0.1, xc + 0.74, nt - 0.15)  # MCN source
     d.box("Metal1", xc + 0.58, pb, xc + 0.74, Y["vdd"] + 0.2)  # MCP source
-    comp_path(d, "Metal3", [(xc + 0.15, 10.84), (0.55, 10.84)])  # CLKB to MT2
+    comp_path(d, "Metal3", [(xc + 0.15, 10.84 + Z), (0.55, 10.84 + Z)])  # CLKB to MT2
     comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.6), (0.55, 1.6)])  # CLK to MT
 
     # ---- ports
     d.label("Metal4", "INP", -2.5, 3.85)
     d.label("Metal5", "INN", 2.5, 3.85)
     d.label("Metal3", "CLK", 2.5, 1.6)
-    d.label("Metal1", "OUTP", -4.32, 8.15)
-    d.label("Metal1", "OUTN", 4.32, 8.15)
+    d.label("Metal1", "OUTP", -4.32, 8.15 + Z)
+    d.label("Metal1", "OUTN", 4.32, 8.15 + Z)
     d.label("Metal1", "VDD", 0.0, Y["vdd"] + 0.39)
     d.label("Metal1", "VSS", 0.0, 0.39)
     return d.cell

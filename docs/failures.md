@@ -509,3 +509,30 @@ not worth a bench that does not converge, so the drawing stays the fourth cut's.
 Open: the window needs a floor plan, not trimming: the precharge devices (or all of stage 2)
 next to the pair's drains, so that D's line from the pair to MR1/MR2 (5.3 um of Metal2 and two
 pads now, about 0.5 fF a side) shrinks to a few tenths of a um.
+
+### The sixth cut's precharge islands took 0.25 fF off C_D, half the aim (slow_cold still under)
+Symptom: after the fifth cut, slow_cold's sigma_lsb 0.412 (window 0.45..0.75) with cd_ff 5.13
+fF; the aim was C_D 0.5 fF lower a side (cd_ff 4.6 or less) by a floor plan that makes D short.
+Fix (sixth cut, kept): MR1/MR2 moved out of the PMOS row into one small NWell island each,
+between the pair and stage 2 (|x| 1.17..3.12, 1.3 um tall; NW.d 0.31 to the pair and to MR3/MR4),
+mirror images about the axis: drain strip right under MR4/MR3's gate contact, gate and its
+contact outward, source with an abutted NWell tie (pSD.f), VDD down on Metal4 from the top rail.
+D runs 2.3 um on Metal2 from the row-1 drain to the island's drain and 0.8 um on Metal1 up to
+MR4/MR3's gate (before: 5.3 um of Metal2 and two more via pads). The VSS rail there is cut into
+a middle piece (axis tap, latch source), outer pieces and a 0.2 um bar under the islands; MR3/MR4's
+and the first buffers' sources reach VSS over a bar above the islands to the second buffers'
+sources. Stage 2 and up moved 0.2 um higher (the islands' gate poly 0.18 from MR3/MR4's stems);
+cell 19.0 x 13.67 um (was 13.47). CLKD now reaches the gates on a Metal3 line at the islands'
+contacts (on Metal2 it crossed D's Metal1 and took 141/149 aF of D against 63 on Metal3).
+Result (extracted, aF of wiring): DP 1451, DN 1447 (fourth cut 1744 / 1739); DN-DP 433 (474);
+VSS 538 / 554 (676 / 697); XN/XP 33 (126); CLKD 63 / 63; VDD 107 / 108 (90 / 95); INN/INP and
+xs1_s as before (153 / 157, 79 / 60). CLKD's own wiring 1.98 fF (1.75). comp_noise: sigma_lsb 0.420
+/ 0.516 / 0.639 (slow_cold / tt / fast_hot; fourth cut 0.412 / 0.49 / 0.625), cd_ff 4.879 /
+4.664 / 4.694, A1 5.69 / 5.48 / 4.70, stage1_offset_mv 0.32 / 0.42 / 0.52. comp_kick tt: 0.20 LSB
+(fourth cut 0.184), the operating point converges.
+Cause of the shortfall: the link to the precharge was 0.25-0.3 fF, not 0.5; what remains of D's
+ground capacitance (about 1.0 fF a side) is mostly the gap's crossing and the drain strips and
+their vias (DN-DP 0.43 fF does not count: it lowers A1 as much as it raises C_D), and the 3.1 um
+from the pair to MR3/MR4's gate is set by the band's height and MR3/MR4's place beside the latch.
+Open: slow_cold's sigma (0.420) under 0.45; by sigma^2 ~ 1/C_D it needs C_D near 4.3 fF, i.e.
+another 0.6 fF, which the drawn wiring alone no longer holds (D's ground wiring is 1.0 fF).
