@@ -536,3 +536,51 @@ their vias (DN-DP 0.43 fF does not count: it lowers A1 as much as it raises C_D)
 from the pair to MR3/MR4's gate is set by the band's height and MR3/MR4's place beside the latch.
 Open: slow_cold's sigma (0.420) under 0.45; by sigma^2 ~ 1/C_D it needs C_D near 4.3 fF, i.e.
 another 0.6 fF, which the drawn wiring alone no longer holds (D's ground wiring is 1.0 fF).
+
+## The drawn front end in the benches
+
+### comp_noise stopped on the drawn comparator: "unknown subckt ladse_comp_s1"
+Symptom: with ladse_comp's layout key, `signoff sim signoff/ladse.toml comp_noise` stopped at
+once: the deck's stage replicas (ladse_comp_s1, ladse_comp_s2, for .noise) were gone, and its
+drain-current probe @n.x1.xs1.xm1... named a device that the extracted netlist does not have.
+Cause: signoff supplies the listed cell as its flat extracted netlist, renumbered, and nothing
+else from the schematic's file.
+Fix: the deck includes circuits/ladse_comp.sp for the replicas (signoff drops that file's copy of
+the listed cell), and takes the pair's drain current at mid-window from the stage-1 replica biased
+there (within 0.4 to 1.2 % of the transient's own current in the schematic run on 8baa91e).
+
+### comp_noise's stage-1 gain read 21 on a drawn comparator with a layout offset
+Symptom: the second cut of the drawing gave A1 = 21 to 22 at every corner (schematic 6 to 8), so
+the reset and stage-2 parts, divided by A1, came out too small.
+Cause: A1 was DP - DN over INP - INN at the trigger with +0.5 mV in; the drawing's unequal wiring
+put about 8 mV of its own on DP - DN there.
+Fix: A1 from two runs, +A0 and -A0 (their difference); half their sum, the offset at D, is printed
+(stage1_offset_mv: 0.32 / 0.42 / 0.52 mV at slow_cold / tt / fast_hot on the sixth cut).
+
+### The front end's configuration could not build the offset deck
+Symptom: first run of signoff/ladse_fe.toml: 30 of 30 offset runs "unknown subckt ... ladse_drv".
+Cause: ladse_fe.toml lists only the drawn cells; the drivers, which benches/frontend.inc uses, are
+supplied only where a configuration lists them.
+Fix: frontend.inc includes circuits/ladse_drv.sp (ladse.toml, which lists ladse_drv, drops that
+copy).
+
+### The planted precharge slip no longer applied
+Symptom: `signoff run signoff/ladse.toml --only faults`: "1 out of 1 hunk FAILED" for
+tests/faults/precharge_width_slip.patch.
+Cause: the drawn cells lost their estimated wire loads (the patch's context), and with the
+comparator drawn its schematic no longer sets what is simulated: a slip there is what LVS catches.
+Fix: the patch remade on the present file and planted by signoff/ladse_fe.toml against LVS of
+ladse_comp; ladse.toml plants a slip in a block that stays schematic, the drivers' NG pull-up fed
+from VDD instead of EN (pd_current 107,509 nA against 100, in the fault check of the run on
+commit 6614cc4's tree).
+
+### The offset bench's search range missed one drawn-front-end sample
+Symptom: `signoff run signoff/ladse.toml` on the third cut of the drawing: 4 of 90 offset runs
+gave no value ("threshold below the search range"): sample 19 at every corner and sample 8 at
+fast_hot.
+Cause: the bisection searched +-16 mV. Sample 19 at tt, searched over +-64 mV in 0.5 mV steps with
+mismatch left on in one part only (scratch decks): -16.5 mV in all, of which the precharge MR1/MR2
+-6.5, the pair -3.5, MR3/MR4 -3.5, the latch PMOS -3.5, the latch NMOS -0.5: every part drawn the
+same way, a tail sample rather than a fault.
+Fix: a threshold past +-16 mV takes a second four-step search over the next 32 mV on its side
+(the same 2 mV interval); only such samples pay the four extra trials.
