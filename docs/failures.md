@@ -571,8 +571,8 @@ Cause: the drawn cells lost their estimated wire loads (the patch's context), an
 comparator drawn its schematic no longer sets what is simulated: a slip there is what LVS catches.
 Fix: the patch remade on the present file and planted by signoff/ladse_fe.toml against LVS of
 ladse_comp; ladse.toml plants a slip in a block that stays schematic, the drivers' NG pull-up fed
-from VDD instead of EN (pd_current 107,509 nA against 100, in the fault check of the run on
-commit 6614cc4's tree).
+from VDD instead of EN (pd_current 107,509 nA against 100 in the patched copy, from
+`signoff run signoff/ladse.toml --only faults` on the working tree, 2026-12-24).
 
 ### The offset bench's search range missed one drawn-front-end sample
 Symptom: `signoff run signoff/ladse.toml` on the third cut of the drawing: 4 of 90 offset runs
