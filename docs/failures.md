@@ -339,6 +339,26 @@ capacitance on D, so stage 2 cannot be made larger at fixed noise. The comparato
 Open: a stage 2 whose sensing and latch offset is trimmed or stored, or noise added at the
 latch trigger (a smaller C_D, then larger stage-2 devices).
 
+### Noise under its window at slow_cold once the comparator is drawn (not met: 0.420 LSB)
+Symptom: comp_noise on the extracted comparator (sixth cut of the drawing, `signoff run
+signoff/ladse.toml`, 2026-12-24): 0.420 / 0.516 / 0.639 LSB at slow_cold / tt / fast_hot against
+0.45 to 0.75; the schematic gave 0.471 / 0.539 / 0.644 with its estimated wiring (0.3 fF a D).
+Cause: sigma^2 is about 2kT gamma (Id/gm) / (C_D dV_trig): the drawing puts C_D (the common-mode
+capacitance of each stage-1 output, which sets the integration time) at 4.88 fF against 3.84 in
+the schematic without wiring: 1.45 fF of wiring a side and the drawn devices' junctions. The
+schematic had 5 % of margin at slow_cold. Every other lever (the tail's current, the trigger
+level, stage 2's devices) moves stage 2's offset, sigma_VT2 / A1, with the noise, and the offset
+misses at fast_hot already; C_D alone leaves the offset where it is.
+Attempts (extracted, each with `signoff sim signoff/ladse.toml comp_noise --corner C`):
+1. the precharge pull-up XMDP at 1.5 and 2 um instead of 1 (third cut of the drawing: 0.438 and
+   0.439 at slow_cold; fourth cut with 2 um: 0.436 / 0.527 / 0.657, but A1 4.6 against 5.7, which
+   raises stage 2's offset by about a fifth); not kept;
+2. the drawn wires trimmed (fifth cut): 20 aF a side, 0.414; not kept;
+3. the precharge devices in NWell islands beside the pair, the D lines 3.1 um instead of 5.3
+   (sixth cut): C_D -0.25 fF, 0.420; kept.
+Open: a shared-drain arrangement of the pair (half the drain diffusion on D), or a comparator
+re-sized with the drawn wiring known, which trades against the offset row.
+
 ### The offset bench read missing decisions as ones (review R-3)
 Symptom: the first cut's offset deck gave 30-sample means of -5.85 mV (tt) and -4.03 (fast_hot).
 Cause, found by rerunning it on mismatch sample 1 at tt: at vd = 0, -6.25 and -9.375 mV neither
