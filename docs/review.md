@@ -2,10 +2,11 @@
 
 Each finding of the Ladse design review (DR-1 to DR-9), of the second review of the plan (cases
 1 to 4) and of the review of the first cut (R-1 to R-10), with the test or bench run that answers
-it in this cut, or why it is not answered yet. Every figure is a schematic simulation; row figures
-come from the CI run named in the README's table of results (`bash .ci/run` in a clean clone,
-2026-12-23), block and sweep figures from the runs that the README's table of figures recorded
-outside CI names; the estimator window from docs/estimator_map.txt (model: ideal SAR).
+it in this cut, or why it is not answered yet. Row figures come from the CI run named in the
+README's table of results (`bash .ci/run` in a clean clone), with the comparator and the four
+switches extracted from their drawing and the rest schematic; block and sweep figures from the runs
+that the README's table of figures recorded outside CI names (schematic unless a row says
+extracted); the estimator window from docs/estimator_map.txt (model: ideal SAR).
 
 ## Design review
 
@@ -16,9 +17,9 @@ outside CI names; the estimator window from docs/estimator_map.txt (model: ideal
 | DR-3 convert's reference included the tracking lag | the convert post script judges each conversion against the voltage held on the arrays just after TRK_TOP falls; tests/test_measure.py recovers a known 4 ns lag and reads the held value after TRK_TOP, not after TRK_IN | answered |
 | DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); static_error at inputs in both halves of the range at every corner; tests/test_table.py: a positive offset raises the code; every whole-converter bench checks each decision against the sign of the comparator's first stage | answered |
 | DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state); the wakeup bench starts from the power-down operating point with code 895's input (0.875 V and 0.125 V a side) at every corner | answered: wakeup met at every corner |
-| DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner (rows comp_sigma_low and comp_sigma_high); `make sigma-temp` at -40 and 125 C for each process; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | met at the three corners; not met over temperature (0.410 LSB at ff, -40 C; 0.755 at ss, 125 C); listed in signoff/pending |
+| DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner (rows comp_sigma_low and comp_sigma_high); `make sigma-temp` at -40 and 125 C for each process; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | extracted: not met at slow_cold (0.420 LSB against 0.45; 0.516 / 0.639 at tt / fast_hot): the drawing's capacitance on the stage-1 outputs; three attempts recorded; over temperature not met on the schematic (0.410 LSB at ff, -40 C; 0.755 at ss, 125 C) and not rerun drawn; both listed in signoff/pending |
 | DR-7 logic near the power-down budget | the pd bench adds the logic's OpenSTA leakage (synthesis, typical Liberty) to the macro's transient current: 55 nA at tt (43 nA of it logic) | answered for the synthesised logic; the routed block's fill cells come with the flow (pending) |
-| DR-8 offset budget from device figures | the offset bench: the front end as in a conversion (benches/frontend.inc), bisection, 30 fixed-seed samples at every corner | not met on the schematic at fast_hot (see the README's table); the row is judged extracted and the front end is not drawn yet; listed |
+| DR-8 offset budget from device figures | the offset bench: the front end as in a conversion (benches/frontend.inc), bisection, 30 fixed-seed samples at every corner | extracted: 4.08 / 4.05 / 5.55 mV at tt / slow_cold / fast_hot (signoff/ladse_fe.toml at tt: 4.92, met): not met at fast_hot; by part stage 2 leads; three attempts recorded (Ladse design failures, comparator); listed |
 | DR-9 logic power line low | the power bench adds the logic's OpenSTA power with activity from the RTL's testbench run on the synthesised netlist: 11.3 uW, of which the flip-flops 9.7 uW (OpenSTA's sequential group) | answered; the split by register group is not printed yet |
 
 ## Second review of the plan
@@ -61,10 +62,10 @@ The cases held for the plan; in the project's own words:
 | R-1 the convert miss is a simulator artefact | no deck that decides loosens step control (benches/ladse_tb.inc, shared by the whole-converter decks; xtrtol gone); every whole-converter bench counts decisions that do not resolve in their half cycle or resolve against the sign of DP - DN at the latch trigger (python/ladse/measure.py, tests/test_measure.py; rows convert_bad_decisions, static_bad_decisions, wakeup_bad_decisions, power_bad_decisions); outside CI, `make halfstep` reruns the -0.87869 V conversion at each corner with every decision step at most half as long and compares the 25 decisions; the failure note is withdrawn with its cause (Ladse design failures, whole converter) | answered: the counts are 0 at every corner; convert met (see the README) |
 | R-2 nothing checked that the repeats repeat one comparison | every whole-converter bench counts noiseless repeats that disagree with the LSB decision where the held residue exceeds 0.1 LSB (rows *_repeat_misses) | answered: 0 at every corner |
 | R-3 the offset bench measured a systematic shift | benches/offset.sp rebuilt: each trial from a hold, a whole 625 ns track, the decision read from OUTP/OUTN (a missing decision stops the run), a time point every 0.2 ns over the decision; the shift was missing decisions read as ones from the SR latch's preset (Ladse design failures, comparator) | answered: the means of 30 samples are within about one standard error of zero; 9.4 s of CPU a sample (the clock from rising 6, each trial halted at its decision, four bisection steps; Ladse design failures, comparator) |
-| R-4 the tail kick becomes a code-dependent threshold | drivers with Rp = Rn in each group (ladse_drv); comp_kick: the threshold at the MSB test code against its reverse, nominal, every corner (row comp_kick, at most 0.1 LSB) | not met: 0.17 to 0.28 LSB with the comparator that meets the noise window; three attempts recorded (Ladse design failures); listed |
+| R-4 the tail kick becomes a code-dependent threshold | drivers with Rp = Rn in each group (ladse_drv); comp_kick: the threshold at the MSB test code against its reverse, nominal, every corner (row comp_kick, at most 0.1 LSB) | not met: 0.20 / 0.12 / 0.26 LSB extracted (schematic 0.22 / 0.17 / 0.28); three attempts recorded (Ladse design failures); listed |
 | R-5 the noise estimate was biased low | comp_noise integrates to the latch trigger (late step as the pair's current), adds the reset kT/C and stage 2, measures the attenuation (0.954 to 0.959) | answered |
-| R-6 the comparator lay outside the window | ladse_comp resized (pair 1u/6u, stage 2's sensing devices 0.4u/0.5u); six sizings recorded (Ladse design failures, comparator) | met at every corner (comp_sigma_low, comp_sigma_high); not met over temperature at each process (listed) |
-| R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.18 mV): traced to the input pair's gate current after the decision; three attempts recorded (Ladse design failures, comparator), none kept; listed |
+| R-6 the comparator lay outside the window | ladse_comp resized (pair 1u/6u, stage 2's sensing devices 0.4u/0.5u); six sizings recorded (Ladse design failures, comparator) | met on the schematic at every corner; extracted, not met at slow_cold (0.420 LSB), met at tt and fast_hot; not met over temperature on the schematic; listed |
+| R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.21 mV extracted, 0.18 schematic): traced to the input pair's gate current after the decision; three attempts recorded (Ladse design failures, comparator), none kept; listed |
 | R-8 the wake-up row could not see a wrong first decision near a threshold | benches/wakeup.sp: codes 895 (next to the +384 LSB threshold) and 512 (next to 0 V), each first code after a power-down release against the next conversion of the same input | answered: wakeup met at every corner |
 | R-9 the rshunt comment was 1000 times off | the comment in benches/ladse_tb.inc counts each capacitor unit's inner node (about 1 GOhm a top plate, a 1 mV common-mode fall a conversion); benches/offset.sp likewise for its 16 tiles | answered |
 | R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | not met: 164 CPU-minutes (CI run on e8f2f9d, 1737 s on 8 cores; 149 on 8baa91e, comments only; 173 and 148 in earlier runs) against 150, after the offset, kick and memory benches were cut (offset 38 to 14.5 minutes); the whole-converter transients take 127; listed |
