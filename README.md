@@ -152,6 +152,8 @@ circuits of this cut unless a row says otherwise):
 | MSB group settling to 0.2 mV (worst group, B8) | 18.4 / 25.0 / 14.8 ns (20.0 / 26.6 / 15.4) (tt / slow_cold / fast_hot); crowbar current at leakage level (0.2 / 0.1 / 5 nA) | `signoff sim signoff/ladse.toml drv_settle --corner C` |
 | driver rail impedance Rp/Rn (B9; B7..B0) | 1.10-1.13 (tt), 0.97-1.03 (slow_cold), 0.81-0.87 (fast_hot); first cut 1.8 and about 3.7 at tt | `signoff sim signoff/ladse.toml drv_ron --corner C` |
 | one conversion's CPU time at tt, first cut against this cut's drivers (first-cut comparator in both, runs started together) | 197.9 s against 97.3 s user (2.03x), code 200; 257.0 s against 126.4 s (2.03x), code 824; decisions and RAW identical; 674 against 346 MOS | `SPICE_USERINIT_DIR=... /usr/bin/time -v ngspice -b run.sp` on the composed decks, side by side |
+| the drawn switch against its schematic (extracted, drawing as committed; each bench also with `--schematic`) | bootsw_ron at slow_cold: worst Ron 525 against 476 Ohm, least Vgs 0.910 against 0.931 V; bootsw_top at tt: Vgs in track 1.131 against 1.147 V, pedestal -0.24 against -2.14 mV, TRKD's fall after TRK 1.08 against 0.45 ns (slow_cold 1.83 against 0.80: the delay node's 2.4 fF of wiring); bootsw_wake at tt: steady Vgs 0.979 against 0.998 V, first-minus-steady -1.13 against -0.84 mV; bootsw_leak at fast_hot: 26.83 against 26.83 nA (VIN 0, VOUT 1 V) | `signoff sim signoff/ladse.toml bootsw_ron --corner slow_cold` (and bootsw_top, bootsw_wake at tt, bootsw_leak at fast_hot), 2026-12-24 |
+| the drawn comparator's noise against its schematic (comp_noise, sixth cut of the drawing) | extracted 0.420 / 0.516 / 0.639 LSB, C_D 4.88 fF at slow_cold, A1 5.69 / 5.48 / 4.70, offset at D 0.32 / 0.42 / 0.52 mV (slow_cold / tt / fast_hot); the schematic without wiring 0.424 at slow_cold (C_D 3.78 fF, A1 7.73) | `signoff sim signoff/ladse.toml comp_noise --corner C` (and `--schematic`), 2026-12-24 |
 | input switch on-resistance, worst over 0 to 1.0 V (block unchanged since the first cut) | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | `signoff sim signoff/ladse.toml bootsw_ron --corner C`, first cut |
 | estimator window, 0.55 table, offsets -1 to +1 LSB | sigma 0.45 to 0.80 LSB (model: ideal SAR); the SIGMA_SEL rule with this cut's temperature spread (x 0.792 to x 1.296) holds a table for sigma at 27 C of 0.57 to 0.61 LSB only | `PYTHONPATH=python python3 -m ladse.sar` (docs/estimator_map.txt) |
 | each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives | input switch Ron worst 533 / 431 / 611 / 263 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.1 / 4.6 / 4.1 / 4.3 ns, 73 / 122 / 73 / 186 fJ; comparator noise 0.471 / 0.741 / 0.477 / 0.637 LSB (estimate from .noise): every block works and stays inside its budget and the noise window at each crossing, so no crossing became a row | `make crossings` (sweeps/crossings.toml) |
