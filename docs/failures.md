@@ -557,6 +557,36 @@ from the pair to MR3/MR4's gate is set by the band's height and MR3/MR4's place 
 Open: slow_cold's sigma (0.420) under 0.45; by sigma^2 ~ 1/C_D it needs C_D near 4.3 fF, i.e.
 another 0.6 fF, which the drawn wiring alone no longer holds (D's ground wiring is 1.0 fF).
 
+### The seventh cut's shared drains (0.25 um fingers) would lower slow_cold's noise (not drawn)
+Symptom (aim): slow_cold's sigma_lsb 0.420 (window 0.45..0.75); the pair's drains were to be
+shared, halving D's diffusion (two 0.5u strips, 0.17 um2 / 1.68 um each): per row S gA D gA S gB D
+gB S with 0.25u fingers, the other row mirrored (B B then A A), so that C_D falls.
+Cause: (1) under 0.3 um of width the nmos PCell draws the contact 0.14 um from the gate (0.09
+above) with a 0.3 x 0.3 um dogbone: a shared strip is 0.44 x 0.25 um + 0.015, 0.125 um2 and 1.48
+um, so D keeps 0.25 um2 / 2.96 um against 0.34 / 3.36 (-26 / -12 %, not half). The junction is
+mostly area (slow_cold, 0.75 V, one device: 0.82 fF/um2 and 0.022 fF/um; 0.167 fF for a 0.5u
+strip, 0.126 for a shared one): 0.08 fF less a side. (2) 0.25u fingers carry another current than
+0.5u ones at equal Vgs (0.4..0.55 V, 4 x 0.25u/6u against 2 x 0.5u/6u, narrow-width effect): -9 %
+at slow_cold, +5 % at tt, +13 % at fast_hot, and the bench takes I_D from the schematic replica.
+(3) The drains sit at the middle of each half-row (x = -/+6.44 um; a row's devices 26.1 um long
+against 14.6, the cell about 31 um wide against 19) and the cross-coupling joins each net's two
+strips diagonally, 12.9 um apart against 1.5: about 11 um more of D line a side, some 0.8 fF at
+65-73 aF/um, ten times what (1) gives back.
+Result (scratch ngspice runs of signoff's comp_noise decks for the sixth cut, with only the pair's
+four cards edited in cells.spice; not sign-off figures): junction only (w 0.5u, ad 0.125p, pd
+1.48u), slow_cold: cd_ff 4.795, A1 5.71, sigma_lsb 0.426, stage1_offset_mv 0.33. Each finger
+split into two 0.25u fingers (0.0625p / 0.74u each, the drawing's cards without its wiring): cd_ff
+5.189 / 4.467 / 4.294, A1 5.83 / 5.50 / 4.56, sigma_lsb 0.406 / 0.533 / 0.679, stage1_offset_mv
+0.32 / 0.42 / 0.50 at slow_cold / tt / fast_hot (sixth cut 4.879 / 4.664 / 4.694, 5.69 / 5.48 /
+4.70, 0.420 / 0.516 / 0.639, 0.32 / 0.42 / 0.52). Before any wiring, the split moves slow_cold
+further under its window and fast_hot toward 0.75. Not drawn; the drawing stays the sixth cut's.
+Lesson: pair fingers under 0.3 um cost more than a shared drain saves, and their narrow-width
+current differs from the schematic's by corner; the pair's fingers stay at 0.5 um.
+Open: D's whole junction is 0.33 fF a side, less than the 0.6 fF that slow_cold's window still
+needs (sixth cut), so no drain arrangement closes it alone. Untried: one device a row with its
+two 0.5u fingers sharing a drain on the axis (junction halved, no crossing) gives up the quad's
+common centroid in y and routes DP past DN.
+
 ## The drawn front end in the benches
 
 ### comp_noise stopped on the drawn comparator: "unknown subckt ladse_comp_s1"
