@@ -96,8 +96,9 @@ class Drawer:
 # sit at the right end, outside the matched part, the CLKD inverter first (nearer the precharge).
 # Pair: row 1 = S | A(INP) | DN | DP | B(INN) | S, row 2 = S | B(INN) | DP | DN | A(INP) | S
 # (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, 1.35 um apart (COMP_BRK), so that
-# DN and DP neither face each other nor carry their via stacks side by side; the cross-coupling is
-# an S on Metal1 (DN) against a Z on Metal2 (DP) in the 0.9 um gap, crossing once at the axis.
+# DN and DP neither face each other nor carry their via stacks side by side; in the 0.9 um gap each
+# D is Metal1 from its row-1 strip and Metal2 from its row-2 strip, joined at the axis, the two
+# nets' crossings each other's image turned by 180 degrees (fourth cut).
 # Sources and dummies at the ends, where their capacitance lands on the tail node S, not on DP/DN.
 # DN/DP then leave on Metal2 (2.3 um) to MR1/MR2's drains at x = -/+1.63 and on Metal1 (0.8 um)
 # up to MR4/MR3's gates right above (sixth cut; before, 5.3 um of Metal2 up to the PMOS row).
@@ -108,15 +109,9 @@ COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
 
 
 def comp_via(d, x, y, bottom, top, patch="v"):
-    """a 1x1 via stack (the shared via() passes vn_columns as a string, which the kit's via_stack
-    refuses); each metal strictly between bottom and top gets a 0.3 x 0.5 patch (Mn min area
-    0.144 um2), upright ('v') or lying ('h')"""
-    pid = d.lib.layout().pcell_id("via_stack")
-    cid = d.ly.add_pcell_variant(d.lib, pid, {"b_layer": bottom, "t_layer": top,
-                                              "vn_columns": 1, "vn_rows": 1})
-    bb = d.ly.cell(cid).bbox()
-    cx, cy = (bb.left + bb.right) // 2, (bb.bottom + bb.top) // 2
-    d.cell.insert(pya.CellInstArray(cid, pya.Trans(dbu(x) - cx, dbu(y) - cy)))
+    """a 1x1 via stack; each metal strictly between bottom and top gets a 0.3 x 0.5 patch (Mn min
+    area 0.144 um2), upright ('v') or lying ('h')"""
+    d.via(x, y, bottom, top)
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
     hw, hh = (0.15, 0.25) if patch == "v" else (0.25, 0.15)
     for m in metals[metals.index(bottom) + 1:metals.index(top)]:
