@@ -15,7 +15,10 @@ def test_table_states():
     assert "| convert_tt | 0.9 LSB (at most 2) at tt | met |" in t
     assert "| noise | there is no [[bench]] named model yet | not built yet |" in t
     assert "| offset | 6.9 mV (at most 5) at tt | not met |" in t
-    assert "run X" in t and "Configuration ladse" in t
+    assert "run X" in t and "Configuration ladse" in t and "figures schematic." in t
+    drawn = dict(REPORT, inputs={"build/layout/ladse_comp.gds": "x", "benches/a.sp": "y"})
+    assert results.drawn_cells(drawn) == ["ladse_comp"]
+    assert "figures extracted ladse_comp; other blocks schematic." in results.table(drawn, "run X")
 
 
 def test_splice_and_missing_marker():
@@ -63,9 +66,11 @@ def test_values_side_by_side(tmp_path):
     new = tmp_path / "new.csv"
     new.write_text("row,where,value,unit,netlist\noffset,tt,4.9,mV,extracted\n"
                    "offset,fast_hot,6.1,mV,extracted\n")
-    t = results.side_by_side(results.read_values(str(old)), [("ladse_fe", results.read_values(str(new)))])
-    assert "| ladse_fe | offset | tt | 4.468 mV | 4.9 mV | extracted |" in t
-    assert "| ladse_fe | offset | fast_hot | - | 6.1 mV | extracted |" in t
+    t = results.side_by_side(results.read_values(str(old)),
+                             [("ladse_fe", ["ladse_comp"], results.read_values(str(new)))])
+    assert ("| ladse_fe | offset | tt | 4.468 mV | 4.9 mV | extracted ladse_comp; other blocks "
+            "schematic (extracted) |") in t
+    assert "| ladse_fe | offset | fast_hot | - | 6.1 mV |" in t
     bad = tmp_path / "bad.csv"
     bad.write_text("a,b\n1,2\n")
     with pytest.raises(ValueError):

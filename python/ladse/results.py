@@ -2,8 +2,8 @@
 
 Each row of each sign-off configuration gets signoff's own words for its figure and its state;
 rows whose bench is not built say so. The table names the run that made it. Then a table of each
-row at each corner from the reports' spec/values.csv, with the netlist that signoff says it
-simulated, beside the same row and corner of a schematic run (a committed copy of that run's
+row at each corner from the reports' spec/values.csv, with its source (the cells whose layout
+the run read, extracted, the rest schematic) and signoff's own word for the netlist, beside the same row and corner of a schematic run (a committed copy of that run's
 values.csv, whose first line names the run). Below, for each offset row, each corner's mean and rms
 over its samples beside the sigma that the row judges, read from each sample's run log
 (spec/offset/CORNER_sample_N/run.log beside the report).
@@ -28,7 +28,8 @@ def table(report, run):
     except (KeyError, TypeError) as e:
         raise ValueError("the report has no spec items") from e
     name = report.get("name", "?")
-    lines = [f"Configuration {name}, made by {run}; verdict {report.get('verdict', '?')}.", "",
+    lines = [f"Configuration {name}, made by {run}; verdict {report.get('verdict', '?')}; figures "
+             f"{source(drawn_cells(report))}.", "",
              "| Row | Result (signoff's words) | State |", "|---|---|---|"]
     for it in items:
         text = str(it.get("text", "")).replace("|", "/")
@@ -61,16 +62,31 @@ def fmt(value):
         return value
 
 
+def drawn_cells(report):
+    """the cells whose layout (a .gds among the report's inputs) the run extracted"""
+    return sorted(os.path.splitext(os.path.basename(p))[0]
+                  for p in report.get("inputs", {}) if p.endswith(".gds"))
+
+
+def source(drawn):
+    """what a configuration's figures come from, in the project's words"""
+    if not drawn:
+        return "schematic"
+    return "extracted " + ", ".join(drawn) + "; other blocks schematic"
+
+
 def side_by_side(schematic, runs):
-    """each (configuration, values) of this run beside the schematic run's value of that row and
-    corner ('-' where the schematic run has none)"""
-    lines = ["| Configuration | Row | Corner | Schematic run | This run | Netlist (this run) |",
+    """each (configuration, drawn cells, values) of this run beside the schematic run's value of
+    that row and corner ('-' where the schematic run has none), with the source of this run's
+    figure and signoff's own word for the netlist"""
+    lines = ["| Configuration | Row | Corner | Schematic run | This run | This run's source (signoff's word) |",
              "|---|---|---|---|---|---|"]
-    for name, values in runs:
+    for name, drawn, values in runs:
         for (row, where), (value, unit, netlist) in values.items():
             old = schematic.get((row, where))
             was = f"{fmt(old[0])} {old[1]}".strip() if old else "-"
-            lines.append(f"| {name} | {row} | {where} | {was} | {fmt(value)} {unit} | {netlist} |")
+            lines.append(f"| {name} | {row} | {where} | {was} | {fmt(value)} {unit} | "
+                         f"{source(drawn)} ({netlist}) |")
     return "\n".join(lines)
 
 
@@ -120,7 +136,8 @@ def main(argv=None):
             folder = os.path.dirname(report_path)
             name = report.get("name", "?")
             tables.append(table(report, run))
-            runs.append((name, read_values(os.path.join(folder, "spec", "values.csv"))))
+            runs.append((name, drawn_cells(report),
+                         read_values(os.path.join(folder, "spec", "values.csv"))))
             offsets.append(offset_line(name, offset_stats(folder)))
         with open(readme_path) as f:
             readme = f.read()
