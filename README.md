@@ -81,7 +81,14 @@ simulates them extracted (capacitance only) while the arrays, drivers and kit ce
 The table is written by `python3 -m ladse.results` from the sign-off's report; it is not typed.
 
 <!-- results:begin -->
-Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on commit e8f2f9d, 2026-12-23, in a clean clone with an empty HOME, 1737 s on 8 cores, 164 CPU-minutes; verdict OPEN. Every transistor figure is from the schematic (no block is drawn yet).
+Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit a450a86, 2026-12-24, in a clean clone with an empty HOME, 1388 s on 8 cores, 138 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+
+| Row | Result (signoff's words) | State |
+|---|---|---|
+| offset | 4.918181 mV (at most 5) at tt, sigma of 30 samples | met |
+| corners | tt, slow_cold, fast_hot | met |
+
+Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit a450a86, 2026-12-24, in a clean clone with an empty HOME, 1388 s on 8 cores, 138 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
@@ -89,19 +96,19 @@ Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on comm
 | noise | there is no [[bench]] named model yet | not built yet |
 | noise_gain | there is no [[bench]] named model yet | not built yet |
 | sndr | there is no [[bench]] named sndr yet | not built yet |
-| offset | 6.19974 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.4675 to 6.1997, 1 outside | not met |
-| pd_current | 49.867 nA (at most 100) at tt | met |
+| offset | 5.545631 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.0457 to 5.5456, 1 outside | not met |
+| pd_current | 49.8988 nA (at most 100) at tt | met |
 | wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
-| power | 12.9612 uW (at most 30) at tt | met |
-| convert_tt | 0.608471 LSB (at most 2) at tt | met |
-| convert | 0.608471 LSB (at most 2) at tt; 3 values from 0.45383 to 0.60847 | met |
+| power | 13.1266 uW (at most 30) at tt | met |
+| convert_tt | 0.649981 LSB (at most 2) at tt | met |
+| convert | 0.649981 LSB (at most 2) at tt; 3 values from 0.48707 to 0.64998 | met |
 | agreement | 3 of 3 runs gave no value: at tt, no line 'model_diff_lsb = number' was printed (only: max_error_lsb, dout_max_error_lsb, dout_mismatches, conversions, k_min, k_max, bad_decisions, unresolved_decisions and 5 more); see build/signoff/ladse/spec/static/tt/run.log | not met |
 | logic_bench | there is no [[bench]] named logic yet | not built yet |
 | logic_reset | there is no [[bench]] named reset yet | not built yet |
 | flow_violations | there is no [[bench]] named flow yet | not built yet |
 | flow_setup | there is no [[bench]] named flow yet | not built yet |
 | flow_hold | there is no [[bench]] named flow yet | not built yet |
-| convert_held | 0.0211338 LSB (at most 1) at slow_cold; 3 values from 0.012871 to 0.021134 | met |
+| convert_held | 0.0197223 LSB (at most 1) at fast_hot; 3 values from 0.0098405 to 0.019722 | met |
 | dout_agrees_convert | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | dout_agrees_static | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | wakeup_false_drdy | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
@@ -113,35 +120,117 @@ Made by `bash .ci/run` (make check, then signoff run signoff/ladse.toml) on comm
 | wakeup_repeat_misses | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | power_bad_decisions | 0 (at most 0) at tt | met |
 | power_repeat_misses | 0 (at most 0) at tt | met |
-| comp_sigma_low | 0.470903 LSB (at least 0.45) at slow_cold; 3 values from 0.4709 to 0.6444 | met |
-| comp_sigma_high | 0.644399 LSB (at most 0.75) at fast_hot; 3 values from 0.4709 to 0.6444 | met |
-| comp_memory | 0.179688 mV (at most 0.1) at fast_hot; 3 values from 0.0078125 to 0.17969, 1 outside | not met |
+| comp_sigma_low | 0.419941 LSB (at least 0.45) at slow_cold; 3 values from 0.41994 to 0.63907, 1 outside | not met |
+| comp_sigma_high | 0.639069 LSB (at most 0.75) at fast_hot; 3 values from 0.41994 to 0.63907 | met |
+| comp_memory | 0.210938 mV (at most 0.1) at fast_hot; 3 values from 0.0078125 to 0.21094, 1 outside | not met |
 | comp_drift | 0.0078125 mV (at most 0.1) at tt; 3 values from 0.0078125 to 0.0078125 | met |
 | comp_wrong_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| comp_kick | 0.28 LSB (at most 0.1) at fast_hot; 3 values from 0.168 to 0.28, 3 outside | not met |
+| comp_kick | 0.264 LSB (at most 0.1) at fast_hot; 3 values from 0.12 to 0.264, 3 outside | not met |
 
-Offset bench, each corner's samples (schematic): fast_hot mean -1.67 mV, rms 6.32 mV (30 samples); slow_cold mean -0.67 mV, rms 4.55 mV (30 samples); tt mean -0.80 mV, rms 4.46 mV (30 samples).
+Each row at each corner, this run beside the schematic run (CI run on commit 8baa91e (bash .ci/run, clean clone, 2026-12-24; schematic with estimated wire loads): signoff's spec/values.csv, copied unchanged below this line):
+
+| Configuration | Row | Corner | Schematic run | This run | This run's source (signoff's word) |
+|---|---|---|---|---|---|
+| ladse_fe | offset | tt, sigma of 30 samples | 4.468 mV | 4.918 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (layout) |
+| ladse_fe | offset_stretch | tt, sigma of 30 samples | 4.468 mV | 4.918 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (layout) |
+| ladse | static_error | tt | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_error | slow_cold | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_error | fast_hot | 1 LSB | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | pd_current | tt | 49.87 nA | 49.9 nA | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup | tt | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup | slow_cold | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup | fast_hot | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | power | tt | 12.96 uW | 13.13 uW | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_tt | tt | 0.6085 LSB | 0.65 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert | tt | 0.6085 LSB | 0.65 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert | slow_cold | 0.5159 LSB | 0.4871 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert | fast_hot | 0.4538 LSB | 0.4908 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset_stretch | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset_stretch | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | offset_stretch | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_held | tt | 0.01287 LSB | 0.00984 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_held | slow_cold | 0.02113 LSB | 0.01437 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_held | fast_hot | 0.02089 LSB | 0.01972 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_convert | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_convert | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_convert | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_static | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_static | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | dout_agrees_static | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_false_drdy | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_false_drdy | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_false_drdy | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_bad_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_bad_decisions | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_bad_decisions | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_repeat_misses | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_repeat_misses | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | convert_repeat_misses | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_bad_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_bad_decisions | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_bad_decisions | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_repeat_misses | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_repeat_misses | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | static_repeat_misses | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_bad_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_bad_decisions | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_bad_decisions | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_repeat_misses | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_repeat_misses | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | wakeup_repeat_misses | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | power_bad_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | power_repeat_misses | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_low | tt | 0.5386 LSB | 0.5161 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_low | slow_cold | 0.4709 LSB | 0.4199 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_low | fast_hot | 0.6444 LSB | 0.6391 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_high | tt | 0.5386 LSB | 0.5161 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_high | slow_cold | 0.4709 LSB | 0.4199 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_high | fast_hot | 0.6444 LSB | 0.6391 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_memory | tt | 0.02344 mV | 0.02344 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_memory | slow_cold | 0.007812 mV | 0.007812 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_memory | fast_hot | 0.1797 mV | 0.2109 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_drift | tt | 0.007812 mV | 0.007812 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_drift | slow_cold | 0.007812 mV | 0.007812 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_drift | fast_hot | 0.007812 mV | 0.007812 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_wrong_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_wrong_decisions | slow_cold | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_wrong_decisions | fast_hot | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_kick | tt | 0.216 LSB | 0.2 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_kick | slow_cold | 0.168 LSB | 0.12 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_kick | fast_hot | 0.28 LSB | 0.264 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+
+Offset bench of ladse_fe, each corner's samples: tt mean +0.53 mV, rms 4.86 mV (30 samples).
+
+Offset bench of ladse, each corner's samples: fast_hot mean -0.27 mV, rms 5.46 mV (30 samples); slow_cold mean -0.33 mV, rms 3.99 mV (30 samples); tt mean -0.27 mV, rms 4.02 mV (30 samples).
 <!-- results:end -->
 
-In the same run: 56 unit tests passed; the fault check planted
-tests/faults/precharge_width_slip.patch and comp_sigma_low failed, as it must (42 s). The whole
-converter's figures behind the rows: convert 0.61 / 0.52 / 0.45 LSB (tt / slow_cold / fast_hot),
-static 0 / 0 / 1 LSB, wake-up 0 LSB at every corner, every decision and repeat count 0, power
-12.96 uW at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it
-the logic's leakage). Offset on the schematic, front end as in a conversion: sigma 4.47 / 4.58 /
-6.20 mV (tt / slow_cold / fast_hot), with a 2 mV bisection interval whose quantisation (0.58 mV
-rms) is in those figures (4.41 / 4.47 / 6.12 with 1 mV in the run before). CI took 1737 s on 8
-cores (against a 30-minute target: met) and 164 CPU-minutes (user and system time of the whole
-`.ci/run`, measured with `time`, nothing else running; the issue's bound of 150 CPU-minutes is not
-met, listed; two earlier runs of the same circuits with the slower offset, kick and memory decks
-measured 173 and 148, and a later run on commit 8baa91e, which changes comments only, 149 CPU-minutes
-in 1593 s). Run time of the benches, summed over corners and samples (each run folder's
-file times, single-threaded runs): convert 48.4, static 37.1, wakeup 30.4, comp_memory 15.7, offset 14.5 (9.7 s a sample, 38 in
-the run before), power 11.0, comp_kick 2.4, comp_noise 2.4, pd 0.7 minutes. signoff/pending gives
-the reason for every row that is not met or not built.
+In the same run: 57 unit tests passed; the front end's configuration ended SIGNOFF PASS (zero DRC
+errors in the kit's KLayout deck, LVS matched for both cells, its offset row 4.92 mV at tt on the
+extracted netlists), and the converter's SIGNOFF OPEN. Its fault checks: the boot capacitor's strap
+over three of four units and the comparator's precharge width slip each failed LVS, as they must
+(2 s); the drivers' NG pull-up from VDD failed pd_current (37 s). The two configurations' offset
+samples are different draws of the same front end: their netlists order the devices otherwise, so
+a seed lands on other devices. The whole converter with the drawn front end: convert 0.65 / 0.49 /
+0.49 LSB (tt / slow_cold / fast_hot), static 0 / 0 / 1 LSB, wake-up 0 LSB at every corner, every
+decision and repeat count 0 (the smallest stage-1 difference at a trigger 0.13 mV), power 13.13 uW
+at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it the
+logic's leakage). CI took 1388 s on 8 cores (against a 30-minute target: met) and 138 CPU-minutes
+(user and system time of the whole `.ci/run`, measured with `time`, nothing else running), against
+the 150 aimed at: met. Run time of the benches, summed over corners and samples (each run folder's
+file times, single-threaded runs under CI's load): convert 36.0, static 29.1, wakeup 22.5, offset
+15.6 (ladse.toml, 90 samples) and 5.6 (ladse_fe.toml, 30), comp_memory 14.7, power 8.4, comp_kick
+2.3, comp_noise 2.1, pd 0.6 minutes. The offset bench took 8.4 to 9.4 s of CPU a sample measured
+alone (three samples rerun one at a time with `time`), and 10.4 s (ladse.toml) and 11.2 s
+(ladse_fe.toml) a sample of file time under CI's eight parallel runs, where this machine's CPU time
+a run grows with its load. signoff/pending gives the reason for every row that is not met or not
+built.
 
-Recorded outside CI (schematic; each with the command that made it, all on 2026-12-23 with the
-circuits of this cut unless a row says otherwise):
+Recorded outside CI (schematic unless a row says extracted; each with the command that made it, on
+2026-12-23 with the circuits of the second cut, before the comparator's XMDP went from 2 to 1 um and
+the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 
 | Figure | Value | Run |
 |---|---|---|

@@ -68,5 +68,5 @@ The cases held for the plan; in the project's own words:
 | R-7 the memory bench was not the converter | comp_memory rebuilt in the front end as in a conversion with a SAR-like history (residues of 125 to 500 mV of both signs, a DAC step before each decision) and the 15 repeats; rows comp_memory, comp_drift, comp_wrong_decisions at every corner | comp_drift and comp_wrong_decisions met; comp_memory not met at fast_hot (0.21 mV extracted, 0.18 schematic): traced to the input pair's gate current after the decision; three attempts recorded (Ladse design failures, comparator), none kept; listed |
 | R-8 the wake-up row could not see a wrong first decision near a threshold | benches/wakeup.sp: codes 895 (next to the +384 LSB threshold) and 512 (next to 0 V), each first code after a power-down release against the next conversion of the same input | answered: wakeup met at every corner |
 | R-9 the rshunt comment was 1000 times off | the comment in benches/ladse_tb.inc counts each capacitor unit's inner node (about 1 GOhm a top plate, a 1 mV common-mode fall a conversion); benches/offset.sp likewise for its 16 tiles | answered |
-| R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | not met: 164 CPU-minutes (CI run on e8f2f9d, 1737 s on 8 cores; 149 on 8baa91e, comments only; 173 and 148 in earlier runs) against 150, after the offset, kick and memory benches were cut (offset 38 to 14.5 minutes); the whole-converter transients take 127; listed |
+| R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | met: 138 CPU-minutes (CI run on a450a86, 1388 s on 8 cores, both configurations, the front end drawn); earlier 164 (e8f2f9d) and 149 (8baa91e) with the front end schematic; convert, static and wakeup took 36.0 / 29.1 / 22.5 minutes of file time against 48.4 / 37.1 / 30.4 on e8f2f9d, a difference not traced |
 
