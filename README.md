@@ -78,7 +78,8 @@ simulates them extracted (capacitance only) while the arrays, drivers and kit ce
 
 ## Results
 
-The table is written by `python3 -m ladse.results` from the sign-off's report; it is not typed.
+The tables are written by `python3 -m ladse.results` from the two sign-off reports and the
+schematic run's committed values (docs/results_schematic.csv); they are not typed.
 
 <!-- results:begin -->
 Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit a450a86, 2026-12-24, in a clean clone with an empty HOME, 1388 s on 8 cores, 138 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
