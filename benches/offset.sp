@@ -21,10 +21,10 @@ Ladse offset: input-referred offset of the front end (sampling switches, compara
 * offset_mv its middle. The quantisation adds (2 mV)^2 / 12, 0.58 mV rms, in power to the sigma that
 * signoff takes over the samples: 4.5 mV reads as 4.54, 3 mV as 3.06 (the row is judged a little
 * pessimistically). A threshold outside the range takes a second search of 4 steps over the next
-* 32 mV on that side (-46 to -14 or 14 to 46 mV, the same 2 mV final interval): the drawn front end
-* gave one sample of 30 at -16.5 mV at tt (precharge, pair and stage 2 all drawn the same way), past
-* the first range; only such samples pay the four extra trials. A threshold outside +-46 mV stops
-* the run with an error.
+* 32 mV on that side (-46 to -14 or 14 to 46 mV, the same 2 mV final interval): the third cut of the
+* comparator's drawing gave one sample of 30 at -16.5 mV at tt (precharge, pair and stage 2 all
+* drawn the same way), past the first range; only such samples pay the four extra trials. A
+* threshold outside +-46 mV stops the run with an error.
 * Cost, three things (measured on one sample at tt, 2026-12-23, ngspice's rusage and time -f %U):
 * - the clock starts at rising 6 (tclk0, the first edge that the comparator sees: before it
 *   CMP_EN_N holds the comparator's clock, the NOR's output, low). The twelve earlier edges only
