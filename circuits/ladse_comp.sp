@@ -23,8 +23,9 @@
 XMCP CLKB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ CLKB drives the stage-2 tail and CLKD (~6 fF)
 XMCN CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1    $ edge of ~0.1 ns is plenty
 XMDP CLKD CLKB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1     $ weak pull-up: precharge opens ~0.5 ns after the tail turns on;
-*                                                           1 um (was 2) for CLKD's ~1.6 fF drawn wiring: extracted, CLKD crosses
-*                                                           VDD/2 0.56 ns after CLK at slow_cold, as the unwired 2 um device did
+*                                                           1 um (was 2) for CLKD's drawn wiring (2.0 fF in the sixth cut):
+*                                                           extracted, CLKD crosses VDD/2 0.61 ns after CLK at slow_cold
+*                                                           (the unwired 2 um device: 0.55 ns)
 XMDN CLKD CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ fast pull-down: precharge back on at once in reset
 * ---- stage 1 (own subcircuit so that the noise bench runs .noise on the very same devices)
 XS1 INP INN CLK CLKD DP DN VDD VSS ladse_comp_s1
