@@ -195,7 +195,7 @@ def draw_comp(ly):
             d.box("Metal1", xs - 0.08 * s, yr, xo + 0.08 * s, yr + 0.5)
         d.box("Metal1", xs - 0.08, Y["r2"] - 0.95, xs + 0.08, Y["r1"] + 0.5)  # S of both rows
         comp_via(d, xs, 2.1, "Metal1", "Metal2")
-        # both dummy gates joined through the gap and tied to VSS at the quad's end tap
+        # both dummy gates joined through the gap and contacted; Metal1 ties the contact to S
         d.box("GatPoly", xg - 0.15, Y["r2"] + 0.5, xg + 0.15, Y["r1"])
         comp_polycont(d, xg, 3.85)
         d.box("Metal1", xs, 3.75, xg + 0.08 * s, 3.95)  # dummy gate to S: all terminals on S
