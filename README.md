@@ -220,7 +220,8 @@ decision and repeat count 0 (the smallest stage-1 difference at a trigger 0.13 m
 at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it the
 logic's leakage). CI took 1388 s on 8 cores (against a 30-minute target: met) and 138 CPU-minutes
 (user and system time of the whole `.ci/run`, measured with `time`, nothing else running), against
-the 150 aimed at: met. Run time of the benches, summed over corners and samples (each run folder's
+the 150 aimed at: met (a second run on commit 8402257, whose changes after a450a86 are comments
+and text, gave the same figures in every row in 1436 s and 140 CPU-minutes). Run time of the benches, summed over corners and samples (each run folder's
 file times, single-threaded runs under CI's load): convert 36.0, static 29.1, wakeup 22.5, offset
 15.6 (ladse.toml, 90 samples) and 5.6 (ladse_fe.toml, 30), comp_memory 14.7, power 8.4, comp_kick
 2.3, comp_noise 2.1, pd 0.6 minutes. The offset bench took 8.4 to 9.4 s of CPU a sample measured
