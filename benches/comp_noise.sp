@@ -85,6 +85,13 @@ IIDN 0 x1.dn PWL(0 0 {ts} 0 {ts+20p} {iinj})
 IIDP x1.dp 0 PWL(0 0 {ts} 0 {ts+20p} {iinj})
 .ic v(inp)={vref/2 + a0/2} v(inn)={vref/2 - a0/2}
 X1 inp inn clk outp outn vddc 0 ladse_comp
+* the halt: |OUTP - OUTN| as a fraction of VDD (a controlled source with no load); each run stops
+* once the outputs have split, and its decision is read at its last point
+BDEC bdec 0 V = abs(v(outp) - v(outn)) / v(vdd)
+* the top plates' off-state path to VCM (the top switches' leakage alone leaves the operating point
+* singular at ff, -40 C)
+RLP inp vcm 1T
+RLN inn vcm 1T
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
 * ---- the stage subcircuits of the replicas below come from the schematic's file (signoff supplies
@@ -118,15 +125,17 @@ set num_threads=1
 * ---- run 0: no step
 alterparam ts = 100n
 reset
-save v(vdd) v(vrefx) v(tk) v(clk) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) v(outp) v(outn)
+stop when v(bdec) gt 0.75
+save v(vdd) v(vrefx) v(tk) v(clk) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) v(outp) v(outn) v(bdec)
 tran 5p 30n 0 20p
+delete all
 let vv = v(vdd)[0]
 let vh = 0.5*vv
 let vrf = v(vrefx)[0]
 let tkel = v(tk)[0] + 273.15
 meas tran tclk when v(clk)=$&vh rise=1
 meas tran txp when v(x1.xp)=$&vh rise=1
-meas tran dec0 find v(outp) at=29n
+let dec0 = v(outp)[length(time) - 1]
 if dec0 < vh
   echo "comp_noise: the run with no step did not decide OUTP"
   quit 1
@@ -135,9 +144,16 @@ let dcm = 0.5*(v(x1.dp) + v(x1.dn))
 meas tran dpk max dcm from=$&tclk to=$&txp
 let da = dpk - 0.1
 let db = dpk - 0.3
-meas tran tda when dcm=$&da fall=1
-meas tran tdb when dcm=$&db fall=1
+meas tran tpk max_at dcm from=$&tclk to=$&txp
+meas tran tda when dcm=$&da fall=1 from=$&tpk
+meas tran tdb when dcm=$&db fall=1 from=$&tpk
 let tst = tda - 0.1*(tdb - tda)/0.2
+* a start at or before the clock edge is an extrapolation outside its assumptions: fail, not print
+if tst le tclk
+  let tbad = (tst - tclk)*1e9
+  echo "comp_noise: the integration would start $&tbad ns from the clock edge, not after it"
+  quit 1
+end
 let xcm = 0.5*(v(x1.xp) + v(x1.xn))
 let x2 = 0.02*vv
 meas tran tx2 when xcm=$&x2 rise=1
@@ -179,10 +195,12 @@ let thi = t1
 * ---- the ends: a step at t0 must flip the decision, a step at t1 must not
 alterparam ts = $&t0
 reset
-save v(outp) v(outn)
+stop when v(bdec) gt 0.75
+save v(outp) v(outn) v(bdec)
 tran 5p 30n 0 20p
-meas tran dlo find v(outp) at=29n
-meas tran olo find v(outn) at=29n
+delete all
+let dlo = v(outp)[length(time) - 1]
+let olo = v(outn)[length(time) - 1]
 if dlo > vh
   echo "comp_noise: a step at the start of integration did not flip the decision"
   quit 1
@@ -194,9 +212,11 @@ end
 destroy all
 alterparam ts = $&t1
 reset
-save v(outp) v(outn)
+stop when v(bdec) gt 0.75
+save v(outp) v(outn) v(bdec)
 tran 5p 30n 0 20p
-meas tran dhi find v(outp) at=29n
+delete all
+let dhi = v(outp)[length(time) - 1]
 if dhi < vh
   echo "comp_noise: a step at XP crossing VDD/2 still flipped the decision"
   quit 1
@@ -208,14 +228,14 @@ while k < 12
   let tm = (tlo + thi)/2
   alterparam ts = $&tm
   reset
-  save v(outp) v(outn)
+  stop when v(bdec) gt 0.75
+  save v(outp) v(outn) v(bdec)
   tran 5p 30n 0 20p
-  let dm = -1
-  meas tran dm find v(outp) at=29n
-  let om = -1
-  meas tran om find v(outn) at=29n
-  if om < 0
-    echo "comp_noise: decision not read"
+  delete all
+  let dm = v(outp)[length(time) - 1]
+  let om = v(outn)[length(time) - 1]
+  if om < -0.1
+    echo "comp_noise: OUTN below VSS: decision not read"
     quit 1
   end
   if dm > vh
@@ -252,8 +272,10 @@ set s_tmid = "$&tmid"
 alterparam iinj = 0
 alterparam ts = 100n
 reset
-save v(vdd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn)
+stop when v(bdec) gt 0.75
+save v(vdd) v(x1.xp) v(x1.xn) v(x1.dp) v(x1.dn) v(inp) v(inn) v(bdec)
 tran 5p 30n 0 20p
+delete all
 meas tran vdpm find v(x1.dp) at=$s_tmid
 meas tran vdnm find v(x1.dn) at=$s_tmid
 meas tran vipm find v(inp) at=$s_tmid
@@ -295,8 +317,10 @@ destroy all
 * systematic offset of the drawn cell (unequal wiring on DP and DN) does not enter the gain
 alterparam a0 = -0.5m
 reset
-save v(x1.dp) v(x1.dn) v(inp) v(inn)
+stop when v(bdec) gt 0.75
+save v(x1.dp) v(x1.dn) v(inp) v(inn) v(bdec)
 tran 5p 30n 0 20p
+delete all
 meas tran vdpt2 find v(x1.dp) at=$s_ttrig
 meas tran vdnt2 find v(x1.dn) at=$s_ttrig
 meas tran vipt2 find v(inp) at=$s_ttrig
@@ -311,8 +335,10 @@ alterparam a0 = 0.5m
 alterparam dbot = -1.0m
 alterparam ts = $s_tmid
 reset
-save v(inp) v(inn) v(bp) v(bn)
+stop when v(bdec) gt 0.75
+save v(inp) v(inn) v(bp) v(bn) v(bdec)
 tran 5p 30n 0 20p
+delete all
 let tb = $s_tmid - 10p
 let ta = $s_tmid + 320p
 let vdi = v(inp)-v(inn)
@@ -341,6 +367,16 @@ set s_ir1 = "$&ir1"
 * devices are renumbered and can't be probed) over DN's slope there in the transient
 let cd = ir1/(-$s_sdn)
 set s_cd = "$&cd"
+* the node holds the pair and precharge drains, stage 2's gates and wiring, 3.8 fF in the schematic and
+* 4.9 fF drawn: a figure outside 1.5 to 12 fF is a slope taken outside the integration
+if cd lt 1.5e-15
+  echo "comp_noise: C_D out of its plausible band: $&cd F"
+  quit 1
+end
+if cd gt 12e-15
+  echo "comp_noise: C_D out of its plausible band: $&cd F"
+  quit 1
+end
 destroy all
 save all
 ac dec 10 1e3 1e10
