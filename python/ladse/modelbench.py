@@ -1,0 +1,235 @@
+"""The command benches that run the real-number model with parameters from block simulations.
+
+    python3 -m ladse.modelbench model|sndr|static
+
+signoff starts each in the project's root once a corner (and sample), with $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, $SIGNOFF_DIR and the corner's SIGNOFF_* values set. Every parameter of the model
+comes from block decks that the bench itself runs there (python/ladse/deck.py), in $SIGNOFF_DIR:
+    comp_noise     sigma_lsb (referred to the converter input) and atten, at the corner; again at
+                   27 C and 1.2 V of the same process for SIGMA_SEL (production's rule, sar.sigma_sel_for)
+    cdac_weights   each group's capacitance, both sides (a sample's draws under a mismatch header)
+    comp_kick      the threshold at the MSB test code and at its reverse (thr_msb_mv, thr_rev_mv)
+    comp_memory    the threshold at the 1st repeat after "above" and after "below" histories
+Parameters (V at the comparator input, F):
+    sigma_v = sigma_lsb x atten x VREF / 512
+    cpar = C_array (1 / atten - 1) each side, C_array the side's groups together
+    kick_v = atten x (thr_msb - thr_rev), mem_v = atten x (thr1_above - thr1_below)
+    temp_k from the corner, kT/C on, the model's own seeds fixed
+Figures are printed as `name = number`; notes start with "note:" and CPU times with "cpu:". Any
+failure (a block run's error, a figure not printed, the model not finishing) exits 1.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from . import deck, measure, sar
+from .model import GROUPS, Model, ModelError, noise, noiseless, sndr
+
+CELLS = ["ladse_bootsw", "ladse_cdac", "ladse_drv", "ladse_comp"]
+NOISE_WANT = ["sigma_lsb", "atten"]
+CDAC_WANT = [f"c_{s}{g}_ff" for s in "pn" for g in GROUPS]
+KICK_WANT = ["thr_msb_mv", "thr_rev_mv", "kick_lsb"]
+MEMORY_WANT = ["thr1_above_mv", "thr1_below_mv", "mem_shift_abs_mv", "drift_abs_mv", "wrong_decisions"]
+STATIC_EXPECT = 6
+SIGMA_SEL_STATIC = 1        # the transistor benches run with SIGMA_SEL = 01 (benches/ladse_tb.inc)
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name} is not set: run under signoff (a command bench)")
+    return value
+
+
+def cpu_seconds():
+    """User + system time of this process's finished children."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+class Runs:
+    """The block decks of one bench run, each in its own folder of $SIGNOFF_DIR, CPU time noted."""
+
+    def __init__(self):
+        self.dir = Path(env("DIR"))
+        self.cpu = []
+
+    def block(self, bench, want, at_nominal=False, tag=None):
+        tag = tag or bench
+        t0 = cpu_seconds()
+        values = deck.run(Path("benches") / f"{bench}.sp", want, self.dir / tag, CELLS, at_nominal=at_nominal)
+        self.cpu.append((tag, cpu_seconds() - t0))
+        return values
+
+    def comp_noise(self):
+        """(sigma at the corner, atten at the corner, sigma at 27 C, 1.2 V), LSB."""
+        here = self.block("comp_noise", NOISE_WANT)
+        if deck.header_text(os.environ["SIGNOFF_HEADER"], True) == deck.header_text(os.environ["SIGNOFF_HEADER"]):
+            print("note: the corner is 27 C and 1.2 V itself, so its comp_noise run is the 27 C figure")
+            nominal = here
+        else:
+            nominal = self.block("comp_noise", NOISE_WANT, at_nominal=True, tag="comp_noise_27c")
+        for v in (here["sigma_lsb"], nominal["sigma_lsb"]):
+            if not v > 0:
+                raise BenchError(f"comp_noise gave sigma_lsb = {v}")
+        if not 0 < here["atten"] <= 1:
+            raise BenchError(f"comp_noise gave atten = {here['atten']}")
+        return here["sigma_lsb"], here["atten"], nominal["sigma_lsb"]
+
+    def weights(self):
+        c = self.block("cdac_weights", CDAC_WANT)
+        out = {f"c_{s}{g}": c[f"c_{s}{g}_ff"] * 1e-15 for s in "pn" for g in GROUPS}
+        bad = [n for n, v in out.items() if not v > 0]
+        if bad:
+            raise BenchError("cdac_weights gave a capacitance that is not positive: " + " ".join(bad))
+        return out
+
+    def kick(self):
+        return self.block("comp_kick", KICK_WANT)
+
+    def memory(self):
+        return self.block("comp_memory", MEMORY_WANT)
+
+    def report(self):
+        for tag, s in self.cpu:
+            print(f"cpu: {tag} {s:.1f} s")
+
+
+# STAND-IN until python/ladse/sigma_rule.py (the rule's data) is committed: the windows of
+# docs/estimator_map.txt and the spans of sar.py before the rule's data moved (x 0.792 .. x 1.296)
+STAND_IN_WINDOWS = {0: (0.45, 0.60), 1: (0.45, 0.80), 2: (0.60, 0.80), 3: (0.65, 0.90)}
+STAND_IN_SPAN = (0.471 / 0.595, 0.644 / 0.497)
+
+
+def sigma_sel(sigma27, process):
+    """SIGMA_SEL and whether its table holds the whole span, by production's rule."""
+    try:
+        sel, holds = sar.sigma_sel_for(sigma27, process)
+    except ImportError as e:
+        if "sigma_rule" not in str(e):
+            raise
+        print("note: SIGMA_SEL from a STAND-IN rule (python/ladse/sigma_rule.py is not committed yet)")
+        sel, _, holds = sar.best_table(STAND_IN_WINDOWS, sigma27, *STAND_IN_SPAN)
+    return int(sel), bool(holds)
+
+
+def params(weights, atten, sigma_lsb, vref, kick_v, mem_v, temp_c, seed=1):
+    """The model's parameter set from the block figures (module docstring)."""
+    p = dict(weights)
+    for s in "pn":
+        c_array = sum(weights[f"c_{s}{g}"] for g in GROUPS)
+        p[f"cpar_{s}"] = c_array * (1 / atten - 1)
+    p.update(sigma_v=sigma_lsb * atten * vref / 512, offset_v=0.0, kick_v=kick_v, mem_v=mem_v,
+             temp_k=temp_c + 273.15, ktc=1, seed=seed)
+    return p
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def bench_model(runs, model):
+    vref, temp = float(env("VREF")), float(env("TEMP"))
+    sigma, atten, sigma27 = runs.comp_noise()
+    sel, holds = sigma_sel(sigma27, env("PROCESS"))
+    weights = runs.weights()
+    kick = runs.kick()
+    mem = runs.memory()
+    kick_v = atten * (kick["thr_msb_mv"] - kick["thr_rev_mv"]) * 1e-3
+    mem_v = atten * (mem["thr1_above_mv"] - mem["thr1_below_mv"]) * 1e-3
+    p = params(weights, atten, sigma, vref, kick_v, mem_v, temp)
+    noise_lsb, gain_db, plain, points = noise(model, p, sel, vref, atten)
+    for off, est, pl in points:
+        print(f"note: offset {off:+.2f} LSB: estimated {est:.4f} LSB rms, plain {pl:.4f}")
+    # the model bench runs no mismatch sample, so these are the nominal capacitors
+    full, full_plain = sndr(model, p, sel, vref)
+    show("noise_lsb", noise_lsb)
+    show("noise_gain_db", gain_db)
+    show("plain_noise_lsb", plain)
+    show("sigma_lsb", sigma)
+    show("sigma27_lsb", sigma27)
+    show("sigma_sel", sel)
+    show("rule_holds", int(holds))
+    show("atten", atten)
+    show("kick_v_uv", kick_v * 1e6)
+    show("mem_v_uv", mem_v * 1e6)
+    show("kick_lsb", kick["kick_lsb"])
+    show("mem_shift_abs_mv", mem["mem_shift_abs_mv"])
+    show("drift_abs_mv", mem["drift_abs_mv"])
+    show("wrong_decisions", int(mem["wrong_decisions"]))
+    show("sndr_full_db", full)
+    show("plain_sndr_full_db", full_plain)
+
+
+def bench_sndr(runs, model):
+    vref, temp = float(env("VREF")), float(env("TEMP"))
+    print("note: kick_v and mem_v are 0 here: comp_kick and comp_memory at each of 30 corner-samples would "
+          "cost about 40 CPU-minutes of CI's budget; the model bench prints sndr_full_db with both in")
+    sigma, atten, sigma27 = runs.comp_noise()
+    sel, _ = sigma_sel(sigma27, env("PROCESS"))
+    p = params(runs.weights(), atten, sigma, vref, 0.0, 0.0, temp)
+    est, plain = sndr(model, p, sel, vref)
+    show("sndr_db", est)
+    show("plain_sndr_db", plain)
+    show("sigma_lsb", sigma)
+    show("sigma_sel", sel)
+
+
+def bench_static(runs, model):
+    vref, vdd, temp = float(env("VREF")), float(env("VDD")), float(env("TEMP"))
+    t0 = cpu_seconds()
+    deck.run(Path("benches") / "static.sp", [], runs.dir / "static", CELLS)
+    runs.cpu.append(("static", cpu_seconds() - t0))
+    data = measure.read_wrdata(runs.dir / "static" / "static.txt")
+    fig, convs = measure.measure_static(data, vdd, vref, SIGMA_SEL_STATIC, STATIC_EXPECT)
+    if len(convs) != STATIC_EXPECT:
+        raise BenchError(f"{len(convs)} whole conversions, the static deck runs {STATIC_EXPECT}")
+    sigma, atten, _ = runs.comp_noise()
+    weights = runs.weights()
+    kick = runs.kick()
+    kick_v = atten * (kick["thr_msb_mv"] - kick["thr_rev_mv"]) * 1e-3
+    p = noiseless(params(weights, atten, sigma, vref, kick_v, 0.0, temp))
+    raw_model, _ = model.convert(p, [c["src_v"] for c in convs], SIGMA_SEL_STATIC, vref)
+    lsb = vref / 512
+    diffs = []
+    for c, rm in zip(convs, raw_model):
+        em = measure.plain_error_lsb(int(rm), c["src_v"], lsb)
+        et = measure.plain_error_lsb(c["raw"], c["src_v"], lsb)
+        diffs.append(abs(em - et))
+        print(f"note: input {c['src_v']:+.6f} V: transistors RAW {c['raw']}, model RAW {int(rm)}")
+    for name, value in fig.items():
+        show(name, value)
+    show("model_diff_lsb", max(diffs))
+    show("kick_lsb", kick["kick_lsb"])
+
+
+BENCHES = {"model": bench_model, "sndr": bench_sndr, "static": bench_static}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: python3 -m ladse.modelbench model|sndr|static", file=sys.stderr)
+        return 2
+    try:
+        runs = Runs()
+        t0 = cpu_seconds()
+        model = Model(runs.dir / "model", Path.cwd())
+        BENCHES[argv[0]](runs, model)
+        blocks = sum(s for _, s in runs.cpu)
+        runs.cpu.append(("the model's compile and runs", cpu_seconds() - t0 - blocks))
+        runs.report()
+    except (BenchError, deck.DeckError, ModelError, measure.MeasureError, ValueError, OSError) as e:
+        print(f"modelbench {argv[0]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
