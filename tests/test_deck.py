@@ -61,6 +61,15 @@ def test_compose_at_nominal_keeps_process_and_vref(tmp_path):
     assert "mos_ff" in text and ".param vref=1.0" in text and ".option seed=3" in text
 
 
+def test_nominal_devices_drop_the_mismatch_sections(tmp_path):
+    (tmp_path / "h.spice").write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerCAP.lib cap_wcs_mismatch\n"
+                                      ".option seed=4\n.temp -40\n.param vdd=1.08\n")
+    text = deck.header_text(tmp_path / "h.spice", nominal_devices=True)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text and ".lib /kit/cornerCAP.lib cap_wcs\n" in text
+    assert "mismatch" not in text and ".temp -40" in text
+    assert "mos_ss_mismatch" in deck.header_text(tmp_path / "h.spice")
+
+
 def test_header_without_temp_cannot_move(tmp_path):
     (tmp_path / "h.spice").write_text(".param vdd=1.2\n")
     with pytest.raises(DeckError):

@@ -8,7 +8,8 @@ extracted where they are drawn). compose() does for one deck what signoff does f
     supplies it (the extracted cell, not the deck's schematic copy); .end dropped, one at the end
     a d_cosim sim_args path linked into the run folder (ngspice lowers a sim_args path's case)
     the header read in, or with at_nominal its temperature and supply put at 27 C and 1.2 V of the
-    same process (the reference and every other line as the corner's)
+    same process (the reference and every other line as the corner's); with nominal_devices a
+    mismatch sample's model sections replaced by the corner's nominal ones
 run() runs `ngspice -b` in a folder of its own and returns the figures printed as `name = number`;
 it raises DeckError on an error line, a non-zero exit, a failed measure, an analysis at another
 temperature than the header's or none, or a figure asked for that was not printed.
@@ -37,13 +38,16 @@ class DeckError(Exception):
     """A block deck can't be composed, or its run failed or left a figure out."""
 
 
-def header_text(path, at_nominal=False):
+def header_text(path, at_nominal=False, nominal_devices=False):
     """The header, or with at_nominal the same process at 27 C and 1.2 V (one .temp and one .param vdd
-    line replaced; a header without them can't be moved and raises)."""
+    line replaced; a header without them can't be moved and raises); with nominal_devices, a mismatch
+    sample's model sections swapped for the corner's nominal ones."""
     try:
         text = Path(path).read_text()
     except OSError as e:
         raise DeckError(f"cannot read the header {path}: {e}") from e
+    if nominal_devices:
+        text = re.sub(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
     if not at_nominal:
         return text
     text, nt = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {NOMINAL_TEMP:g}", text)
@@ -134,17 +138,18 @@ def link_cosim(lines, folder):
     return out
 
 
-def compose(deck, header, netlist, cells, folder, root, at_nominal=False):
+def compose(deck, header, netlist, cells, folder, root, at_nominal=False, nominal_devices=False):
     """Write folder/run.sp from the bench deck, the header and the netlist; returns its path and the
     temperature it runs at."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    head = header_text(header, at_nominal)
+    head = header_text(header, at_nominal, nominal_devices)
     if not Path(netlist).is_file():
         raise DeckError(f"no netlist {netlist}")
     drop = {c.lower() for c in cells}
     body = link_cosim(deck_body(deck, drop, root), folder)
-    title = f"* {Path(deck).name}" + (" at 27 C, 1.2 V of the corner's process" if at_nominal else "")
+    title = (f"* {Path(deck).name}" + (" at 27 C, 1.2 V of the corner's process" if at_nominal else "")
+             + (", devices nominal" if nominal_devices else ""))
     text = "\n".join([title, head.rstrip("\n"), f'.include "{Path(netlist).resolve()}"', *body, ".end", ""])
     path = folder / "run.sp"
     path.write_text(text)
@@ -184,7 +189,7 @@ def check_log(text, want, temp=None, may_fail=()):
 
 
 def run(deck, want, folder, cells, header=None, netlist=None, root=None, at_nominal=False,
-        may_fail=(), minutes=60):
+        nominal_devices=False, may_fail=(), minutes=60):
     """Compose and run one block deck in folder; return its figures. header, netlist and root default
     to $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the working directory (signoff starts a command in the
     project's root)."""
@@ -193,7 +198,7 @@ def run(deck, want, folder, cells, header=None, netlist=None, root=None, at_nomi
     if not header or not netlist:
         raise DeckError("no header or netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
     root = Path(root or os.getcwd()).resolve()
-    path, temp = compose(deck, header, netlist, cells, folder, root, at_nominal)
+    path, temp = compose(deck, header, netlist, cells, folder, root, at_nominal, nominal_devices)
     log = Path(folder) / "run.log"
     try:
         with open(log, "w") as f:

@@ -60,21 +60,25 @@ class Runs:
         self.dir = Path(env("DIR"))
         self.cpu = []
 
-    def block(self, bench, want, at_nominal=False, tag=None):
+    def block(self, bench, want, at_nominal=False, tag=None, nominal_devices=False):
         tag = tag or bench
         t0 = cpu_seconds()
-        values = deck.run(Path("benches") / f"{bench}.sp", want, self.dir / tag, CELLS, at_nominal=at_nominal)
+        values = deck.run(Path("benches") / f"{bench}.sp", want, self.dir / tag, CELLS, at_nominal=at_nominal,
+                          nominal_devices=nominal_devices)
         self.cpu.append((tag, cpu_seconds() - t0))
         return values
 
-    def comp_noise(self):
-        """(sigma at the corner, atten at the corner, sigma at 27 C, 1.2 V), LSB."""
-        here = self.block("comp_noise", NOISE_WANT)
-        if deck.header_text(os.environ["SIGNOFF_HEADER"], True) == deck.header_text(os.environ["SIGNOFF_HEADER"]):
+    def comp_noise(self, nominal_devices=False):
+        """(sigma at the corner, atten at the corner, sigma at 27 C, 1.2 V), LSB; with nominal_devices
+        the comparator without the sample's mismatch."""
+        here = self.block("comp_noise", NOISE_WANT, nominal_devices=nominal_devices)
+        head = os.environ["SIGNOFF_HEADER"]
+        if deck.header_text(head, True, nominal_devices) == deck.header_text(head, False, nominal_devices):
             print("note: the corner is 27 C and 1.2 V itself, so its comp_noise run is the 27 C figure")
             nominal = here
         else:
-            nominal = self.block("comp_noise", NOISE_WANT, at_nominal=True, tag="comp_noise_27c")
+            nominal = self.block("comp_noise", NOISE_WANT, at_nominal=True, tag="comp_noise_27c",
+                                 nominal_devices=nominal_devices)
         for v in (here["sigma_lsb"], nominal["sigma_lsb"]):
             if not v > 0:
                 raise BenchError(f"comp_noise gave sigma_lsb = {v}")
@@ -171,7 +175,13 @@ def bench_sndr(runs, model):
     vref, temp = float(env("VREF")), float(env("TEMP"))
     print("note: kick_v and mem_v are 0 here: comp_kick and comp_memory at each of 30 corner-samples would "
           "cost about 40 CPU-minutes of CI's budget; the model bench prints sndr_full_db with both in")
-    sigma, atten, sigma27 = runs.comp_noise()
+    # comp_noise's search assumes a comparator without offset (its input is 0.5 mV): under a sample's
+    # mismatch it stops or reads another sigma, so it runs on the corner's nominal devices; the
+    # sample's draws go into the capacitors
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    if sampled:
+        print("note: comp_noise on the corner's nominal devices; cdac_weights with this sample's mismatch")
+    sigma, atten, sigma27 = runs.comp_noise(nominal_devices=sampled)
     sel, _ = sigma_sel(sigma27, env("PROCESS"))
     p = params(runs.weights(), atten, sigma, vref, 0.0, 0.0, temp)
     est, plain = sndr(model, p, sel, vref)
