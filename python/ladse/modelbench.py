@@ -68,10 +68,16 @@ class Runs:
         self.cpu.append((tag, cpu_seconds() - t0))
         return values
 
-    def comp_noise(self, nominal_devices=False):
-        """(sigma at the corner, atten at the corner, sigma at 27 C, 1.2 V), LSB; with nominal_devices
-        the comparator without the sample's mismatch."""
+    def comp_noise(self, nominal_devices=False, rule=True):
+        """(sigma at the corner, atten at the corner, sigma at 27 C and 1.2 V, or None without rule),
+        LSB; with nominal_devices the comparator without the sample's mismatch."""
         here = self.block("comp_noise", NOISE_WANT, nominal_devices=nominal_devices)
+        if not here["sigma_lsb"] > 0:
+            raise BenchError(f"comp_noise gave sigma_lsb = {here['sigma_lsb']}")
+        if not 0 < here["atten"] <= 1:
+            raise BenchError(f"comp_noise gave atten = {here['atten']}")
+        if not rule:
+            return here["sigma_lsb"], here["atten"], None
         head = os.environ["SIGNOFF_HEADER"]
         if deck.header_text(head, True, nominal_devices) == deck.header_text(head, False, nominal_devices):
             print("note: the corner is 27 C and 1.2 V itself, so its comp_noise run is the 27 C figure")
@@ -79,11 +85,8 @@ class Runs:
         else:
             nominal = self.block("comp_noise", NOISE_WANT, at_nominal=True, tag="comp_noise_27c",
                                  nominal_devices=nominal_devices)
-        for v in (here["sigma_lsb"], nominal["sigma_lsb"]):
-            if not v > 0:
-                raise BenchError(f"comp_noise gave sigma_lsb = {v}")
-        if not 0 < here["atten"] <= 1:
-            raise BenchError(f"comp_noise gave atten = {here['atten']}")
+            if not nominal["sigma_lsb"] > 0:
+                raise BenchError(f"comp_noise at 27 C, 1.2 V gave sigma_lsb = {nominal['sigma_lsb']}")
         return here["sigma_lsb"], here["atten"], nominal["sigma_lsb"]
 
     def weights(self):
@@ -134,6 +137,16 @@ def params(weights, atten, sigma_lsb, vref, kick_v, mem_v, temp_c, seed=1):
     return p
 
 
+def kick_v_from(kick, atten):
+    """The model's kick_v (V at the comparator input) from comp_kick's thresholds (mV at the input)."""
+    return atten * (kick["thr_msb_mv"] - kick["thr_rev_mv"]) * 1e-3
+
+
+def mem_v_from(mem, atten):
+    """The model's mem_v (V at the comparator input) from comp_memory's thresholds (mV at the input)."""
+    return atten * (mem["thr1_above_mv"] - mem["thr1_below_mv"]) * 1e-3
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -145,8 +158,7 @@ def bench_model(runs, model):
     weights = runs.weights()
     kick = runs.kick()
     mem = runs.memory()
-    kick_v = atten * (kick["thr_msb_mv"] - kick["thr_rev_mv"]) * 1e-3
-    mem_v = atten * (mem["thr1_above_mv"] - mem["thr1_below_mv"]) * 1e-3
+    kick_v, mem_v = kick_v_from(kick, atten), mem_v_from(mem, atten)
     p = params(weights, atten, sigma, vref, kick_v, mem_v, temp)
     noise_lsb, gain_db, plain, points = noise(model, p, sel, vref, atten)
     for off, est, pl in points:
@@ -200,10 +212,10 @@ def bench_static(runs, model):
     fig, convs = measure.measure_static(data, vdd, vref, SIGMA_SEL_STATIC, STATIC_EXPECT)
     if len(convs) != STATIC_EXPECT:
         raise BenchError(f"{len(convs)} whole conversions, the static deck runs {STATIC_EXPECT}")
-    sigma, atten, _ = runs.comp_noise()
+    sigma, atten, _ = runs.comp_noise(rule=False)
     weights = runs.weights()
     kick = runs.kick()
-    kick_v = atten * (kick["thr_msb_mv"] - kick["thr_rev_mv"]) * 1e-3
+    kick_v = kick_v_from(kick, atten)
     p = noiseless(params(weights, atten, sigma, vref, kick_v, 0.0, temp))
     raw_model, _ = model.convert(p, [c["src_v"] for c in convs], SIGMA_SEL_STATIC, vref)
     lsb = vref / 512

@@ -1,0 +1,40 @@
+"""Tests of python/ladse/modelbench.py: the model's parameters from block figures, and its failures."""
+
+import pytest
+
+from ladse import modelbench as B
+from ladse.model import GROUPS, PARAMS
+
+UNIT = 2.0e-15
+
+
+def weights():
+    return {f"c_{s}{g}": UNIT * (1 if g == "d" else 2 ** int(g)) for s in "pn" for g in GROUPS}
+
+
+def test_params_known_answer():
+    w = weights()
+    w["c_n9"] *= 1.01                       # one side larger: its own parasitic
+    p = B.params(w, atten=0.9, sigma_lsb=0.5, vref=1.0, kick_v=1e-4, mem_v=-2e-5, temp_c=-40)
+    assert sorted(p) == sorted(PARAMS)
+    assert p["cpar_p"] == pytest.approx(1024 * UNIT * (1 / 0.9 - 1))
+    assert p["cpar_n"] == pytest.approx((1024 * UNIT + 0.01 * 512 * UNIT) * (1 / 0.9 - 1))
+    assert p["sigma_v"] == pytest.approx(0.5 * 0.9 / 512)
+    assert p["temp_k"] == pytest.approx(233.15)
+    assert p["ktc"] == 1 and p["kick_v"] == 1e-4 and p["mem_v"] == -2e-5
+
+
+def test_kick_and_memory_signs():
+    # the MSB code's threshold above its reverse's gives a positive kick_v, scaled to the comparator input
+    assert B.kick_v_from({"thr_msb_mv": 0.3, "thr_rev_mv": -0.1}, 0.95) == pytest.approx(0.95 * 0.4e-3)
+    assert B.kick_v_from({"thr_msb_mv": -0.1, "thr_rev_mv": 0.3}, 0.95) == pytest.approx(-0.95 * 0.4e-3)
+    assert B.mem_v_from({"thr1_above_mv": 0.05, "thr1_below_mv": 0.2}, 0.9) == pytest.approx(-0.9 * 0.15e-3)
+
+
+def test_without_signoff_it_fails(monkeypatch, capsys):
+    for name in ("DIR", "HEADER", "NETLIST", "VREF", "TEMP", "PROCESS"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert B.main(["model"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert B.main(["nothing"]) == 2
+
