@@ -88,10 +88,6 @@ X1 inp inn clk outp outn vddc 0 ladse_comp
 * the halt: |OUTP - OUTN| as a fraction of VDD (a controlled source with no load); each run stops
 * once the outputs have split, and its decision is read at its last point
 BDEC bdec 0 V = abs(v(outp) - v(outn)) / v(vdd)
-* the top plates' off-state path to VCM (the top switches' leakage alone leaves the operating point
-* singular at ff, -40 C)
-RLP inp vcm 1T
-RLN inn vcm 1T
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
 * ---- the stage subcircuits of the replicas below come from the schematic's file (signoff supplies
@@ -119,7 +115,9 @@ VXP sxp 0 0.1
 VXN sxn 0 0.1
 HXP hxp 0 VXP 1e5
 HXN hxn 0 VXN 1e5
-.options method=gear reltol=1e-4 chgtol=1e-16
+* rshunt: 1 TOhm on every node; without it the operating point fails at ff and at tt, -40 C (the
+* floating top plates); it moves sigma by 1e-4 of itself
+.options method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12
 .control
 set num_threads=1
 * ---- run 0: no step
