@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
+.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert signoff check halfstep crossings sigma-span clean
 
 all: rtl
 
@@ -38,7 +38,7 @@ layout-png:
 	$(PYTHON_EXE) layout/ladse_fe.py --out $(BUILD)/layout --png docs
 
 # Unit tests of the table, the ideal SAR, the generators and every measurement.
-test: rtl check-table
+test: rtl check-table check-rule
 	$(PY) -m pytest -q tests
 
 # The main job: the whole converter converting a -1 dBFS sine at the typical corner.
@@ -62,10 +62,28 @@ crossings: rtl
 	signoff sim sweeps/crossings.toml bootsw_ron drv_settle comp_tran comp_noise \
 	  --corner ss_cold,ff_hot_lowv,ss_bcs,ff_wcs --out $(BUILD)/crossings
 
-# ... and the comparator's noise at -40, 27 and 125 C at each corner's process and supply.
-sigma-temp: rtl
+# ... and the comparator's noise at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process, which gives
+# the SIGMA_SEL rule's spans (docs/sigma_points.txt, python/ladse/sigma_rule.py, docs/estimator_map.txt)
+SPAN_NETLIST = ladse_comp and ladse_bootsw extracted from layout/ladse_fe.py at $(shell git log -1 --format=%h -- layout/ladse_fe.py circuits/ladse_comp.sp circuits/ladse_bootsw.sp), other cells schematic; benches/comp_noise.sp at $(shell git log -1 --format=%h -- benches/comp_noise.sp); run $(shell date +%F)
+sigma-span: rtl layout
 	signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot --at temp=-40,27,125 \
-	  --out $(BUILD)/sigma-temp
+	  --at vdd=1.08,1.2,1.32 -j 3 --out $(BUILD)/sigma-span
+	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/sigma-span/spec/values.csv --expect 27 \
+	  --netlist "$(SPAN_NETLIST)" > docs/sigma_points.txt
+	$(MAKE) rule
+
+# The rule's data and the estimator map, generated from the committed points; check-rule proves
+# them current.
+check-rule:
+	mkdir -p $(BUILD)
+	PYTHONPATH=python $(PY) -m ladse.sar --points docs/sigma_points.txt --rule $(BUILD)/sigma_rule.py \
+	  > $(BUILD)/estimator_map.txt
+	cmp $(BUILD)/sigma_rule.py python/ladse/sigma_rule.py
+	cmp $(BUILD)/estimator_map.txt docs/estimator_map.txt
+
+rule:
+	PYTHONPATH=python $(PY) -m ladse.sar --points docs/sigma_points.txt --rule python/ladse/sigma_rule.py \
+	  > docs/estimator_map.txt
 
 # The README's test command (CI): the unit tests, then the sign-off.
 check: test signoff
