@@ -29,10 +29,11 @@ module ladse_afe_model (
   // Read the parameter file; a missing or unknown name stops the run.
   integer fd, got, i, seen;
   reg [8*16:1] name;
+  reg [8*256:1] path;
   real value;
   initial begin
-    if (!$value$plusargs("afe=%s", name)) $fatal(1, "ladse_afe_model: no +afe=FILE");
-    fd = $fopen(name, "r");
+    if (!$value$plusargs("afe=%s", path)) $fatal(1, "ladse_afe_model: no +afe=FILE");
+    fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "ladse_afe_model: cannot open the parameter file");
     seen = 0;
     while (!$feof(fd)) begin
