@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
+.PHONY: all rtl layout layout-png check-table check-cdac test convert flow signoff check halfstep crossings sigma-temp clean
 
 all: rtl
 
@@ -44,6 +44,11 @@ test: rtl check-table
 # The main job: the whole converter converting a -1 dBFS sine at the typical corner.
 convert: rtl layout
 	signoff sim signoff/ladse.toml convert --corner tt
+
+# The logic through the kit's stock OpenROAD flow, then its timing, routing and power checks (work
+# folder build/flow, never committed).
+flow:
+	bash flow/flow.sh
 
 # The sign-off: the drawn front end (DRC, LVS, its offset row on the extracted netlists), then every
 # bench of the converter at every corner of the limits; only SIGNOFF PASS is signed off.
