@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic signoff check halfstep crossings sigma-span clean
+.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ convert: rtl layout
 # The logic's benches alone: the self-checking bench around the model and the reset test (Icarus).
 logic:
 	signoff sim signoff/ladse.toml logic reset --out $(BUILD)/logic
+
+# The logic through the kit's stock OpenROAD flow, then its timing, routing and power checks (work
+# folder build/flow, never committed).
+flow:
+	bash flow/flow.sh
 
 # The sign-off: the drawn front end (DRC, LVS, its offset row on the extracted netlists), then every
 # bench of the converter at every corner of the limits; only SIGNOFF PASS is signed off.
