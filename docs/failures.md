@@ -634,3 +634,42 @@ mismatch left on in one part only (scratch decks): -16.5 mV in all, of which the
 same way, a tail sample rather than a fault.
 Fix: a threshold past +-16 mV takes a second four-step search over the next 32 mV on its side
 (the same 2 mV interval); only such samples pay the four extra trials.
+
+## The noise bench off its corners and the SIGMA_SEL rule (design review of the drawn front end, V-1, V-2, V-4)
+
+### comp_noise printed 0.379 LSB at ss, 1.08 V, 27 C from a start before the clock edge
+Symptom: `signoff sim signoff/ladse.toml comp_noise --corner slow_cold --at temp=27` printed
+sigma 0.379 LSB with tstart -1.12 ns and C_D 16.2 fF (4.8 fF at -40 and 125 C), and no error.
+Cause: the start is the D common mode's fall extrapolated back to its peak; its first falling
+crossing of peak - 0.1 V was searched from time 0, and at 1.08 V, 27 C the tail's kick lifts D over
+VDD about 1 ns after the edge, so a crossing at 2.81 ns, just after the edge (2.79 ns) and before
+the peak (3.78 ns), was taken. C_D is the pair's current over D's slope at mid-window, which then
+lay before the integration.
+Fix: the crossings are searched from the peak (its time from the clock edge to XP's crossing); a
+start at or before the clock edge, or a C_D outside 1.5 to 12 fF, stops the run. The same point now
+gives 0.555 LSB, start 1.28 ns, C_D 4.80 fF (the span sweep below).
+
+### comp_noise's operating point failed at ff, -40 C
+Symptom: at ff, 1.32 V, -40 C (and 1.08 V) "Transient op failed, timestep too small" at the replicas'
+operating point; no sigma.
+Cause: the top plates float (the top switches' off-state leakage alone at -40 C).
+Attempts: 1 TOhm from each top plate to VCM: 1.32 V converged, 1.08 V did not; gminsteps=100:
+ff, 1.08 V converged, but tt at -40 C (1.2 and 1.32 V) and ss at 27 C, 1.32 V then failed.
+Fix: rshunt = 1 TOhm on every node, as the whole-converter decks have: all 27 points of the span
+sweep converge. It moves sigma by 1e-4 of itself at tt (0.51611 against 0.51608) and fast_hot, and
+at slow_cold from 0.4199 to 0.4255 LSB, the operating point of a floating node settling otherwise.
+
+### comp_noise took 33 s of CPU a corner
+Cause: each of its 20 transients ran 30 ns at a 20 ps step, where the decision is out by 5 to 8 ns.
+Fix: each run stops once |OUTP - OUTN| passes 0.75 VDD and reads its decision at its last point:
+17 s a corner, figures identical to the digit at tt, slow_cold and fast_hot.
+
+### No table holds the drawn comparator's span (not met; the comparator's redesign takes it up)
+Symptom: `make sigma-span` (27 points, docs/sigma_points.txt): sigma(T, V) / sigma(27 C, 1.2 V) spans
+x0.706 to x1.443 at ss, x0.733 to x1.438 at tt and x0.749 to x1.348 at ff, where the widest window
+(the 0.55 table, 0.41 to 0.79 LSB on the 0.01 grid with kT/C) is only 1.93 wide; the rule names the
+0.55 table as the nearest for every sigma(27 C) from 0.45 to 0.62 LSB and flags each.
+Cause: supply moves sigma as much as temperature does: at tt, 27 C, 0.583 / 0.516 / 0.475 LSB at
+1.08 / 1.2 / 1.32 V (the stage-1 fall to the latch trigger grows with VDD), on top of kT and the
+pair's gm/Id over temperature (0.414 / 0.516 / 0.660 at 1.2 V).
+Fix: none in this issue; the comparator's redesign aims at the span.
