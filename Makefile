@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span clean
+.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span model-span plots clean
 
 all: rtl
 
@@ -81,6 +81,17 @@ sigma-span: rtl layout
 	  --netlist "$(SPAN_NETLIST)" > docs/sigma_points.txt
 	$(MAKE) rule
 
+# ... and the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process, SIGMA_SEL from
+# that process at 27 C, 1.2 V (docs/model_span.txt)
+model-span: rtl layout
+	signoff sim signoff/ladse.toml model --corner tt,slow_cold,fast_hot --at temp=-40,125 \
+	  --at vdd=1.08,1.32 -j 6 --out $(BUILD)/model-span
+	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/model-span/spec/values.csv --expect 12 \
+	  --rows noise,noise_gain,comp_sigma_low --netlist "$(SPAN_NETLIST)" \
+	  --made-by "make model-span (signoff sim signoff/ladse.toml model at tt, slow_cold and fast_hot with temp -40, 125 and vdd 1.08, 1.32)" \
+	  --what "the model's output noise (LSB rms) and its gain over the plain code (dB), worst over offsets of -1 .. +1 LSB, SIGMA_SEL by the rule from comp_noise at 27 C, 1.2 V of the same process; sigma_lsb at the point itself" \
+	  > docs/model_span.txt
+
 # The rule's data and the estimator map, generated from the committed points; check-rule proves
 # them current.
 check-rule:
@@ -93,6 +104,14 @@ check-rule:
 rule:
 	PYTHONPATH=python $(PY) -m ladse.sar --points docs/sigma_points.txt --rule python/ladse/sigma_rule.py \
 	  > docs/estimator_map.txt
+
+# The datasheet's plots (docs/*.png) from a model and an sndr bench run at tt, and the estimator map.
+plots: rtl
+	signoff sim signoff/ladse.toml model --corner tt --out $(BUILD)/plots-model
+	signoff sim signoff/ladse.toml sndr --corner tt --samples 2 --out $(BUILD)/plots-sndr
+	PYTHONPATH=python $(PY) -m ladse.plots --model-run $(BUILD)/plots-model/spec/model \
+	  --sndr-run $(BUILD)/plots-sndr/spec/sndr --sel $$(grep -h '^sigma_sel = ' \
+	  $(BUILD)/plots-model/spec/model/*/command.log | awk '{print int($$3)}') --out docs
 
 # The README's test command (CI): the unit tests, then the sign-off.
 check: test signoff
