@@ -1,21 +1,4 @@
-// ladse_ctrl: conversion control of Ladse (Ladse architecture, sections 2 to 5).
-// One conversion is 32 cycles of CLK; every register changes on a rising edge. Cycle n starts at
-// rising edge n; the comparator evaluates while CLK is low, and its decision (CMP, from the SR latch)
-// is taken at the next rising edge.
-//   rising 0      TRK_TOP, TRK_IN high; DOUT, RAW registered; DRDY high for cycle 0
-//   rising 4      TRK_TOP low: the sampling instant
-//   rising 5      TRK_IN low
-//   rising 6      drivers on (DRV_EN) at the MSB test code; comparator enabled
-//   rising 7..16  the ten SAR decisions (falling 6..15) taken; each sets the next test code
-//   rising 17..31 the fifteen repeats of the LSB test (falling 16..30) counted in k
-//   rising 31     drivers and comparator off; the next rising 0 registers
-//                 DOUT = clamp(8 t + T[SIGMA_SEL][k], 0, 8191), t = RAW with its LSB forced to 1
-// CMP = 1 means the input is above the test threshold: the SAR bit, the ones count and the
-// estimator use it as it is (a one raises the code; k rises with the input).
-// RST_N (active low) and PD (active high) clear the logic at once, so the analog part idles at
-// once (tracking and drivers off, comparator clock stopped) and a conversion cut by power-down is
-// dropped; their release is synchronised by two flip-flops, and the first conversion after it
-// starts at cycle 0 with full tracking. DRDY rises only after a whole conversion.
+// ladse_ctrl conversion control
 `timescale 1ns/1ps
 module ladse_ctrl (
     input  logic        clk,
@@ -32,14 +15,14 @@ module ladse_ctrl (
     output logic [9:0]  raw,
     output logic        drdy
 );
-  // Reset: asserted at once by RST_N low or PD high, released after two rising edges.
+  // Synchronise the reset's release: RST_N low or PD high asserts it at once.
   logic arst_n, sync1, srst_n;
   assign arst_n = rst_n & ~pd;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) {srst_n, sync1} <= 2'b00;
     else         {srst_n, sync1} <= {sync1, 1'b1};
 
-  // Cycle counter: idles at 31 in reset, so the first rising edge after release starts cycle 0.
+  // Count the cycles: 31 in reset, so the first edge after the release starts cycle 0.
   logic [4:0] cyc, nxt;
   logic [3:0] ones;
   logic       started, full, lsb;
@@ -69,7 +52,7 @@ module ladse_ctrl (
       drdy     <= nxt == 5'd0 && full;
     end
 
-  // SAR register, on a clock gated to the edges 6 to 16.
+  // Search: the SAR register, on a clock gated to the edges 6 to 16; CMP = 1 keeps the bit.
   logic gclk_sar, gclk_out;
   ladse_cg u_cg_sar (.clk(clk), .en(cyc >= 5'd5 && cyc <= 5'd15), .gclk(gclk_sar));
   always_ff @(posedge gclk_sar or negedge srst_n)
@@ -87,7 +70,7 @@ module ladse_ctrl (
       end
     end
 
-  // Estimator: T[15 - k] = -T[k]; the ROM holds k = 8 .. 15.
+  // Estimate: T[15 - k] = -T[k]; the ROM holds k = 8 .. 15.
   logic signed [4:0]  tk, tv;
   logic signed [14:0] sum;
   logic [2:0] idx;
@@ -96,7 +79,7 @@ module ladse_ctrl (
   assign tk  = ones[3] ? tv : -tv;
   assign sum = $signed({2'b00, dac[9:1], 1'b1, 3'b000}) + 15'(tk);
 
-  // Output registers, on a clock gated to the edge that ends a whole conversion.
+  // Register the outputs, on a clock gated to the edge that ends a whole conversion.
   ladse_cg u_cg_out (.clk(clk), .en(cyc == 5'd31 && full), .gclk(gclk_out));
   always_ff @(posedge gclk_out or negedge srst_n)
     if (!srst_n) begin

@@ -1,10 +1,8 @@
-// ladse_ctrl_cosim: ladse_ctrl with its ports gathered into vectors, for ngspice's d_cosim.
-// Bit order follows the d_cosim port lists in benches/ladse_logic.sp (most significant first).
-// The outputs are split into two vectors of at most 32 bits: with one 38-bit vector, ngspice's
-// Icarus bridge passed no output to the circuit (see Ladse design failures, logic).
+// ladse_ctrl_cosim ladse_ctrl for d_cosim
 `timescale 1ns/1ps
 module ladse_ctrl_cosim (
     input  logic [5:0]  i,   // clk rst_n pd sigma_sel[1] sigma_sel[0] cmp
+    // two output vectors: with one of 38 bits the Icarus bridge passed no output
     output logic [13:0] oa,  // trk_top trk_in drv_en cmp_en_n dac[9:0]
     output logic [23:0] ob   // dout[12:0] raw[9:0] drdy
 );

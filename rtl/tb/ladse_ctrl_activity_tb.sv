@@ -1,8 +1,4 @@
-// ladse_ctrl_activity_tb: runs ladse_ctrl for whole conversions at 6.4 MHz and dumps a VCD whose
-// toggles give OpenSTA the logic's activity (power bench). The comparator is a stand-in that
-// follows a slow sine input: CMP = 1 when the input lies above the test threshold, with a
-// fixed-seed random decision for the LSB repeats (residue inside +-1 LSB), as a noisy comparator
-// gives. It is a source of realistic toggles, not a check: the logic bench checks the function.
+// ladse_ctrl_activity_tb activity for the power estimate
 `timescale 1ns/1ps
 module ladse_ctrl_activity_tb;
   parameter int CONVERSIONS = 20;
@@ -16,7 +12,8 @@ module ladse_ctrl_activity_tb;
   always #78.125 clk = ~clk;                 // 6.4 MHz
   real vin_codes = 512.0;
   int seed = 7;
-  // The comparator decides while CLK is low; its latch holds the decision until the next one.
+  // Stand in for the comparator: the sine's sign away from the threshold, a fixed-seed coin within
+  // +-1 LSB; a source of toggles, not a check.
   always @(negedge clk) begin
     #20;
     if (!cmp_en_n) begin
