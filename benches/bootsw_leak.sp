@@ -1,8 +1,4 @@
-* bootsw_leak: hold leakage of ladse_bootsw (TRK low, static, so a DC operating point is the
-* hold state) from VOUT, with VIN and VOUT forced: the brief's worst case (VIN 0 V, VOUT 1.0 V and
-* VIN 1.0 V, VOUT 0 V) and the top-plate case (VIN = VCM 0.5 V, VOUT = 0.5 V +- 10 mV, and +-250 mV as
-* in the first decisions). Also the
-* supply current of the switch in that state. Drift of 2.2 pF over 4 us = I * 1.82 mV/nA.
+* bootsw_leak: ladse_bootsw hold leakage
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VCK ck 0 DC 0
@@ -10,7 +6,7 @@ XBUF trk ck vddl 0 sg13g2_buf_1
 VIN vin 0 DC 0
 VO vout 0 DC 1.0
 X1 vin vout vg trk vddb 0 ladse_bootsw
-* no legs: VG's load does not matter in DC, and their junctions are not this block's leakage
+* no legs: VG's load does not matter in DC, and their junctions are not the switch's leakage
 .control
 set num_threads=1
 op

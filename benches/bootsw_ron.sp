@@ -1,7 +1,4 @@
-* bootsw_ron: on-resistance of ladse_bootsw's main switch vs VIN (0..1.0 V) while tracking.
-* VIN forced, VOUT forced 5 mV above it: Ron = 5 mV / I(VOUT) 500 ns into the track, after the
-* boot capacitor was charged in hold (the run starts from the operating point with TRK low).
-* VG carries the macro's leg load. TRK from a kit buffer, 1 ns edges at its input.
+* bootsw_ron: ladse_bootsw on-resistance against VIN
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VCK ck 0 PULSE(0 {vdd} 100n 1n 1n 2u 4u)
@@ -9,6 +6,7 @@ XBUF trk ck vddl 0 sg13g2_buf_1
 VIN vin 0 DC 0
 VO vout 0 DC 5m
 X1 vin vout vg trk vddb 0 ladse_bootsw
+* load VG with the macro's 11 legs
 XL1  vout vg b1  0 sg13_lv_nmos w=2u l=0.13u ng=1
 XL2  vout vg b2  0 sg13_lv_nmos w=2u l=0.13u ng=1
 XL3  vout vg b3  0 sg13_lv_nmos w=2u l=0.13u ng=1

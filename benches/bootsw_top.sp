@@ -1,7 +1,4 @@
-* bootsw_top: ladse_bootsw as a top-plate switch: VIN = VCM (0.5 V) through 1 kOhm, VOUT a top
-* plate of 2.2 pF (cap_cmim), VG unloaded (no legs). TRK 625 ns high from a kit buffer (1 ns
-* input edges). Prints the pedestal left on the top plate as the switch opens (the sampling
-* instant; common to P and N), the kick into VCM, the track Vgs, and the droop over the hold.
+* bootsw_top: ladse_bootsw as a top-plate switch
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VCK ck 0 PULSE(0 {vdd} 200n 1n 1n 624n 5025n)
@@ -32,8 +29,7 @@ echo "top_vcm_kick_hold_mv = $&khm"
 let vgsv = v(vg) - v(vin)
 meas tran g1 find vgsv at=815n
 echo "top_vgs_track_v = $&g1"
-* TRKD (MN_CB's gate) falls this long after TRK rises (both at VDD/2): the hold of CB at VSS while
-* MP_TOP charges VG, set by the starved inverter into XCTN and TN's wiring (about 0.5 ns meant)
+* TRKD's fall after TRK's rise, at VDD/2: CB's hold while VG charges, ~0.5 ns meant
 let vh = v(vddb)[0]/2
 meas tran tkd trig v(trk) val=$&vh rise=1 targ v(x1.trkd) val=$&vh fall=1
 let tkdn = tkd*1e9

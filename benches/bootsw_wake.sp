@@ -1,13 +1,4 @@
-* bootsw_wake: first track after the longest hold (the power-down operating point) against a
-* steady one, and the power-down supply current of one switch.
-* The run starts from the operating point with TRK low (a static state: the boot capacitor is
-* charged to VDD by MN_CB and MP_CT, no clock). Tracks (625 ns) start at 1.0 us (first after the
-* operating point), 6.025 us and 11.05 us (4.4 us holds: steady state) and 21.675 us (after a
-* 10 us hold). VIN = 1.0 V through 1 kOhm (the highest gate voltage); VOUT loaded with 2.2 pF
-* and the macro's 11 legs on VG. The block has its own supply VDDB; the kit buffer has VDDL.
-* The held plates start at VIN (.ic, as after a track), so every track starts alike: a track that
-* moves VOUT also moves VG through the gate capacitance of the switch and legs (about 6 % of the
-* step), which is not a wake-up effect.
+* bootsw_wake: ladse_bootsw first track after the longest hold
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VCK ck 0 PWL(0 0 1000n 0 1001n {vdd} 1625n {vdd} 1626n 0 6025n 0 6026n {vdd} 6650n {vdd}
@@ -17,6 +8,7 @@ VS src 0 DC 1.0
 RS src vin 1k
 X1 vin vout vg trk vddb 0 ladse_bootsw
 XCO vout 0 cap_cmim w=38.3u l=38.3u
+* load VG with the macro's 11 legs
 XL1  vout vg b1  0 sg13_lv_nmos w=2u l=0.13u ng=1
 XL2  vout vg b2  0 sg13_lv_nmos w=2u l=0.13u ng=1
 XL3  vout vg b3  0 sg13_lv_nmos w=2u l=0.13u ng=1
@@ -39,18 +31,19 @@ XCL8  b8  0 cparasitic c=200f
 XCL9  b9  0 cparasitic c=200f
 XCL10 b10 0 cparasitic c=200f
 XCL11 b11 0 cparasitic c=200f
+* start the held plates at VIN, so every track starts alike
 .ic v(vout)=1.0 v(b1)=1.0 v(b2)=1.0 v(b3)=1.0 v(b4)=1.0 v(b5)=1.0 v(b6)=1.0 v(b7)=1.0 v(b8)=1.0 v(b9)=1.0 v(b10)=1.0 v(b11)=1.0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save vin vout vg trk x1.ct x1.cb vddb#branch
 tran 0.5n 22.4u
-* the operating point held the boot capacitor at VDD (checks that the .op converged as meant)
+* check that the operating point charged the boot capacitor to VDD
 meas tran ct0 find v(x1.ct) at=0
 meas tran cb0 find v(x1.cb) at=0
 let cbv = ct0 - cb0
 echo "op_boot_cap_v = $&cbv"
-* power-down current of one switch (TRK low, static), from the transient before the first track
+* power-down current of one switch, from the transient before the first track
 meas tran ipd avg vddb#branch from=200n to=950n
 let ipd_na = -ipd*1e9
 echo "pd_current_na = $&ipd_na"

@@ -1,13 +1,6 @@
-* cdac_drift: a floating top plate must hold its charge; shows a simulator artefact.
-* The array alone, bottom plates on ideal sources (B9 0.5 -> 1.0 V, B8 0.5 -> 0 V at
-* 10 ns, the rest at 0 V), top plate on 1 TOhm to 0.5 V (drift from it < 0.1 uV).
-* Prints drift_uv_300ns, the top plate's change from 100 to 400 ns.  Physically ~0;
-* the kit's cap_cmim puts 55 mOhm in series with each unit, and the 1024 stiff
-* branches make ngspice lose charge on the floating node at every time step
-* (-4.7 uV with gear, -36 uV with trap; more with a finer step; none with the
-* resistor at 10 Ohm or removed, checked outside the kit).  It scales with the
-* number of steps, so long floating holds (the 15 LSB repeats) read a false drift.
+* cdac_drift: a floating top plate's drift, a simulator artefact
 VCM vcm 0 0.5
+* 1 TOhm: drift from it < 0.1 uV
 RTOP vcm top 1T
 VB9 b9 0 PWL(0 0.5 10n 0.5 11n 1.0)
 VB8 b8 0 PWL(0 0.5 10n 0.5 11n 0)

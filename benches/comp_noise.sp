@@ -1,71 +1,23 @@
 ladse_comp input-referred noise, referred to the converter input (ESTIMATE from .noise)
-* ngspice has no periodic noise and its devices are silent in transient, so sigma is an ESTIMATE:
-* three parts added in power, each referred to the comparator input, then to the converter input.
-* Surroundings as in the macro: each comparator input is a top plate of a real ladse_cdac array
-* (its capacitance and wire loads), held by a ladse_bootsw top switch in hold (gate at VSS,
-* to VCM through 1 kOhm); all bottom plates of a side are tied and driven by one source through
-* 10 Ohm (the arrays lumped, see below). CLK from a kit NOR2 of the chip clock (1 ns edges); SR
-* latch of two kit NOR2 as the load.
-* The first evaluation after the operating point (reset) is the one used: it starts at the CLK rise.
-* 1. Trigger (late input step). The top plates start at +A0 = 0.5 mV (INP above INN, .ic). The late
-*    step is applied as the current it makes in the pair, gm x 10 mV (gm from an AC run of the
-*    stage-1 replica at mid-window), injected at time ts into the stage-1 outputs (x1.dn, x1.dp)
-*    against the decision: a gate step cannot be used, because the pair's gate-to-drain
-*    transcapacitance (Ct 10-18 fF, printed) moves DP/DN at once against the step by about the whole
-*    window's signal (fast_hot: a 10 mV gate step at the start of integration no longer flipped).
-*    A step early in the evaluation flips the decision (OUTN wins); one after the latch has taken
-*    over does not. Bisection on ts (12 steps) between t_start and XP crossing VDD/2 gives t_trig,
-*    the latest ts that still flips (20x A0: about 95 % of the input's weight is taken by then).
-*    Integration starts when the precharge has let go: the falling D common mode, extrapolated
-*    linearly back to its peak (the tail's turn-on lifts D a little above VDD), gives t_start.
-*    Tint = t_trig - t_start.
-* 2. Stage 1: .noise on the stage-1 subcircuit ladse_comp_s1 (the very devices of the block) biased
-*    at the integration operating point: CLK = CLKD = VDD (tail on, precharge off), both inputs at
-*    the top plates' common mode at mid-window, DP and DN held at the mid-window stage-1 output common
-*    mode by sources whose currents are the output (noiseless H sources). The output current noise
-*    over the low-frequency gm (1 MHz) is the input-referred PSD S1; it is weighted with
-*    sinc^2(pi f Tint) (a box filter over Tint) from 1 MHz up (slower noise is common to the 15
-*    repeats, 2.3 us: an offset to them): sig_s1. sig_s1_white_mv = sqrt(S1(100 MHz) / (2 Tint)) and
-*    sigma_fl_mv (from 1 kHz up) are printed as checks.
-* 3. Reset kT/C of DP/DN, sampled as the precharge opens: 2 kT / C_D differential, referred to the
-*    input by the stage-1 gain at the trigger, A1 = (DP - DN)/(INP - INN) at t_trig from the runs
-*    with no step at +A0 and at -A0 (their difference: a systematic offset of the drawn cell drops
-*    out; half their sum, DP - DN at zero input, is printed as stage1_offset_mv).
-*    C_D = I_D / (-dV(DN)/dt) at mid-window (pair drain current, from the stage-1 replica at that
-*    bias, over the node's slope in the transient: every capacitance on the node, stage-2 gates
-*    included).
-* 4. Stage 2: .noise on ladse_comp_s2 (its very devices) biased with DP = DN at the stage-1 output
-*    common mode at t_trig and XP, XN held at their common mode then (sources, H-sensed output
-*    currents), CLKB = 0 (tail on); S2 = PSD referred to the D difference at 100 MHz; box filter over
-*    T2 = the time XP/XN's common mode takes from 2 % to 25 % of VDD (the latch NMOS threshold) in
-*    the run with no step: sig_s2^2 = S2 / (2 T2) / A1^2.
-* 5. Attenuation: a run with a small step (+1.0 mV differential on the bottom plates, same sign as
-*    A0) at mid-window; atten = change of V(INP) - V(INN) over the change of the bottom plates'
-*    difference, 0.3 ns after the edge: the array against its top plate's total (wire, top switch,
-*    comparator input in evaluation), simulated.
-* sigma_mv = sqrt(sig_s1^2 + sig_reset^2 + sig_s2^2) at the comparator input;
-* sigma_lsb = sigma_mv / atten / (VREF/512 in mV): referred to the converter input.
 .param ts = 100n
 .param a0 = 0.5m
 .param dbot = 0
 .param iinj = 0
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
-* constants for the control section: reference and temperature as node voltages
+* reference and temperature as nodes, for the control section
 VREFX vrefx 0 {vref}
 BTK tk 0 V=temper
 VCK ck 0 PWL(0 {vdd} 2n {vdd} 3n 0)
 VEN en 0 0
 XCK clk ck en vdd 0 sg13g2_nor2_1
-* top plates: arrays, top switches in hold, VCM through 1 kOhm
+* hold the top plates: top switches off, VCM through 1 kOhm
 VCMS vcms 0 {vref/2}
 RCM vcms vcm 1k
 VTRK trk 0 0
 XSTP vcm inp vgtp trk vdd 0 ladse_bootsw
 XSTN vcm inn vgtn trk vdd 0 ladse_bootsw
-* arrays lumped as two cap_cmim halves a side (26.9 um square, 1.09 pF each: 2.18 pF, as the 1024
-* units of ladse_cdac to 0.2 %), with ladse_cdac's estimated wire loads (50 fF top plate, 0.65 fF a
-* unit of bottom plate and 6 fF of route a group, lumped)
+* arrays lumped: two 1.09 pF halves a side (ladse_cdac's 2.18 pF to 0.2 %), its wire estimates
 XCPA inp bp cap_cmim w=26.9u l=26.9u
 XCPB inp bp cap_cmim w=26.9u l=26.9u
 XCNA inn bn cap_cmim w=26.9u l=26.9u
@@ -74,28 +26,25 @@ XWTP inp 0 cparasitic c=50f
 XWTN inn 0 cparasitic c=50f
 XWBP bp 0 cparasitic c=730f
 XWBN bn 0 cparasitic c=730f
-* bottom plates: DBOT = -1 mV, the small step of the attenuation run (0 otherwise)
+* drive the bottom plates: DBOT is the attenuation run's step, 0 otherwise
 VBP bps 0 PWL(0 {vref/2} {ts} {vref/2} {ts+20p} {vref/2 - dbot/2})
 VBN bns 0 PWL(0 {vref/2} {ts} {vref/2} {ts+20p} {vref/2 + dbot/2})
 RBP bps bp 10
 RBN bns bn 10
-* the late step's current, injected at the stage-1 outputs (nodes x1.dp, x1.dn of the instance):
-* DN falls slower and DP faster by IINJ, against the decision of +A0
+* inject the late step as a current at DP/DN, against +A0's decision (a gate step would move D at
+* once through the pair's transcapacitance)
 IIDN 0 x1.dn PWL(0 0 {ts} 0 {ts+20p} {iinj})
 IIDP x1.dp 0 PWL(0 0 {ts} 0 {ts+20p} {iinj})
 .ic v(inp)={vref/2 + a0/2} v(inn)={vref/2 - a0/2}
 X1 inp inn clk outp outn vddc 0 ladse_comp
-* the halt: |OUTP - OUTN| as a fraction of VDD (a controlled source with no load); each run stops
-* once the outputs have split, and its decision is read at its last point
+* halt on the decision: |OUTP - OUTN| / VDD, no load
 BDEC bdec 0 V = abs(v(outp) - v(outn)) / v(vdd)
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
-* ---- the stage subcircuits of the replicas below come from the schematic's file (signoff supplies
-* ladse_comp itself, drawn and extracted where it has a layout, and drops this file's copy of it):
-* .noise needs the stages apart; the drawing adds wiring and junction capacitance to their devices,
-* which the transient runs of X1 carry (C_D, A1, Tint, T2, attenuation)
+* the replicas' stages come from the schematic; signoff supplies X1's ladse_comp (extracted where
+* drawn), so the drawing's wiring enters through the transient runs only
 .include ../circuits/ladse_comp.sp
-* ---- stage-1 replica for .noise (static bias point of the integration)
+* stage-1 replica for .noise, biased at mid-window
 VNP np 0 DC 0.5 AC 1
 VNN nn 0 DC 0.5
 VNC nc 0 {vdd}
@@ -105,7 +54,7 @@ VDP ndp 0 0.6
 VDN ndn 0 0.6
 HP hp 0 VDP 1e5
 HN hn 0 VDN 1e5
-* ---- stage-2 replica for .noise (bias at the trigger)
+* stage-2 replica for .noise, biased at the trigger
 VSD2P sdp 0 DC 0.6
 VSD2N sdn 0 DC 0.6 AC 1
 VSCB scb 0 0
@@ -115,12 +64,12 @@ VXP sxp 0 0.1
 VXN sxn 0 0.1
 HXP hxp 0 VXP 1e5
 HXN hxn 0 VXN 1e5
-* rshunt: 1 TOhm on every node; without it the operating point fails at ff and at tt, -40 C (the
-* floating top plates); it moves sigma by 1e-4 of itself
+* rshunt: without it the floating top plates fail the operating point at ff and at tt, -40 C;
+* it moves sigma by 1e-4 of itself
 .options method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12
 .control
 set num_threads=1
-* ---- run 0: no step
+* run with no step: the window's ends
 alterparam ts = 100n
 reset
 stop when v(bdec) gt 0.75
@@ -146,7 +95,7 @@ meas tran tpk max_at dcm from=$&tclk to=$&txp
 meas tran tda when dcm=$&da fall=1 from=$&tpk
 meas tran tdb when dcm=$&db fall=1 from=$&tpk
 let tst = tda - 0.1*(tdb - tda)/0.2
-* a start at or before the clock edge is an extrapolation outside its assumptions: fail, not print
+* a start at or before the clock edge is outside the extrapolation's assumptions: fail
 if tst le tclk
   let tbad = (tst - tclk)*1e9
   echo "comp_noise: the integration would start $&tbad ns from the clock edge, not after it"
@@ -169,7 +118,7 @@ set s_t1 = "$&txp"
 set s_dm0 = "$&dm0"
 set s_im0 = "$&im0"
 destroy all
-* ---- gm of the pair (for the step's current) from an AC run of the stage-1 replica, biased mid-window
+* size the step's current: gm x 10 mV, gm from the replica's AC run
 alter vnp dc = $s_im0
 alter vnn dc = $s_im0
 alter vdp dc = $s_dm0
@@ -190,7 +139,7 @@ let t0 = $s_t0
 let t1 = $s_t1
 let tlo = t0
 let thi = t1
-* ---- the ends: a step at t0 must flip the decision, a step at t1 must not
+* check the ends: a step at t0 flips the decision, at t1 it does not
 alterparam ts = $&t0
 reset
 stop when v(bdec) gt 0.75
@@ -220,7 +169,7 @@ if dhi < vh
   quit 1
 end
 destroy all
-* ---- bisection: the latest ts that still flips
+* bisect for the latest step that still flips: t_trig
 let k = 0
 while k < 12
   let tm = (tlo + thi)/2
@@ -266,7 +215,7 @@ let tmid = t0 + tint/2
 set s_ttrig = "$&ttrig"
 set s_tint = "$&tint"
 set s_tmid = "$&tmid"
-* ---- run with no step again: bias at mid-window, C_D, gain and stage-2 bias at the trigger
+* run with no step again: biases, DN's slope, gain and stage-2 bias at the trigger
 alterparam iinj = 0
 alterparam ts = 100n
 reset
@@ -311,8 +260,7 @@ set s_vxtrig = "$&vxtrig"
 set s_t2 = "$&t2"
 set s_tx2 = "$&tx2"
 destroy all
-* ---- the same run with the input reversed (-A0): A1 from the difference of the two, so that a
-* systematic offset of the drawn cell (unequal wiring on DP and DN) does not enter the gain
+* run at -A0: A1 from the difference, so the drawn cell's own offset drops out
 alterparam a0 = -0.5m
 reset
 stop when v(bdec) gt 0.75
@@ -329,7 +277,7 @@ set s_a1 = "$&a1"
 set s_dd0_mv = "$&dd0_mv"
 destroy all
 alterparam a0 = 0.5m
-* ---- attenuation: a small step of the same sign as A0 at mid-window
+* measure the attenuation: a 1 mV bottom-plate step of A0's sign at mid-window
 alterparam dbot = -1.0m
 alterparam ts = $s_tmid
 reset
@@ -348,7 +296,7 @@ meas tran bda find bdi at=$&ta
 let att = (vda - vdb)/(bda - bdb)
 set s_att = "$&att"
 destroy all
-* ---- replicas biased: stage 1 at mid-window, stage 2 at the trigger
+* bias the replicas: stage 1 at mid-window, stage 2 at the trigger
 alter vnp dc = $s_vcmid
 alter vnn dc = $s_vcmid
 alter vdp dc = $s_vdmid
@@ -361,12 +309,10 @@ save all @n.xn1.xm1.nsg13_lv_nmos[ids]
 op
 let ir1 = @n.xn1.xm1.nsg13_lv_nmos[ids]
 set s_ir1 = "$&ir1"
-* C_D: the pair half's current at mid-window (the replica at that bias; a drawn comparator's own
-* devices are renumbered and can't be probed) over DN's slope there in the transient
+* C_D = replica's pair current / DN's slope (a drawn cell's devices are renumbered: not probed)
 let cd = ir1/(-$s_sdn)
 set s_cd = "$&cd"
-* the node holds the pair and precharge drains, stage 2's gates and wiring, 3.8 fF in the schematic and
-* 4.9 fF drawn: a figure outside 1.5 to 12 fF is a slope taken outside the integration
+* outside 1.5 to 12 fF the slope was taken outside the integration: fail
 if cd lt 1.5e-15
   echo "comp_noise: C_D out of its plausible band: $&cd F"
   quit 1
@@ -382,7 +328,7 @@ let hd = (v(hp) - v(hn))/1e5
 let gm1 = abs(real(hd[30]))
 set s_gm1 = "$&gm1"
 destroy all
-* ---- stage 1 .noise: output current noise over the low-frequency gm, box filter over Tint
+* stage 1 .noise: output current over gm, box filter over Tint
 noise v(hp,hn) vnp dec 10 1e3 1e10
 setplot noise1
 let f = frequency
@@ -394,20 +340,20 @@ let x = pi*f*$s_tint
 let wsinc = (sin(x)/x)^2
 let sfull = integ(s*wsinc)
 let sfl = sfull[length(sfull)-1]
-* from 1 MHz (f[30]) up: slower noise is common to the 15 repeats (2.3 us), an offset to them
+* from 1 MHz (f[30]) up: slower noise is an offset common to the 15 repeats
 let s1w = sfl - sfull[30]
 set s_s1 = "$&s1"
 set s_s1w = "$&s1w"
 set s_sfl = "$&sfl"
 set s_f100 = "$&f100"
 destroy all
-* ---- stage 2 .noise at the trigger bias, referred to the D difference
+* stage 2 .noise, referred to the D difference
 noise v(hxp,hxn) vsd2n dec 10 1e3 1e10
 setplot noise1
 let s2 = inoise_spectrum[50]^2
 set s_s2 = "$&s2"
 destroy all
-* ---- sum, in power
+* add in power, refer to the converter input
 let kb = 1.380649e-23
 let tint = $s_tint
 let a1 = $s_a1

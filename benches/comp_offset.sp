@@ -1,9 +1,4 @@
 ladse_comp input offset by bisection (run with --samples 30 for the mismatch spread)
-* Real surroundings: CLK from a kit NOR2 of the 6.4 MHz chip clock (1 ns edges), each input driven
-* through 100 kOhm with 2.2 pF to ground (top-plate load: kickback shows), SR latch of two kit NOR2
-* as the load (CMP = Q, set by OUTP). Each step runs two clock cycles from the operating point at a
-* DC differential input vd and reads CMP after the second decision; 11 steps of bisection over
-* +-50 mV leave 0.05 mV. offset_mv = the input at which CMP flips (positive: needs V(INP) > V(INN)).
 .param vd=0
 VDD vdd 0 {vdd}
 VCK ck 0 PULSE({vdd} 0 10n 1n 1n 77.125n 156.25n)
@@ -16,6 +11,7 @@ RIN in inn 100k
 CIP inp 0 2.2p
 CIN inn 0 2.2p
 X1 inp inn clk outp outn vdd 0 ladse_comp
+* load: SR latch of two kit NOR2
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
 .options method=gear reltol=1e-4 chgtol=1e-16

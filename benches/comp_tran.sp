@@ -1,7 +1,4 @@
 ladse_comp transient: decision time, reset, energy per decision
-* Chip clock 6.4 MHz with 1 ns edges; CLK = NOR(chip clock, enable=0) from a kit cell (evaluates
-* while the chip clock is low). Inputs: DC sources through 100 kOhm with 2.2 pF top-plate loads.
-* Load: SR latch of two kit NOR2 (OUTP sets, OUTN resets, CMP = Q).
 .param vd=0.2m
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
@@ -15,6 +12,7 @@ RIN in inn 100k
 CIP inp 0 2.2p
 CIN inn 0 2.2p
 X1 inp inn clk outp outn vddc 0 ladse_comp
+* load: SR latch of two kit NOR2
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
 .options method=gear reltol=1e-4 chgtol=1e-16

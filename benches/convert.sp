@@ -1,12 +1,7 @@
 Ladse convert: whole converter on transistors with its logic, -1 dBFS sine near Nyquist, 8 conversions
-* Judged against the voltage held on the arrays (Ladse architecture, section 8); the held voltage
-* against the source delayed by the fitted tracking lag is printed as held_dev_lsb. Figures come
-* from the post script (python/ladse/measure.py convert).
-* Sine: 200 kS/s x 29/64 = 90.625 kHz, 0.8913 V peak differential (-1 dBFS of +-1.0 V), each side
-* 0.4457 V about 0.5 V, through 1 kOhm. Eight conversions sample it 0.453 of a period apart, so
-* the samples alternate between the halves of the range and walk across it.
 .include ladse_tb.inc
 .param fin = 90625 ampl = 0.44566
+* sine: 200 kS/s x 29/64, -1 dBFS
 
 VSRCP srcp 0 SIN({vref/2} {ampl} {fin} 0 0 60)
 VSRCN srcn 0 SIN({vref/2} {-ampl} {fin} 0 0 60)

@@ -1,13 +1,4 @@
-* drv_ron: on-resistances of ladse_drv (DC), the sizing check of the group table.
-* Sampling legs: each group's driver with EN low, SIN at 0.5 V and at 1.0 V, VG at
-*   SIN + vdd (what the bootstrap gives), BOT forced 10 mV above SIN.  Prints each
-*   leg's Ron (ohm) and tracking tau = Ron x C_group (ps), with
-*   C_group = units x (2.13 fF unit + 0.65 fF wire) + 6 fF route (typical values),
-*   and tau_spread = max/min tau over the groups at one input level (equal tracking
-*   wants ~1).
-* Reference devices of every group (sizes of circuits/ladse.sp): EN high, D = 1 with BOT
-*   10 mV below VREF (rp_bK), D = 0 with BOT at 10 mV (rn_bK); the MSB's as rp9_ohm and
-*   rn9_ohm, and Rp/Rn per group (rp_rn_ratio_b9, _max, _min; matched impedance wants ~1).
+* drv_ron: ladse_drv on-resistances (DC)
 .param vs1=0.5 vs2=1.0
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
@@ -19,7 +10,7 @@ VG1 vg1 0 {vs1+vdd}
 VG2 vg2 0 {vs2+vdd}
 VLO lo 0 0
 VHI hi 0 {vdd}
-* legs at SIN = 0.5 V (bot a*) and SIN = 1.0 V (bot c*)
+* legs at SIN = 0.5 V (a*) and 1.0 V (c*), BOT 10 mV above SIN
 XA9 a9 sin1 vg1 lo enl hi vref vdd 0 ladse_drv wp=2u wn=0.65u ws=4u ls=0.13u
 XA8 a8 sin1 vg1 lo enl hi vref vdd 0 ladse_drv wp=1u wn=0.33u ws=2u ls=0.13u
 XA7 a7 sin1 vg1 lo enl hi vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=1.1u ls=0.13u
@@ -60,8 +51,7 @@ VC3 c3 0 {vs2+0.01}
 VC2 c2 0 {vs2+0.01}
 VC1 c1 0 {vs2+0.01}
 VC0 c0 0 {vs2+0.01}
-* reference devices of every group (VG low: leg off; EN high): D = 1 with BOT 10 mV below
-* VREF (P on, rp), D = 0 with BOT at 10 mV (N on, rn)
+* reference devices, leg off: D = 1 with BOT 10 mV below VREF (rp), D = 0 with BOT at 10 mV (rn)
 XRP9 rp9 sin1 lo hi enh lo vref vdd 0 ladse_drv wp=2u wn=0.65u ws=0.15u ls=1.3u
 VRP9 rp9 0 {vref-0.01}
 XRN9 rn9 sin1 lo lo enh lo vref vdd 0 ladse_drv wp=2u wn=0.65u ws=0.15u ls=1.3u
@@ -156,15 +146,14 @@ echo "ron_leg9_ohm = $&r9"
 echo "ron_leg9_1v0_ohm = $&r9h"
 let tmax = vecmax(tau)
 let tmin = vecmin(tau)
-* spread at each input level (the groups track together at one input)
+* spread at each input level: the groups track together at one input
 let sp5 = vecmax(tau[0,9])/vecmin(tau[0,9])
 let sp10 = vecmax(tau[10,19])/vecmin(tau[10,19])
 let tau_spread = max(sp5, sp10)
 echo "tau_max_ps = $&tmax"
 echo "tau_min_ps = $&tmin"
 echo "tau_spread = $&tau_spread"
-* reference devices: rp_bK, rn_bK (ohm) and their ratio; Rp = Rn in each group makes the
-* comparator's common kick move the two sides' bottom plates alike (review R-4)
+* reference devices: rp_bK, rn_bK (ohm) and their ratio
 let rr = vector(10)
 let k = 0
 while k < 10

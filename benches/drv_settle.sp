@@ -1,46 +1,15 @@
-* drv_settle: P-side CDAC (ladse_cdac) with its 11 bottom-plate drivers (ladse_drv),
-* one conversion-like sequence.  Prints:
-*   drv_settle.settle_ns      MSB bottom plate (B9) within 0.2 mV of its final value,
-*                             worst of the EN-on step (0.5 -> 1.0 V) and the MSB's
-*                             1.0 -> 0 V step (limit 60 ns at slow_cold)
-*   drv_settle.settle_en_ns, settle_msb_ns   the two separately
-*   drv_settle.settle_ns_bK   group K (8..0) within 0.2 mV, worst of its fall at EN on and
-*                             its rise when tried; settle_groups_ns the worst of them
-*   drv_settle.top_err_uv     worst |V(TOP) 78 ns after a code step - final|, over the
-*                             10 SAR steps; top_err_lsb the same in LSB at the top plate
-*                             (1 LSB = VREF/1024 x C_array/(C_array + C_top parasitic));
-*                             it includes a numerical drift of the floating top plate
-*                             (~12 uV/us at tt, see benches/cdac_drift.sp)
-*   drv_settle.lsb_top_uv     top-plate step of the B0 unit (the LSB at the top plate)
-*   drv_settle.top_par_pct    top-plate parasitic in % of the array, from that step
-*   drv_settle.qref_fc, eref_fj   charge and energy drawn from VREF over the sequence
-*   drv_settle.evdd_fj        energy from VDD (gate logic + the enable pair) over it
-*   drv_settle.iref_hold_na   mean VREF current in the quiet LSB-repeat cycle (leakage)
-*   drv_settle.crowbar_ua     peak over all drivers of min(|I_P|, |I_N|) of the two
-*                             reference devices (current through both at once)
-* Sequence (cycle tc = 156.25 ns): track until t0 (VG high, EN low: BOT = SIN = 0.5 V),
-* VG low at t0 (TRK_IN opens), EN high one cycle later (ts) with the MSB test code,
-* then one SAR step a cycle: the codes a SAR makes for a final code of 0111111111
-* (MSB tried and dropped while B8 is tried: the largest step), one LSB-repeat cycle,
-* with the last conversion's code 0111111111 held until EN rises (as the logic holds it:
-* the drivers meet a code change and EN at the same edge),
-* EN low at toff, VG high a cycle later.  The P dummy BD stays at VSS (D = 0).
-* Top plate: held at VCM = 0.5 V (1 kOhm source) through an NMOS switch that opens a
-* cycle before VG falls, loaded with the comparator input (~30 fF estimate) and the top
-* switch's junction (~10 fF estimate) on top of the array's own 50 fF wire estimate.
+* drv_settle: ladse_drv settling on ladse_cdac, one conversion's steps
 .param tc=156.25n t0=200n ts={t0+tc} toff={ts+11*tc} tend={toff+2*tc}
 
 VDD vdd 0 {vdd}
-* VREF through 50 Ohm from 1.0 V (as the macro's bench drives it)
+* VREF through 50 Ohm, as the macro's benches drive it
 VREFS vrs 0 {vref}
 RREF vrs vref 50
-* input side: SIN through 1 kOhm from 0.5 V (stands in for the source and main switch)
+* SIN through 1 kOhm from 0.5 V: the source and main switch
 VIN vins 0 0.5
 RIN vins sin 1k
-* top plate: VCM 0.5 V through a kit NMOS switch that opens a cycle before VG falls
-* (TRK_TOP before TRK_IN, as in the macro); gate a plain pulse at the bootstrapped
-* level 0.5 + vdd.  Loads: comparator input (~30 fF estimate) and the real top switch
-* with its bootstrap devices (~10 fF estimate), beyond the array's own 50 fF wire.
+* hold the top plate: VCM through an NMOS that opens a cycle before VG falls; comparator input and
+* top switch as 30 and 10 fF (estimates)
 VCM vcms 0 0.5
 RCM vcms vcm 1k
 XMTOP top vgt vcm 0 sg13_lv_nmos w=2u l=0.13u
@@ -48,17 +17,13 @@ VVGT vgt 0 PWL(0 {0.5+vdd} {t0-tc} {0.5+vdd} {t0-tc+1n} 0 {toff+tc} 0 {toff+tc+1
 CCMP top 0 30f
 CSW top 0 10f
 
-* VG: plain pulse standing in for the bootstrapped gate.  High level 0.5 + vdd, what the
-* bootstrap gives at VIN = 0.5 V (Vgs = VDD); 1 ns edges.  Low (hold) from t0 to toff+tc.
+* VG: the bootstrap's level at VIN = 0.5 V, low (hold) from t0 to toff+tc
 VVG vg 0 PWL(0 {0.5+vdd} {t0} {0.5+vdd} {t0+1n} 0 {toff+tc} 0 {toff+tc+1n} {0.5+vdd})
 
-* EN and D as in the macro (circuits/ladse.sp): DRV_EN through two kit inv_4 (ENB, then EN,
-* shared by all 22 drivers: the N side's 11 stand here as 20 fF on ENB and 8 fF on EN, an estimate
-* of their gates and junctions); the P side's code bits straight from the logic's pins, here
-* sources with 1 ns edges (slower than the logic's), so break-before-make is shown for slow edges.
+* EN as in the macro; D from sources with 1 ns edges (slower than the logic's), so break-before-make
+* shows for slow edges
 VEN ens 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {toff} {vdd} {toff+1n} 0)
-* The code before ts is the last conversion's, 0111111111 (the SAR register is reloaded at the
-* edge that turns the drivers on): at ts the MSB is tried and B8..B0 fall with EN rising.
+* the code before ts is the last conversion's, 0111111111: B8..B0 fall as EN rises
 * MSB: tried at ts, dropped at ts+tc
 VD9 d9s 0 PWL(0 0 {ts} 0 {ts+1n} {vdd} {ts+tc} {vdd} {ts+tc+1n} 0)
 * B8 .. B0: cleared at ts, tried (and kept) at ts + k tc
@@ -72,7 +37,7 @@ VD2 d2s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+7*tc} 0 {ts+7*tc+1n} {vdd})
 VD1 d1s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+8*tc} 0 {ts+8*tc+1n} {vdd})
 VD0 d0s 0 PWL(0 {vdd} {ts} {vdd} {ts+1n} 0 {ts+9*tc} 0 {ts+9*tc+1n} {vdd})
 
-* the enable pair, as in the macro, with the other side's load
+* the enable pair, the N side's 11 drivers as 20 fF on ENB and 8 fF on EN (estimate)
 XIEB enb ens vdd 0 sg13g2_inv_4
 XIEN en enb vdd 0 sg13g2_inv_4
 CENBX enb 0 20f
@@ -81,7 +46,7 @@ CENX en 0 8f
 * the array
 XCDAC top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 ladse_cdac
 
-* the drivers, sized per group (table in circuits/ladse_drv.sp); the P dummy at VSS
+* the drivers, sized as in circuits/ladse.sp; the P dummy at VSS
 XDRV9 b9 sin vg d9s en enb vref vdd 0 ladse_drv wp=2u wn=0.65u ws=4u ls=0.13u
 XDRV8 b8 sin vg d8s en enb vref vdd 0 ladse_drv wp=1u wn=0.33u ws=2u ls=0.13u
 XDRV7 b7 sin vg d7s en enb vref vdd 0 ladse_drv wp=0.75u wn=0.15u ws=1.1u ls=0.13u
@@ -120,8 +85,7 @@ let tc = 156.25e-9
 let ts = 200e-9 + tc
 let toff = ts + 11*tc
 let vr = v(vrs)[0]
-* --- MSB settling to 0.2 mV: EN-on step (k = 0) and the MSB's 1 -> 0 step (k = 1);
-* the last time |v(b9) - final| > 0.2 mV in the cycle, from the code edge ---
+* MSB settling to 0.2 mV: the EN-on step (k = 0) and the MSB's 1 -> 0 step (k = 1)
 let stl = vector(2)
 let k = 0
 while k < 2
@@ -138,9 +102,7 @@ let settle_msb_ns = stl[1]
 echo "settle_ns = $&settle_ns"
 echo "settle_en_ns = $&settle_en_ns"
 echo "settle_msb_ns = $&settle_msb_ns"
-* --- every other group to 0.2 mV: its fall at EN on (0.5 -> 0 V, ts) and its rise when it is
-* tried (0 -> 1.0 V, ts + (9 - K) tc); prints settle_ns_bK (worst of the two) and the worst
-* of all groups, settle_groups_ns ---
+* every other group to 0.2 mV: its fall at EN on and its rise when tried
 let sg = vector(9)
 let g = 0
 while g < 9
@@ -160,8 +122,7 @@ while g < 9
 end
 let settle_groups_ns = vecmax(sg)
 echo "settle_groups_ns = $&settle_groups_ns"
-* --- top plate: error 78 ns after each of the 10 code steps against the value 1 ns
-* before the next step (meas rounds to 0.1 uV) ---
+* top plate 78 ns after each code step against 1 ns before the next (meas rounds to 0.1 uV)
 let fin = vector(10)
 let err = vector(10)
 let k = 0
@@ -185,7 +146,7 @@ echo "lsb_top_uv = $&lsb_top_uv"
 echo "top_err_uv = $&top_err_uv"
 echo "top_err_lsb = $&top_err_lsb"
 echo "top_par_pct = $&top_par_pct"
-* --- charge and energy from VREF, energy from VDD, EN-on to a cycle after EN-off ---
+* charge and energy from VREF, energy from VDD, EN on to a cycle after EN off
 let t1 = ts - 2e-9
 let t2 = toff + tc
 let iref = -i(vrefs)
@@ -198,14 +159,13 @@ let evdd_fj = evdd*1e15
 echo "qref_fc = $&qref_fc"
 echo "eref_fj = $&eref_fj"
 echo "evdd_fj = $&evdd_fj"
-* static VREF current in the quiet LSB-repeat cycle (leakage of the off devices)
+* static VREF current in the quiet LSB-repeat cycle
 let t3 = ts + 10*tc + 20e-9
 let t4 = ts + 11*tc - 1e-9
 meas tran iq avg iref from=$&t3 to=$&t4
 let iref_hold_na = iq*1e9
 echo "iref_hold_na = $&iref_hold_na"
-* --- crowbar: the current through both reference devices of a driver at once,
-* min(|I_P|, |I_N|), peak over the run and the 11 drivers ---
+* crowbar: min(|I_P|, |I_N|) of each driver, peak over the run and the 11 drivers
 let cbmax = 0
 let a = abs(@n.xdrv9.xo.xmp.nsg13_lv_pmos[ids])
 let b = abs(@n.xdrv9.xo.xmn.nsg13_lv_nmos[ids])

@@ -1,18 +1,9 @@
 Ladse halfstep: one conversion, with the step as ngspice takes it or capped (outside CI)
-* Review of the first cut, R-1: a latch's regeneration is a growing mode that one long integration
-* step can flip, so a decision that depends on the step is a simulator artefact. sweeps/halfstep.sh
-* runs this deck twice at a corner: first with the step as ngspice takes it (tmax_ns = 0), which
-* prints the longest step taken while the comparator evaluated and had not yet decided (its clock
-* XDUT.CCLK high, OUTP and OUTN both low); then
-* with the step capped at half of that (`--at tmax_ns=...`, tran's tmax); and compares the 25
-* decisions (CMP before rising edges 7 to 31) and RAW of the two runs (python/ladse/measure.py
-* halfstep): decisions_differ must be 0. The post prints each run's decision counts.
-* Input: -0.87869 V (sides 0.06066 V and 0.93934 V), the DC case that the first cut's xtrtol of 7
-* turned into a wrong decision at test code 60.
 .include ladse_tb.inc
 .param tmax_ns = 0
 .csparam tmax_cs = {tmax_ns}
 
+* input -0.87869 V: the first cut's wrong decision at test code 60
 VSRCP srcp 0 {vref/2 - 0.87869/2}
 VSRCN srcn 0 {vref/2 + 0.87869/2}
 * clock: 6.4 MHz, 1 ns edges, 50 Ohm source
@@ -42,8 +33,8 @@ let cxn = v(xdut.xcmp.xn)
 let coutp = v(xdut.outp)
 let coutn = v(xdut.outn)
 wrdata halfstep.txt clk tt ti cmp drdy r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 vheld vsrc cdp cdn cxp cxn coutp coutn
-* the longest step taken while the comparator evaluated and had not yet decided (its clock high,
-* both outputs still low): integration and regeneration ('gt', 'lt': a bare '>' redirects here)
+* the longest step while the comparator evaluated and had not decided ('gt', 'lt': a bare '>'
+* redirects here)
 let n = length(time)
 let dt = time[1,n-1] - time[0,n-2]
 let half = v(vdd)[0] / 2

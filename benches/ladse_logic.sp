@@ -1,17 +1,12 @@
-* ladse_logic: the conversion control (rtl/ladse_ctrl.sv) in ngspice through d_cosim and Icarus.
-* The logic is synthesisable SystemVerilog; in the benches it runs as compiled RTL (build/ladse_ctrl.vvp,
-* made by `make rtl`), joined to the circuit by XSPICE bridges at the logic's pins. Its outputs
-* drive the macro's kit buffers (sg13g2_buf_1 / _inv_1 in circuits/ladse.sp), which drive the analog
-* blocks; its CMP input is the kit buffer after the comparator's SR latch.
-* Bridge delays are set: 100 ps in and out (a flip-flop's clock-to-Q at typ is about 150 ps), edges
-* 200 ps, thresholds at half the supply. Before the logic's first event (the operating point) its
-* outputs are unknown; the output bridges then give the logic's reset levels (all low, CMP_EN_N
-* high), so the operating point is the idle state that RST_N or PD holds.
+* ladse_logic ladse_ctrl in d_cosim
 .subckt ladse_logic CLK RST_N PD SS1 SS0 CMP TRK_TOP TRK_IN DRV_EN CMP_EN_N
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + O12 O11 O10 O9 O8 O7 O6 O5 O4 O3 O2 O1 O0
 + R9 R8 R7 R6 R5 R4 R3 R2 R1 R0 DRDY
+* bridges: 100 ps delays (a flip-flop's clock-to-Q ~150 ps), 200 ps edges, thresholds at VDD/2
 .model ladse_lin adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
+* before the logic's first event its outputs are unknown: out_undef gives its reset levels
+* (CMP_EN_N high, the rest low), so the operating point is the idle state
 .model ladse_lout dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=200p t_fall=200p
 .model ladse_lout1 dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=200p t_fall=200p
 .model ladse_ctrl_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ladse_ctrl.vvp"] delay=100p

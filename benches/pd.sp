@@ -1,21 +1,14 @@
 Ladse pd: power-down supply current of the whole macro with CLK low (transistors, logic in d_cosim)
-* PD high and CLK held low from the start (the clock stopped as in the system): the logic holds its
-* reset state, every switch holds, the drivers and the comparator are off. The analog current is
-* IVDD + IVREF + IVCM averaged over 2 to 3 us of a transient (not the operating point); the post
-* adds the logic's library leakage from OpenSTA (python/ladse/logic_power.py) and prints
-* current_na. Inputs at 0.5 V each. A second figure with CLK running (from 3.05 us, averaged
-* over 8 whole cycles) is reported, not judged (clk_running_na). rshunt's own current stays in
-* the figure and overstates it (1 TOhm on every node, each capacitor unit's inner node too; see
-* benches/ladse_tb.inc): at most 1.2 V over each, a few nA.
 .include ladse_tb.inc
 
 VSRCP srcp 0 {vref/2}
 VSRCN srcn 0 {vref/2}
-* CLK low until 3.05 us; then running (the second, reported figure)
+* CLK low until 3.05 us, then running (reported, not judged)
 VCLKS clks 0 PULSE(0 {vdd} 3.05u 1n 1n 77.125n 156.25n)
 VRST rst 0 {vdd}
 VPD pd 0 {vdd}
 
+* rshunt's own current stays in the figures, a few nA at most
 .control
 set num_threads=1
 save vdds#branch vrefs#branch vcms#branch

@@ -1,11 +1,4 @@
 Ladse power: power at 200 kS/s, four whole conversions of a -1 dBFS sine (transistors, logic in d_cosim)
-* VDD x IVDD + VREF x IVREF + VCM x IVCM averaged over conversions 2 to 5 (5.51875 to 25.51875 us,
-* from one TRK_TOP rise to another), as analog_power_uw; the post adds the logic's OpenSTA power
-* with activity from the RTL's activity testbench run on its synthesised netlist
-* (python/ladse/logic_power.py) and prints power_uw. The logic itself draws nothing in this deck
-* (d_cosim); the kit buffers between it and the analog blocks are in the VDD figure. The post also
-* measures the conversions (python/ladse/measure.py power) for the decision counts of every
-* whole-converter bench.
 .include ladse_tb.inc
 .param fin = 90625 ampl = 0.44566
 
@@ -31,8 +24,7 @@ let pa = pav * 1e6
 let pr = pvref * 1e6
 echo "analog_power_uw = $&pa"
 echo "vref_power_uw = $&pr"
-* the conversions themselves, for the decision checks of every whole-converter bench
-* (python/ladse/measure.py power)
+* the conversions, for the decision checks
 let vheld = (v(xdut.sinp) - v(xdut.topp)) - (v(xdut.sinn) - v(xdut.topn))
 let vsrc = v(srcp) - v(srcn)
 let cdp = v(xdut.xcmp.dp)
