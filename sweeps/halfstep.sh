@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Outside CI (review of the first cut, R-1): at each corner, one conversion (benches/halfstep.sp)
-# with the step as ngspice takes it, then the same conversion with tran's tmax at half the longest
-# step that the first run took while the comparator evaluated; the 25 decisions and RAW of the two
-# runs are compared (python/ladse/measure.py halfstep: decisions_differ must be 0).
+# halfstep: one conversion a corner with the step free, then capped at half its longest (outside CI)
 # Usage: sweeps/halfstep.sh OUT CORNER...
 set -euo pipefail
 out=$1; shift

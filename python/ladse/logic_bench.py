@@ -1,12 +1,10 @@
 """The logic's benches in Icarus: the self-checking bench around the model, and the reset test.
 
-logic: rtl/tb/ladse_logic_tb.sv with model/ladse_afe_model.sv at nominal parameters
-    C_i = 2^i units of 2.1 fF (B0..B9), one unit of dummy, each side; top-plate parasitic CPAR
-    attenuation a = 1024 C_u / (1024 C_u + CPAR); comparator noise sigma_v = 0.55 LSB x VREF/512 x a
-    and the estimator tables T[SIGMA_SEL][k] of python/ladse/table.py, written for the bench
-reset: rtl/tb/ladse_reset_tb.sv
-Each is compiled with iverilog -g2012 into the run folder and run with vvp; the figures are read
-from the bench's log, and a log that did not reach the bench's last line fails.
+logic: rtl/tb/ladse_logic_tb.sv with model/ladse_afe_model.sv at nominal parameters (no mismatch,
+offset, kick or memory; kT/C on; sigma 0.55 LSB) and the tables of python/ladse/table.py.
+reset: rtl/tb/ladse_reset_tb.sv.
+Each is compiled with iverilog -g2012 into the run folder and run with vvp; a log that did not
+reach the bench's last line, or prints a figure other than once, fails.
 """
 
 import argparse
@@ -113,7 +111,7 @@ def run(bench, folder, root=ROOT, iverilog="iverilog", vvp="vvp"):
         afe, tab = os.path.join(folder, "afe.txt"), os.path.join(folder, "table.txt")
         write_afe(afe, afe_parameters())
         write_table(tab)
-        # The model keeps the +afe path in 16 characters: name the files from the run folder.
+        # short paths, relative to the run folder where vvp runs
         plusargs = ["+afe=afe.txt", "+table=table.txt"]
     compile_cmd = [iverilog, "-g2012", "-s", spec["top"], "-o", vvp_file] + [os.path.join(root, f) for f in spec["files"]]
     run_cmd = [vvp, "-n", vvp_file] + plusargs

@@ -1,18 +1,9 @@
 """The logic's power and leakage from OpenSTA, for the pd and power benches.
 
-Synthesises rtl/ladse_ctrl.sv to the kit's standard cells at the typical Liberty (yosys, flow/synth.tcl),
-runs the RTL's activity testbench (rtl/tb/ladse_ctrl_activity_tb.sv, whole conversions) in Icarus on
-that netlist with the kit's cell models, and has OpenSTA report power at 6.4 MHz with the VCD
-(read_vcd). The testbench runs on the netlist, not on the RTL, because OpenSTA's read_vcd annotates
-pins: with the RTL's VCD it found only the 44 port bits and gave every inner net a default activity
-(25 uW instead of 11). Every pin must be annotated, or it stops. Every step runs in the work folder
-given; a step that fails, or a report line that can't be read, stops it with an error (no figure).
-
-The kit's cell models carry specify paths that Icarus refuses ("ifnone with an edge-sensitive
-path"); a copy without those lines is made in the work folder (timing is not simulated here).
-
-This is an estimate from synthesis, not from the routed block: the routed block adds fill cells
-(plain fill, no decap: Ladse architecture, section 6) and clock buffers. It says so where printed.
+Synthesises rtl/ladse_ctrl.sv at the typical Liberty (flow/synth.tcl), runs the activity testbench
+on that netlist in Icarus, and has OpenSTA report power at 6.4 MHz from its VCD. An estimate from
+synthesis, not from the routed block (no fill or clock buffers). A step that fails, a pin left
+without activity or a report line that can't be read stops it with an error.
 """
 
 import argparse
@@ -76,6 +67,8 @@ def logic_power(workdir):
     cells = os.path.join(workdir, "cells.v")
     with open(os.path.join(vdir, "sg13g2_stdcell.v"), encoding="ascii") as f:
         lines = f.read().split("\n")
+    # the kit's models carry specify paths that Icarus refuses ("ifnone with an edge-sensitive
+    # path"): copy them without those (timing is not simulated here)
     kept, skip = [], False
     for line in lines:
         if skip:
@@ -87,6 +80,8 @@ def logic_power(workdir):
         kept.append(line)
     with open(cells, "w", encoding="ascii") as f:
         f.write("\n".join(kept))
+    # on the netlist, not the RTL: read_vcd annotates pins, and the RTL's VCD gave only the 44 port
+    # bits (25 uW instead of 11)
     sim = os.path.join(workdir, "activity.vvp")
     run(["iverilog", "-g2012", f"-Pladse_ctrl_activity_tb.CONVERSIONS={CONVERSIONS}", "-o", sim,
          os.path.join(ROOT, "rtl/tb/ladse_ctrl_activity_tb.sv"), netlist, cells,

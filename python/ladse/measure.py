@@ -1,11 +1,10 @@
 """Measurements of the whole-converter benches (convert, static, wakeup), from an ngspice wrdata file.
 
-The bench writes one file with `set wr_singlescale` and `set wr_vecnames`: a header of vector names,
-then one row a time point. The vectors this module reads, by name:
+The file is written with `set wr_singlescale` and `set wr_vecnames`. Vectors read, by name:
 
     clk          the clock pin
     tt, ti       TRK_TOP and TRK_IN at the logic's output
-    cmp          CMP at the logic's input (the SR latch after the comparator, through a kit buffer)
+    cmp          CMP at the logic's input
     drdy         DRDY
     r9 .. r0     RAW[9:0]
     o12 .. o0    DOUT[12:0]
@@ -13,35 +12,12 @@ then one row a time point. The vectors this module reads, by name:
     vsrc         the differential source voltage, before the source resistors
     pd           the PD pin (wakeup only)
     cdp, cdn     the comparator's stage-1 outputs DP and DN
-    cxp, cxn     its stage-2 latch nodes XP and XN (low in reset; XP rises for a one)
-    coutp, coutn its outputs OUTP and OUTN (low in reset; OUTP high for a one)
+    cxp, cxn     its latch nodes XP and XN
+    coutp, coutn its outputs OUTP and OUTN
 
-Conversion n starts at the rising clock edge on which TRK_TOP rises (cycle 0). Its decisions are
-taken at rising edges 7 to 16, its fifteen LSB repeats counted at rising edges 17 to 31 (CMP is read
-2 ns before each edge), and its RAW and DOUT appear with the DRDY pulse of the next cycle 0
-(Ladse architecture, sections 4 and 8). The held input is read 2 ns after TRK_TOP falls, once the
-top plates are open: the charge that they hold then is what the conversion digitises. (Read later,
-just before TRK_IN falls, it would be off by the input's move over that cycle times the top-plate
-parasitic's share, about 5 %: 2 LSB near a -1 dBFS sine's zero crossing.)
-
-Transistor runs are noiseless, so the rows judge the plain code RAW + 1/2 (bin centre c - 511.5 LSB);
-DOUT's error and the count of conversions whose DOUT differs from clamp(8 (RAW | 1) + T[k]) are
-printed beside it.
-
-Two counts check that the simulator can be trusted with each decision (review of the first cut,
-R-1 and R-2); both must be 0:
-  bad_decisions    evaluations (falling edges 6 to 30 of each whole conversion) that do not resolve
-                   within their half cycle (exactly one of OUTP and OUTN high just before the next
-                   rising edge), or that resolve against the sign of DP - DN at the latch trigger.
-                   The trigger is the start of the latch's last growth: the last time before the
-                   decision is read at which |XP - XN| rises through 5 mV. From there the latch
-                   regenerates (a growing mode that one long integration step can flip), and soon
-                   after its swing kicks DP and DN, so the sign of stage 1 is read there and not
-                   later. DP - DN > 0 there means OUTP must win.
-  repeat_misses    noiseless repeats of the LSB test (decisions taken at rising edges 17 to 31)
-                   that disagree with the LSB decision (RAW's bit 0, taken at rising edge 16), in
-                   conversions whose held residue against the LSB test's threshold,
-                   held / LSB - ((RAW | 1) - 512), exceeds 0.1 LSB in magnitude.
+A conversion starts at the rising edge on which TRK_TOP rises. CMP is read 2 ns before each edge,
+the held input 2 ns after TRK_TOP falls, RAW and DOUT 20 ns after DRDY rises. The rows judge the
+plain code RAW + 1/2; bad_decisions and repeat_misses must be 0 (docs/datasheet.md, Bench methods).
 """
 
 import argparse
@@ -186,8 +162,10 @@ def last_rise(t, v, level, t0, t1):
 
 
 def decision_checks(data, vdd, convs, lsb_v):
-    """The two trust counts of every whole-converter bench (module docstring): bad decisions and
-    repeat misses, with the smallest |DP - DN| met at a trigger (mV) and the unresolved count."""
+    """The two trust counts of every whole-converter bench: bad decisions (unresolved in the half
+    cycle, or against the sign of DP - DN at the latch trigger, the last rise of |XP - XN| through
+    5 mV) and repeat misses (repeats against the LSB decision where the held residue exceeds
+    0.1 LSB); with the smallest |DP - DN| met at a trigger (mV) and the unresolved count."""
     need(data, *COMPARATOR_VECTORS)
     t = data["time"]
     half = vdd / 2

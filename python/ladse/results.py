@@ -1,14 +1,10 @@
 """Write the README's tables of results from signoff's reports (build/signoff/NAME/report.json).
 
-Each row of each sign-off configuration gets signoff's own words for its figure and its state;
-rows whose bench is not built say so. The table names the run that made it. Then a table of each
-row at each corner from the reports' spec/values.csv, with its source (the cells whose layout
-the run read, extracted, the rest schematic) and signoff's own word for the netlist, beside the
-same row and corner of a schematic run (a committed copy of that run's values.csv, whose first
-line names the run). Below, for each offset row, each corner's mean and rms
-over its samples beside the sigma that the row judges, read from each sample's run log
-(spec/offset/CORNER_sample_N/run.log beside the report).
 Usage: python3 -m ladse.results README RUN-NAME SCHEMATIC-CSV REPORT [REPORT ...]
+
+Writes between the README's results markers: each configuration's rows in signoff's words; each
+row at each corner beside the schematic run's committed values.csv (whose first line names that
+run), with the netlist's source; each offset corner's mean and rms over its samples.
 """
 
 import csv

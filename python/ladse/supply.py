@@ -1,8 +1,7 @@
-"""Post scripts of the pd and power benches: the analog figure that the deck printed, plus the logic's
-OpenSTA figure (python/ladse/logic_power.py), run in the bench's own folder.
+"""Post scripts of the pd and power benches: the deck's analog figure plus the logic's OpenSTA figure.
 
-pd:    current_na = analog_current_na (IVDD + IVREF + IVCM, transient, CLK low) + the logic's leakage.
-power: power_uw = analog_power_uw (VDD, VREF and VCM power over four conversions) + the logic's power.
+pd:    current_na = analog_current_na + logic_leakage_na
+power: power_uw = analog_power_uw + logic_power_uw
 """
 
 import argparse
