@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Ladse front end drawn: ladse_comp and ladse_bootsw from IHP SG13G2's PCells (library SG13_dev).
+"""Ladse front end drawn: ladse_comp and ladse_bootsw from the kit's PCells.
 
     $PYTHON_EXE layout/ladse_fe.py [--out build/layout] [--png DIR]
 
-writes OUT/ladse_comp.gds and OUT/ladse_bootsw.gds (build output, never committed) and, with --png,
-a picture of each cell into DIR. Each device is one PCell, placed one at a time; this script places
-and wires these two cells and nothing else. Coordinates are in um; the database unit is 1 nm.
-The schematics that LVS compares against are circuits/ladse_comp.sp and circuits/ladse_bootsw.sp.
+writes OUT/ladse_comp.gds and OUT/ladse_bootsw.gds (never committed) and, with --png, a picture of
+each cell into DIR. Coordinates in um, database unit 1 nm; LVS compares against circuits/.
 """
 import argparse
 import os
@@ -88,20 +86,13 @@ class Drawer:
 
 
 # ---- ladse_comp ---------------------------------------------------------------------------------
-# Floor plan (um, symmetry axis x = 0), bottom to top: VSS tap rail; tail MT; the input pair as a
-# cross-coupled quad of 6 um fingers (row 2, gap, row 1); the precharge MR1/MR2, each in a small
-# NWell island just above the pair, within the VSS tap rail (cut there); stage-2 NMOS row; the
-# cross-coupling region (gate contacts, XP/XN); PMOS row in the NWell; MT2 and CLKB; VDD tap
-# rail. Left of the axis is the DN/XP/OUTP side, right the DP/XN/OUTN side; the two clock inverters
-# sit at the right end, outside the matched part, the CLKD inverter first (nearer the precharge).
-# Pair: row 1 = S | A(INP) | DN | DP | B(INN) | S, row 2 = S | B(INN) | DP | DN | A(INP) | S
-# (A = XM1, B = XM2, 0.5u/6u a finger): drains in the middle, 1.35 um apart (COMP_BRK), so that
-# DN and DP neither face each other nor carry their via stacks side by side; in the 0.9 um gap each
-# D is Metal1 from its row-1 strip and Metal2 from its row-2 strip, joined at the axis, the two
-# nets' crossings each other's image turned by 180 degrees (fourth cut).
-# Sources and dummies at the ends, where their capacitance lands on the tail node S, not on DP/DN.
-# DN/DP then leave on Metal2 (2.3 um) to MR1/MR2's drains at x = -/+1.63 and on Metal1 (0.8 um)
-# up to MR4/MR3's gates right above (sixth cut; before, 5.3 um of Metal2 up to the PMOS row).
+# Floor plan, mirrored about x = 0 (left DN/XP/OUTP, right DP/XN/OUTN), bottom to top: VSS rail;
+# tail MT; the pair quad (row 2, gap, row 1); the precharge islands; stage-2 NMOS row; XP/XN
+# crossing; PMOS row; MT2; VDD rail. The clock inverters sit at the right end, outside the matched
+# part.
+# Pair, 0.5u/6u fingers: row 1 = S | A | DN | DP | B | S, row 2 = S | B | DP | DN | A | S
+# (A = XM1 on INP, B = XM2 on INN), common centroid; drains apart in the middle, sources and dummies
+# at the ends, where their capacitance lands on S.
 COMP_DY = 0.2  # stage 2 and above raised (sixth cut) to make room for the precharge islands
 COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.6, ya=8.1, yb=8.6, pbot=9.1, vdd=12.4)
 COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
@@ -180,10 +171,8 @@ def draw_comp(ly):
     d.box("NWell", -9.0 - B, 8.15 + Z, 9.0 + B, Y["vdd"] + 1.24)
     d.box("pSD", -8.8 - B, Y["pbot"] - 0.3, 8.8 + B, 11.9 + Z)  # one pSD over the PMOS (pSD.b)
 
-    # ---- input pair quad: active finger 0.5u/6u with its drain strip next to the axis, dummy
-    # 0.5u/0.3u sharing the source strip. The dummy only gives the outer gate edge the same
-    # neighbours (poly at 0.38 um, diffusion running on); 0.3 um is enough for that, and its
-    # outer strip tied to S makes it a shorted device.
+    # ---- input pair quad: 0.5u/6u fingers, drains next to the axis; 0.5u/0.3u end dummies give the
+    # outer gate edges the same neighbours, every terminal on S
     for yr in (Y["r2"], Y["r1"]):
         for m in (False, True):
             comp_dev(d, "nmos", 0.105 + B, yr, m, w="0.5u", l="6u", ng="1")
@@ -226,15 +215,9 @@ def draw_comp(ly):
         comp_m1pad(d, x, yb)
     comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
     comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
-    # DN and DP across the gap (drain strips at x = -/+xd): each net is Metal1 on the side of its
-    # row-1 strip and Metal2 on the other, with its Via1 on the axis (fourth cut; 0.3 um off it in
-    # the third, where the tracks' Metal2 ran 0.6 um side by side); DN runs 0.30 um above the
-    # gap's centre, DP 0.18 um below (both 0.06 up from the third cut, so that the Metal1
-    # verticals end farther from the other net's row-2 strips). The verticals are each
-    # other's mirror images (Metal1 from row 1 down to the lower track, Metal2 from row 2 up to the
-    # upper track, on both sides) and the two tracks each other's image turned by 180 degrees
-    # about the gap's centre, where a net's neighbours are only the other net and its own strips:
-    # every third net sees DN as it sees DP.
+    # cross DN and DP in the gap: each Metal1 from its row-1 strip, Metal2 from its row-2 strip,
+    # Via1 on the axis; the two crossings are each other's image turned 180 degrees about the gap's
+    # centre, so every third net sees DN as it sees DP
     xd = 0.255 + B
     xv = 0.0  # the Via1 of each net, on the axis, the two 0.48 um apart (M2 space 0.22)
     y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
@@ -255,10 +238,8 @@ def draw_comp(ly):
     for s in (-1, 1):  # s = -1: DN (left), s = +1: DP (right)
         comp_path(d, "Metal2", [(xd * s, y1c), (xd * s, yj), (1.63 * s, yj), (1.63 * s, yi + 0.13)])
         comp_via(d, 1.63 * s, yi + 0.13, "Metal1", "Metal2")
-    # ---- precharge MR1 (left) / MR2 (right), 0.15u/0.13u, each in a small NWell just above the
-    # pair (sixth cut; before, in the PMOS row at the top, 2.4 um further along D): drain strip
-    # under MR4/MR3's gate contact (D joins the two on 0.8 um of Metal1), gate and its contact
-    # outside, source with an abutted NWell tie, VDD from the top rail on Metal4
+    # ---- precharge MR1 (left) / MR2 (right), each in its own NWell island just above the pair: the
+    # drain under MR4/MR3's gate contact (0.8 um of Metal1 on D), VDD from the top rail on Metal4
     for m, s in ((False, 1), (True, -1)):
         comp_dev(d, "pmos", 1.48, yi, m, w="0.15u", l="0.13u", ng="1")
         d.box("NWell", 1.17 * s, yi - 0.5, 3.12 * s, yi + 0.8)
@@ -508,8 +489,7 @@ def draw_bootsw(ly):
     x_cell = x_ct + 0.31 + 0.42 + 0.85      # TopMetal1 0.85 from the next copy's (TM1.b 1.64)
     span["VIN"] = (0.4, span["VIN"][1])      # ports: VIN at the left end, VOUT at the right end
     span["VOUT"] = (span["VOUT"][0], x_cell - 0.4)
-    # TN and CT first, on the track next to the row: their drops stay short and cross no other
-    # track (TN on a deep track had 8 fF of wiring, against CTN's 2 fF); then VG, then the rest
+    # TN and CT first, next to the row (TN on a deep track had 8 fF against CTN's 2 fF), then VG
     first = ["TN", "CT", "VG"]
     order = first + sorted((n for n in span if n not in first),
                            key=lambda n: (n not in BS_WIDE, span[n][0]))
@@ -571,8 +551,7 @@ def draw_bootsw(ly):
     d.box("Metal3", x_ct - 0.1, ty["CT"][0] - 0.145, x_ct + 0.1, yi + 0.145)
     _bs_via(d, x_ct, ty["CT"][0], "Metal2", "Metal3")
     # -- CTN (TN on TopMetal1, VSS on its Metal5 plate), at TN's track beside MN_DB/MP_DB -------
-    # TN comes up from its track (the first below the row) to TopMetal1 at one point, so TN has no
-    # drop through the channel (the first cut's TN, on a deep track with a 9 um drop, had 8 fF)
+    # TN up from its track to TopMetal1 at one point: no drop through the channel
     yn = ty["TN"][0]
     ys = yn - 0.57               # MIM lower left y; its TopMetal1 inside the 1.64 um pad
     # 1.145u, not the schematic's 1.14u: 1.14u x 1.14u is 1.2996 um2, under MIM.f's 1.30 um2 (LVS
