@@ -119,7 +119,8 @@ under 10 % of the array (218 fF). The wire loads go when the array is drawn and 
 
 **ladse_drv**, bottom-plate driver, one a group and side (ladse_drv_out, its output stage alone,
 drives each dummy). Pins BOT, SIN (the input node after the main switch), VG (VIN + VDD in track, 0
-in hold), D, EN and ENB (shared by all 22), VREF, VDD, VSS. EN low: PG = VDD, NG = 0, BOT follows
+in hold), D, EN and ENB (shared by all 22), VREF, VDD, VSS; parameters wp, wn (reference devices), ws,
+ls (leg), defaults B9's (512 units, 1.09 pF + 0.34 pF wire), no m=. EN low: PG = VDD, NG = 0, BOT follows
 SIN through the sampling leg while VG is high. EN high: D = 1 puts BOT on VREF (P on), D = 0 on VSS
 (N on). Gate logic: PG = NAND(EN, D) with the pull-down to ENB, NG = NOR(ENB, D) with the pull-up
 from EN, every state driven to a full rail. Break-before-make without detection inverters: each
