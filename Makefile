@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac test convert signoff check halfstep crossings sigma-temp clean
+.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span model-span plots clean
 
 all: rtl
 
@@ -38,12 +38,21 @@ layout-png:
 	$(PYTHON_EXE) layout/ladse_fe.py --out $(BUILD)/layout --png docs
 
 # Unit tests of the table, the ideal SAR, the generators and every measurement.
-test: rtl check-table
+test: rtl check-table check-rule
 	$(PY) -m pytest -q tests
 
 # The main job: the whole converter converting a -1 dBFS sine at the typical corner.
 convert: rtl layout
 	signoff sim signoff/ladse.toml convert --corner tt
+
+# The logic's benches alone: the self-checking bench around the model and the reset test (Icarus).
+logic:
+	signoff sim signoff/ladse.toml logic reset --out $(BUILD)/logic
+
+# The logic through the kit's stock OpenROAD flow, then its timing, routing and power checks (work
+# folder build/flow, never committed).
+flow:
+	bash flow/flow.sh
 
 # The sign-off: the drawn front end (DRC, LVS, its offset row on the extracted netlists), then every
 # bench of the converter at every corner of the limits; only SIGNOFF PASS is signed off.
@@ -62,10 +71,47 @@ crossings: rtl
 	signoff sim sweeps/crossings.toml bootsw_ron drv_settle comp_tran comp_noise \
 	  --corner ss_cold,ff_hot_lowv,ss_bcs,ff_wcs --out $(BUILD)/crossings
 
-# ... and the comparator's noise at -40, 27 and 125 C at each corner's process and supply.
-sigma-temp: rtl
+# ... and the comparator's noise at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process, which gives
+# the SIGMA_SEL rule's spans (docs/sigma_points.txt, python/ladse/sigma_rule.py, docs/estimator_map.txt)
+SPAN_NETLIST = ladse_comp and ladse_bootsw extracted from layout/ladse_fe.py at $(shell git log -1 --format=%h -- layout/ladse_fe.py circuits/ladse_comp.sp circuits/ladse_bootsw.sp), other cells schematic; benches/comp_noise.sp at $(shell git log -1 --format=%h -- benches/comp_noise.sp); run $(shell date +%F)
+sigma-span: rtl layout
 	signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot --at temp=-40,27,125 \
-	  --out $(BUILD)/sigma-temp
+	  --at vdd=1.08,1.2,1.32 -j 3 --out $(BUILD)/sigma-span
+	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/sigma-span/spec/values.csv --expect 27 \
+	  --netlist "$(SPAN_NETLIST)" > docs/sigma_points.txt
+	$(MAKE) rule
+
+# ... and the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process, SIGMA_SEL from
+# that process at 27 C, 1.2 V (docs/model_span.txt)
+model-span: rtl layout
+	signoff sim signoff/ladse.toml model --corner tt,slow_cold,fast_hot --at temp=-40,125 \
+	  --at vdd=1.08,1.32 -j 6 --out $(BUILD)/model-span
+	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/model-span/spec/values.csv --expect 12 \
+	  --rows noise,noise_gain,comp_sigma_low --netlist "$(SPAN_NETLIST)" \
+	  --made-by "make model-span (signoff sim signoff/ladse.toml model at tt, slow_cold and fast_hot with temp -40, 125 and vdd 1.08, 1.32)" \
+	  --what "the model's output noise (LSB rms) and its gain over the plain code (dB), worst over offsets of -1 .. +1 LSB, SIGMA_SEL by the rule from comp_noise at 27 C, 1.2 V of the same process; sigma_lsb at the point itself" \
+	  > docs/model_span.txt
+
+# The rule's data and the estimator map, generated from the committed points; check-rule proves
+# them current.
+check-rule:
+	mkdir -p $(BUILD)
+	PYTHONPATH=python $(PY) -m ladse.sar --points docs/sigma_points.txt --rule $(BUILD)/sigma_rule.py \
+	  > $(BUILD)/estimator_map.txt
+	cmp $(BUILD)/sigma_rule.py python/ladse/sigma_rule.py
+	cmp $(BUILD)/estimator_map.txt docs/estimator_map.txt
+
+rule:
+	PYTHONPATH=python $(PY) -m ladse.sar --points docs/sigma_points.txt --rule python/ladse/sigma_rule.py \
+	  > docs/estimator_map.txt
+
+# The datasheet's plots (docs/*.png) from a model and an sndr bench run at tt, and the estimator map.
+plots: rtl
+	signoff sim signoff/ladse.toml model --corner tt --out $(BUILD)/plots-model
+	signoff sim signoff/ladse.toml sndr --corner tt --samples 2 --out $(BUILD)/plots-sndr
+	PYTHONPATH=python $(PY) -m ladse.plots --model-run $(BUILD)/plots-model/spec/model \
+	  --sndr-run $(BUILD)/plots-sndr/spec/sndr --sel $$(grep -h '^sigma_sel = ' \
+	  $(BUILD)/plots-model/spec/model/*/command.log | awk '{print int($$3)}') --out docs
 
 # The README's test command (CI): the unit tests, then the sign-off.
 check: test signoff

@@ -29,7 +29,7 @@ module ladse_afe_model (
   // Read the parameter file; a missing or unknown name stops the run.
   integer fd, got, i, seen;
   reg [8*16:1] name;
-  reg [8*256:1] path;          // the file's name: its own register, as long as the harness's paths
+  reg [8*256:1] path;
   real value;
   initial begin
     if (!$value$plusargs("afe=%s", path)) $fatal(1, "ladse_afe_model: no +afe=FILE");
