@@ -108,21 +108,9 @@ class Runs:
             print(f"cpu: {tag} {s:.1f} s")
 
 
-# STAND-IN until python/ladse/sigma_rule.py (the rule's data) is committed: the windows of
-# docs/estimator_map.txt and the spans of sar.py before the rule's data moved (x 0.792 .. x 1.296)
-STAND_IN_WINDOWS = {0: (0.45, 0.60), 1: (0.45, 0.80), 2: (0.60, 0.80), 3: (0.65, 0.90)}
-STAND_IN_SPAN = (0.471 / 0.595, 0.644 / 0.497)
-
-
 def sigma_sel(sigma27, process):
     """SIGMA_SEL and whether its table holds the whole span, by production's rule."""
-    try:
-        sel, holds = sar.sigma_sel_for(sigma27, process)
-    except ImportError as e:
-        if "sigma_rule" not in str(e):
-            raise
-        print("note: SIGMA_SEL from a STAND-IN rule (python/ladse/sigma_rule.py is not committed yet)")
-        sel, _, holds = sar.best_table(STAND_IN_WINDOWS, sigma27, *STAND_IN_SPAN)
+    sel, holds = sar.sigma_sel_for(sigma27, process)
     return int(sel), bool(holds)
 
 
