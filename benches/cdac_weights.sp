@@ -1,13 +1,8 @@
-Ladse cdac_weights: each group's capacitance in the macro's two arrays (AC, top plates at AC ground)
-* The two ladse_cdac arrays of circuits/ladse.sp, P and N, each unit its own cap_cmim (a mismatch
-* header gives that sample's draws, one a unit). Every pin is held by a source at the common mode,
-* so the group under test alone moves: its bottom plate on AC 1 V, the top plates at AC ground, and
-* C = Im(I(top source)) / (2 pi f) at 1 MHz, where the kit's 55 mOhm in each unit is nothing. The
-* bottom plates' wire loads go to VSS and carry none of that current; the top plate's own 50 fF
-* sits at AC ground and is left out (the top-plate parasitic comes from comp_noise's attenuation).
-* Figures c_p9_ff .. c_p0_ff, c_pd_ff and the same for N, in fF; both sides' group B at once.
+ladse_cdac group capacitances, both arrays (AC at 1 MHz, top plates at AC ground)
+* the macro's two arrays, each unit its own cap_cmim (a mismatch header draws each)
 XCP topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd 0 ladse_cdac
 XCN topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 ladse_cdac
+* hold every pin at the common mode; only the group under test moves
 VTP topp 0 DC {vref/2}
 VTN topn 0 DC {vref/2}
 VBP9 bp9 0 DC {vref/2} AC 0
@@ -34,6 +29,7 @@ VBN0 bn0 0 DC {vref/2} AC 0
 VBND bnd 0 DC {vref/2} AC 0
 .control
 set num_threads=1
+* C = Im(I(top)) / (2 pi f): the bottom plates' wire loads to VSS carry none of it
 * group B9
 alter @vbp9[acmag] = 1
 alter @vbn9[acmag] = 1
@@ -132,7 +128,7 @@ let c_p0_ff = imag(i(vtp)) / (2*pi*1e6) * 1e15
 let c_n0_ff = imag(i(vtn)) / (2*pi*1e6) * 1e15
 echo "c_p0_ff = $&c_p0_ff"
 echo "c_n0_ff = $&c_n0_ff"
-* group the dummy
+* group BD, the dummy
 alter @vbp0[acmag] = 0
 alter @vbn0[acmag] = 0
 alter @vbpd[acmag] = 1

@@ -119,10 +119,13 @@ def estimator_map_point(table, sigma):
 
 @pytest.mark.parametrize("sigma", [0.45, 0.75])
 def test_ideal_model_reproduces_the_estimator_map(mdl, sigma):
-    # the map: worst over nine offsets of an ideal SAR, 20000 conversions a point; here 2000 a point,
-    # so the rms figures carry about 1.6 % of sampling error each (0.004 LSB, 0.2 dB)
+    # the map: worst over nine offsets of an ideal SAR with the kT/C of 2.15 pF a side at 300 K, 20000
+    # conversions a point; here 2000 a point, so the rms figures carry about 1.6 % of sampling error
+    # each (0.004 LSB, 0.2 dB)
     want_noise, want_gain = estimator_map_point(0.55, sigma)
-    noise, gain, plain, points = M.noise(mdl, M.ideal_params(sigma * LSB), 1, 1.0, 1.0, conversions=2000)
+    p = M.ideal_params(sigma * LSB, unit=2.15e-12 / 1024, temp_k=300.0)
+    p["ktc"] = 1
+    noise, gain, plain, points = M.noise(mdl, p, 1, 1.0, 1.0, conversions=2000)
     assert len(points) == 9
     assert noise == pytest.approx(want_noise, abs=0.015)
     assert gain == pytest.approx(want_gain, abs=0.6)
