@@ -38,3 +38,35 @@ def test_without_signoff_it_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert B.main(["nothing"]) == 2
 
+
+
+class StubRuns:
+    """Block figures of a corner whose own sigma (0.80 LSB) and 27 C sigma (0.45 LSB) differ."""
+
+    def comp_noise(self, nominal_devices=False, rule=True):
+        return 0.80, 0.95, 0.45
+
+    def weights(self):
+        return weights()
+
+    def kick(self):
+        return {"thr_msb_mv": 0.1, "thr_rev_mv": 0.0, "kick_lsb": 0.05}
+
+    def memory(self):
+        return {"thr1_above_mv": 0.0, "thr1_below_mv": 0.0, "mem_shift_abs_mv": 0.0, "drift_abs_mv": 0.0,
+                "wrong_decisions": 0}
+
+
+@pytest.mark.parametrize("bench", [B.bench_model, B.bench_sndr])
+def test_the_table_comes_from_sigma_at_27c_never_the_corners_own(monkeypatch, capsys, bench):
+    asked, used = [], []
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(B.sar, "sigma_sel_for", lambda s, proc: asked.append((s, proc)) or (2, True))
+    monkeypatch.setattr(B, "noise", lambda m, p, sel, vref, atten: used.append(sel) or (0.3, 6.0, 0.6, []))
+    monkeypatch.setattr(B, "sndr", lambda m, p, sel, vref: used.append(sel) or (60.0, 58.0))
+    bench(StubRuns(), None)
+    assert asked == [(0.45, "ff")]
+    assert used and set(used) == {2}
