@@ -75,3 +75,24 @@ def test_values_side_by_side(tmp_path):
     bad.write_text("a,b\n1,2\n")
     with pytest.raises(ValueError):
         results.read_values(str(bad))
+
+
+def test_row_figure_known_answers():
+    assert results.row_figure("0.649981 LSB (at most 2) at tt") == (0.649981, "LSB", "at most", 2.0, "tt")
+    assert results.row_figure("4.918181 mV (at most 5) at tt, sigma of 30 samples") == \
+        (4.918181, "mV", "at most", 5.0, "tt")
+    assert results.row_figure("5.38 dB (at least 5) at slow_cold; 3 values from 5.38 to 6.55") == \
+        (5.38, "dB", "at least", 5.0, "slow_cold")
+    assert results.row_figure("0 (at most 0) at tt") == (0.0, "", "at most", 0.0, "tt")
+    assert results.row_figure("there is no [[bench]] named model yet") is None
+
+
+def test_datasheet_margin_signs():
+    rep = {"name": "ladse", "verdict": "OPEN", "checks": {"spec": {"items": [
+        {"name": "noise", "status": "pass", "text": "0.3 LSB (at most 0.4) at fast_hot"},
+        {"name": "noise_gain", "status": "fail", "text": "4.5 dB (at least 5) at slow_cold"}]}}}
+    t = results.datasheet_rows(rep, {"noise": "model.noise_lsb", "noise_gain": "model.noise_gain_db"}, "run X")
+    assert "| noise | at most 0.4 LSB | 0.3 LSB | fast_hot | +0.1 LSB | model" in t
+    assert "| noise_gain | at least 5 dB | 4.5 dB | slow_cold | -0.5 dB | model" in t
+    with pytest.raises(ValueError):
+        results.datasheet_rows({"checks": {}}, {}, "run X")

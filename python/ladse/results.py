@@ -1,6 +1,7 @@
 """Write the README's tables of results from signoff's reports (build/signoff/NAME/report.json).
 
 Usage: python3 -m ladse.results README RUN-NAME SCHEMATIC-CSV REPORT [REPORT ...]
+       python3 -m ladse.results --datasheet DATASHEET RUN-NAME REPORT [REPORT ...]
 
 Writes between the README's results markers: each configuration's rows in signoff's words; each
 row at each corner beside the schematic run's committed values.csv (whose first line names that
@@ -109,15 +110,102 @@ def offset_line(name, stats):
         f"{c} mean {m:+.2f} mV, rms {r:.2f} mV ({n} samples)" for c, (n, m, r) in stats.items()) + ".")
 
 
-def splice(readme, body):
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise ValueError("the README needs one results:begin and one results:end marker")
-    return re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: f"{BEGIN}\n{body}\n{END}",
+def splice(readme, body, begin=BEGIN, end=END):
+    if readme.count(begin) != 1 or readme.count(end) != 1:
+        raise ValueError(f"the file needs one {begin} and one {end} marker")
+    return re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda m: f"{begin}\n{body}\n{end}",
                   readme, flags=re.S)
+
+
+DS_BEGIN, DS_END = "<!-- rows:begin -->", "<!-- rows:end -->"
+# what each bench's figures are simulated on
+SOURCES = {
+    "model": "model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic)",
+    "sndr": "model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic)",
+    "logic": "RTL around the model (Icarus)",
+    "reset": "RTL (Icarus)",
+    "flow": "routed netlist (OpenROAD, OpenSTA)",
+    "offset": "transistors: comparator and switches extracted, drivers schematic",
+}
+TRANSISTORS = "transistors: comparator and switches extracted, arrays and drivers schematic"
+RESULT = re.compile(r"^(-?[\d.]+(?:e[-+]?\d+)?) ?([A-Za-z]*) \((at most|at least) (-?[\d.]+(?:e[-+]?\d+)?)\) at (\S+?)[;,]?(?: |$)")
+
+
+def row_figure(text):
+    """(value, unit, 'at most' or 'at least', limit, corner) from signoff's words for a row, or None."""
+    m = RESULT.match(text)
+    if not m:
+        return None
+    return float(m[1]), m[2], m[3], float(m[4]), m[5]
+
+
+def datasheet_rows(report, figures, run):
+    """The datasheet's table: each row of a configuration with its worst figure, limit, margin,
+    corner and source; figures maps a row to its BENCH.NAME figure."""
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError) as e:
+        raise ValueError("the report has no spec items") from e
+    lines = []
+    for it in items:
+        name = it["name"]
+        if name == "corners":
+            continue
+        got = row_figure(str(it.get("text", "")))
+        bench = figures.get(name, "").split(".")[0]
+        where = "model against transistors" if figures.get(name) == "static.model_diff_lsb" else \
+            SOURCES.get(bench, TRANSISTORS)
+        state = STATE.get(it.get("status"), str(it.get("status")))
+        if got is None:
+            lines.append(f"| {name} | - | {str(it.get('text', '')).replace('|', '/')} | - | - | {where} | {state} |")
+            continue
+        value, unit, sense, limit, corner = got
+        margin = limit - value if sense == "at most" else value - limit
+        lines.append(f"| {name} | {sense} {limit:g} {unit} | {value:.4g} {unit} | {corner} | {margin:+.3g} {unit} "
+                     f"| {where} | {state} |")
+    head = [f"Configuration {report.get('name', '?')}, {run}; verdict {report.get('verdict', '?')}.", "",
+            "| Row | Limit | Worst figure | At | Margin | Simulated on | State |", "|---|---|---|---|---|---|---|"]
+    return "\n".join(head + lines)
+
+
+def config_figures(path):
+    """{row: figure} of a configuration and the files it includes (TOML, read by tomllib)."""
+    import tomllib
+    found, todo = {}, [path]
+    while todo:
+        with open(todo.pop(), "rb") as f:
+            conf = tomllib.load(f)
+        for row in conf.get("spec", []):
+            found[row["name"]] = row.get("figure", "")
+        if "include" in conf:
+            todo.append(conf["include"])
+    return found
+
+
+def datasheet_main(argv):
+    path, run, reports = argv[0], argv[1], argv[2:]
+    try:
+        parts = []
+        for report_path in reports:
+            with open(report_path) as f:
+                report = json.load(f)
+            conf = report.get("config") or f"signoff/{report.get('name', '?')}.toml"
+            parts.append(datasheet_rows(report, config_figures(conf), run))
+        with open(path) as f:
+            text = f.read()
+        out = splice(text, "\n\n".join(parts), DS_BEGIN, DS_END)
+    except (OSError, ValueError, KeyError) as e:
+        print(f"results: {e}", file=sys.stderr)
+        return 1
+    with open(path, "w") as f:
+        f.write(out)
+    return 0
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--datasheet"]:
+        return datasheet_main(argv[1:]) if len(argv) >= 4 else 2
     if len(argv) < 4:
         print(__doc__.splitlines()[-1], file=sys.stderr)
         return 2

@@ -418,7 +418,113 @@ from power-up, with RST_N held low in one copy and PD high in the other, it coun
 bits 1 ns after every clock edge and at every change: unknown_outputs, samples. Both compile with
 iverilog -g2012 and run with vvp; a log that does not reach the bench's last line fails.
 
-<!-- static, comp_kick, comp_memory: their decks are being changed in another branch; their methods
-join this section with that change -->
+**static (command bench, python/ladse/modelbench.py static)**: the whole converter on transistors
+converts six DC inputs at bin centres (codes 10, 200, 400, 624, 824, 1014: (c - 511.5) LSB, both
+halves and both ends, never 0 V), one a conversion (benches/static.sp, composed with the corner's
+models and the cells signoff gives); each is judged against the DC source voltage, so a sampling
+error counts, and the measurement above prints max_error_lsb with the trust counts. The bench then
+runs comp_noise (the attenuation), cdac_weights and comp_kick at the same corner, and the model
+with its noise off (kT/C, comparator noise, offset and memory at zero) at the same six inputs:
+model_diff_lsb is the worst |model plain code - transistor plain code|.
 
-<!-- the lead adds: SIGMA_SEL, results, plots -->
+**comp_kick.sp**: the comparator's threshold at the MSB test code (1000000000) and at its reverse
+(0111111111), the two codes whose bottom plates differ most, in ladse_fe2, nominal; each trial a
+conversion's front part from a hold, decided at falling 6 and read from OUTP/OUTN; bisection over
++-4 mV (8 steps), then the reverse over +-2 mV about it (7 steps). Prints thr_msb_mv, thr_rev_mv
+(at the converter input) and kick_lsb = |difference| in LSB.
+
+**comp_memory.sp**: the threshold of the first LSB repeat after a SAR-like history of large "above"
+residues (thresholds -500, -250, -125 mV: all ones) and after "below" ones (all zeros), and of the
+15th repeat, in ladse_fe as in a conversion, nominal; bisection over +-2 mV (8 steps), then over
++-0.25 mV (5 steps). Prints thr1_above_mv, thr1_below_mv, mem_shift_abs_mv, drift_abs_mv and
+wrong_decisions (decisions against the input's sign where it is 1 LSB or more from the step's
+threshold).
+
+**cdac_weights.sp**: both arrays as in the macro (two ladse_cdac); an AC run at 1 MHz with each
+group's bottom plate (B0..B9 and the dummy) on its own source and the top plates at AC ground gives
+each group's capacitance, C = Im(I) / (2 pi f): c_p0_ff .. c_nd_ff. Under a mismatch header (a
+sample's seed) each unit instance takes its own cap_cmim draw.
+
+**model (command bench, python/ladse/modelbench.py model)**: the real-number model
+(model/ladse_afe_model.sv) around the same ladse_ctrl in Icarus, its parameters from block runs
+that the bench makes at its corner through the corner's header and the cells signoff gives:
+comp_noise (sigma and the attenuation at the corner; sigma again at 27 C, 1.2 V of the same
+process, which picks SIGMA_SEL by the rule below), cdac_weights (the groups), comp_kick and
+comp_memory. The model's equations: at TRK_TOP's fall each side samples its input with kT/C noise
+sqrt(kT/C_total) at the corner's temperature; with the drivers on, V_top = VCM + sum C_i (V_bot,i -
+V_sampled) / C_total, C_total the groups plus the top-plate parasitic C_array (1/atten - 1); the P
+side takes the code, the N side its complement (P dummy at VSS, N dummy at VREF); at each falling
+edge with the comparator enabled, CMP = 1 when V_topN - V_topP exceeds offset + kick (+-1/2 by the P
+MSB group's level) + memory (+-1/2 by the last decision) + a fresh Gaussian draw of sigma
+(sigma_lsb x atten x VREF/512 at the comparator input); kick and memory from the thresholds that
+comp_kick and comp_memory measure, times the attenuation. At zero input, for comparator offsets
+of -1 to +1 LSB in 0.25 LSB steps, 4000 conversions each: noise_lsb is the worst rms of DOUT/8,
+noise_gain_db the worst 20 log10(rms of RAW + 1/2 over rms of DOUT/8). It also prints sigma_lsb,
+sigma27_lsb, sigma_sel, rule_holds, atten, and the comparator's figures from the decks it ran
+(kick_lsb, mem_shift_abs_mv, drift_abs_mv, wrong_decisions), which the comparator's rows judge,
+and sndr_full_db (the sine below at nominal capacitors with kick and memory in).
+
+**sndr (command bench, python/ladse/modelbench.py sndr)**: one mismatch sample a run (signoff runs
+10 fixed-seed samples a corner): cdac_weights with the sample's draws, comp_noise on the corner's
+nominal devices (its 0.5 mV input and search assume a comparator without offset; under a sample's
+mismatch it stopped or read another sigma), sigma at 27 C, 1.2 V for SIGMA_SEL; then the model
+converts a -1 dBFS coherent sine (4096 conversions, 1031 cycles) and sndr_db is 10 log10 of the
+signal bins' power over every other bin but DC, from DOUT/8 (plain_sndr_db from RAW + 1/2). The
+model runs here without kick and memory (their block runs at 30 corner-samples would take about
+40 CPU-minutes); the model bench's sndr_full_db has both in.
+
+**flow (command bench, flow/flow.sh)**: the logic (rtl/ladse_ctrl.sv, ladse_cg.sv, ladse_table.sv
+with SYNTHESIS: the clock gates map to sg13g2_lgcp_1) through the stock OpenROAD flow on
+ihp-sg13g2 (flow/config.mk: slow and fast corners, plain fill cells only, a fixed seed, 140 x 140 um
+die); OpenSTA then times the routed block with its parasitics at the slow and at the fast Liberty,
+one corner loaded at a time, with a 5 % derate (flow/sta.tcl). Prints violations (router DRC and
+antenna), setup_slack_ns and hold_slack_ns (worst of both corners), and the routed block's leakage
+and power at the typical Liberty (activity from 20 conversions of the RTL's activity bench run on
+the routed netlist) beside the synthesis figures that the pd and power benches add.
+
+## Setting SIGMA_SEL
+
+SIGMA_SEL[1:0] picks the table of posterior means for a comparator sigma of 0.45, 0.55, 0.65 or
+0.75 LSB (00 to 11). It is static: production sets it once per part from the comparator's noise at
+27 C and 1.2 V of the part's process, and holds it over supply and temperature. The rule
+(python/ladse/sar.py, sigma_sel_for; its data python/ladse/sigma_rule.py, generated by `make rule`
+from docs/sigma_points.txt) takes each table's window of actual sigma, where the worst output noise
+over comparator offsets of -1 to +1 LSB is at most 0.40 LSB and the gain at least 5 dB (ideal SAR
+with kT/C, 0.01 LSB grid: docs/estimator_map.txt), and the process's span of sigma(T, V) /
+sigma(27 C, 1.2 V) over -40 to 125 C and 1.08 to 1.32 V, and picks the table with the widest
+margin; where no table holds the whole span it names the nearest one and says so.
+
+| Table (SIGMA_SEL) | Window of actual sigma (LSB) |
+|---|---|
+| 0.45 (00) | 0.42 to 0.61 |
+| 0.55 (01) | 0.41 to 0.79 |
+| 0.65 (10) | 0.56 to 0.81 |
+| 0.75 (11) | 0.66 to 0.90 |
+
+For the drawn comparator (`make sigma-span`, extracted ladse_comp and ladse_bootsw, comp_noise,
+estimate from .noise, 2026-12-24; docs/sigma_points.txt): sigma at 27 C, 1.2 V is 0.516 (tt),
+0.493 (ss) and 0.538 LSB (ff); the spans are x0.733 to x1.438 (tt), x0.706 to x1.443 (ss) and
+x0.749 to x1.348 (ff), wider than any window, so the rule gives SIGMA_SEL = 01 for all three
+processes and flags each: at the cold, high-supply end sigma falls to 0.348 LSB (ss, -40 C,
+1.32 V), under every window. Use SIGMA_SEL = 01 with this comparator.
+
+## Results
+
+Every row of the specification and the project's own rows, from the CI run named above each table
+(`bash .ci/run` in a clean clone): its worst figure over the corners (and samples), its limit and
+margin, and what it is simulated on. Written by `python3 -m ladse.results --datasheet`, not typed.
+
+<!-- rows:begin -->
+<!-- rows:end -->
+
+## Plots
+
+Made by `make plots` (python/ladse/plots.py); each names the bench run whose parameters it used.
+
+- docs/ladse_noise_hist.png: output at zero input, plain code against estimated (model, tt).
+- docs/ladse_spectrum.png: the -1 dBFS spectrum of DOUT/8 (model, tt, one sample's capacitor draws).
+- docs/ladse_inl_dnl.png: DNL and INL of the plain code from a ramp of 16 inputs a code (model,
+  noise off, the same sample's draws).
+- docs/ladse_estimator_map.png: worst noise and gain against the comparator's sigma for the four
+  tables (ideal SAR with kT/C; docs/estimator_map.txt).
+- docs/ladse_comp.png, docs/ladse_bootsw.png: the drawn comparator and switch (`make layout-png`).

@@ -673,3 +673,30 @@ Cause: supply moves sigma as much as temperature does: at tt, 27 C, 0.583 / 0.51
 1.08 / 1.2 / 1.32 V (the stage-1 fall to the latch trigger grows with VDD), on top of kT and the
 pair's gm/Id over temperature (0.414 / 0.516 / 0.660 at 1.2 V).
 Fix: none in this issue; the comparator's redesign aims at the span.
+
+## The model, its benches, the logic bench and the flow
+
+### The model could not open its parameter file from a run folder
+Symptom: the first logic-bench run stopped with "ladse_afe_model: cannot open the parameter file".
+Cause: the model read the +afe path into the 16-character register it uses for parameter names,
+so any longer path was cut off.
+Fix: the path has a register of its own (256 characters); the logic bench's driver also runs vvp
+inside the run folder.
+
+### comp_noise could not run on a mismatch sample (the sndr bench)
+Symptom: with a sample's mismatch at tt, sample 2 stopped ("the run with no step did not decide
+OUTP") and sample 1 read sigma 0.847 LSB against 0.516 nominal.
+Cause: the bench's input of +-0.5 mV and its search for the latch trigger assume a comparator
+without offset; a sample's offset is several millivolts.
+Fix: the sndr bench runs comp_noise on the corner's nominal devices (the header's mismatch
+sections dropped) and takes the sample's draws into the capacitors alone; a comparator noise bench
+that holds the input at a sample's own threshold would lift it.
+
+### The routed logic draws 14.72 uW against the architecture's 12 uW line for the logic (not met)
+Symptom: `signoff sim signoff/ladse.toml flow` on the routed block: 14.72 uW at the typical Liberty
+(synthesis 11.26 uW); leakage 55.2 nA (synthesis 43.3 nA, within the 70 nA line).
+Cause: the clock tree (19 sg13g2_buf_2) and its wiring raise the clock group from 0.39 to 3.42 uW;
+56 port and placement buffers and ABC's upsizing add leakage (about 5.2 and 4.7 nA).
+Attempts: clock-tree buffers buf_8 16.17 uW; buf_2 14.72 uW (kept); buf_1 14.11 uW with 0.9 nA
+more leakage. The pd and power rows add the synthesis figures; with the routed ones they would be
+about 61.7 nA (limit 100) and 16.6 uW (limit 30).
