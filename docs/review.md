@@ -70,3 +70,15 @@ The cases held for the plan; in the project's own words:
 | R-9 the rshunt comment was 1000 times off | the comment in benches/ladse_tb.inc counts each capacitor unit's inner node (about 1 GOhm a top plate, a 1 mV common-mode fall a conversion); benches/offset.sp likewise for its 16 tiles | answered |
 | R-10 CI would miss its time limit on a smaller machine | drivers of 9 MOS (346 MOS in the macro against 674), one conversion about 2x faster with identical decisions; the planted fault aimed at comp_noise (about 1 CPU-minute a corner); the power bench's counts at typical (its conversions elsewhere are the convert bench's first five); the comparator's temperature sweep outside CI; CPU time of the runs measured (README) | met: 138 CPU-minutes (CI run on a450a86, 1388 s on 8 cores, both configurations, the front end drawn); earlier 164 (e8f2f9d) and 149 (8baa91e) with the front end schematic; convert, static and wakeup took 36.0 / 29.1 / 22.5 minutes of file time against 48.4 / 37.1 / 30.4 on e8f2f9d, a difference not traced |
 
+
+## Review of the drawn front end
+
+| Finding | What answers it | State |
+|---|---|---|
+| V-1 SIGMA_SEL could not be set as in production | the rule maps every sigma at 27 C, 1.2 V to the table with the widest margin over its process's span and flags where none holds it (python/ladse/sar.py, best_table and sigma_sel_for; its data generated into python/ladse/sigma_rule.py from docs/sigma_points.txt by `make rule`, proved current by `make check-rule` in the tests); windows on a 0.01 LSB grid with the model's kT/C (docs/estimator_map.txt); the model and sndr benches run comp_noise at their corner and at 27 C, 1.2 V of the same process and take the table from the latter (tests/test_modelbench.py: a corner whose own sigma differs from its 27 C sigma gets the table of the 27 C sigma, in both benches) | answered; the rule flags every process with the drawn comparator (no table holds its span), listed in the pending list |
+| V-2 the noise bench gave wrong figures off its three corners | benches/comp_noise.sp: the D common mode's fall is searched from its peak after the clock edge, a start at or before the edge or a C_D outside 1.5 to 12 fF stops the run, rshunt gives the floating top plates a DC path; `make sigma-span` runs it at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process and all 27 points converge (ss, 1.08 V, 27 C: 0.555 LSB, start 1.28 ns, C_D 4.80 fF, where it printed 0.379 from -1.12 ns and 16.2 fF) | answered; a known-answer case in the measurement tests is not built: the start and C_D are measured in the deck's control section, which the Python tests do not reach |
+| V-3 noise and offset pull A1 in opposite directions | the comparator's redesign (the next issue) | open: offset at fast_hot and comp_sigma_low at slow_cold listed as before |
+| V-4 the rule's factors were taken at the corner's supply | the spans are sigma(T, V) / sigma(27 C, 1.2 V) at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process (docs/sigma_points.txt); `make model-span` runs the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process with SIGMA_SEL from that process at 27 C, 1.2 V (docs/model_span.txt, the README) | answered by the sweeps; the points that miss are listed in the pending list |
+| V-5 a static tail reference had no budget line and no wake-up | the comparator's redesign (the next issue) | open |
+| V-6 the records outside CI predate the drawing | the span sweep ran on the drawn comparator and names its netlist (docs/sigma_points.txt); halfstep and crossings are rerun with the comparator's redesign (the next issue) | partly answered |
+| V-7 the ends of the range compress by 1 LSB at fast_hot | the comparator's redesign (the next issue); static_error at fast_hot stays 1 LSB (met, limit 2) | open |
