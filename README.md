@@ -14,8 +14,12 @@ checked against the sign of the comparator's first stage. The front end is drawn
 (ladse_comp, a cross-coupled common-centroid input pair) and the bootstrapped switch
 (ladse_bootsw, used four times) come from one KLayout script on the kit's PCells, pass the kit's
 DRC deck and LVS, and every bench simulates their extracted netlists; the capacitor arrays and the
-drivers stay schematic with estimated wire loads. The real-number model and the logic's flow are
-not built yet (signoff/pending lists them, with every row not met).
+drivers stay schematic with estimated wire loads. A real-number SystemVerilog model of the analog
+part (model/) runs around the same logic in Icarus for the rows too long for transistors (output
+noise after estimation, SNDR over capacitor mismatch, agreement with the transistors), its
+parameters simulated by each bench at its own corner; the logic has a self-checking bench around
+the model, a reset test, and the kit's stock OpenROAD flow. docs/datasheet.md is the integrator's
+page; signoff/pending lists every row not met.
 
 ## Block diagram
 
@@ -44,6 +48,11 @@ drivers take the code bits from the logic's pins, the N side's through one kit i
 | python/ladse/ | the table, the ideal-SAR noise map and SIGMA_SEL rule, every bench measurement |
 | benches/ | ngspice decks; benches/ladse_tb.inc is what the whole-converter decks share, benches/ladse_logic.sp joins the logic through d_cosim, benches/frontend.inc is the front end as in a conversion for the offset, kick and memory decks |
 | sweeps/ | outside CI: the crossings configuration and the half-step rerun script |
+| model/ | ladse_afe_model.sv, the analog part as a real-number model (charge on the arrays, kT/C, the comparator's offset, noise, kick and memory), and ladse_model_tb.sv, which converts a list of inputs around ladse_ctrl |
+| flow/ | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow.sh, config.mk, the SDC, sta.tcl for slack at the slow and fast Liberty with a 5 % derate) |
+| rtl/tb/ | the logic's self-checking bench around the model, the reset test, the activity bench for OpenSTA |
+| python/ladse/ (model) | model.py (the model's runs and figures), modelbench.py (the model, sndr and static command benches), deck.py (block decks composed from signoff's header and netlist), sigma_rule.py (the SIGMA_SEL rule's data, generated), plots.py (the datasheet's plots) |
+| docs/ | datasheet.md, the design failures, the review table, the estimator map, the span points, plots |
 | signoff/ | the sign-off configurations (ladse.toml, the converter, kind models; ladse_fe.toml, the drawn front end, kind analog), the locked limits copies, the pending list |
 
 ## Pins
@@ -257,8 +266,8 @@ bits from the logic's pins (each pin sees about 5 fF), which saves 20 MOS of sim
 
 `signoff` is a tool that this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed stands in signoff/pending).
-ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA, KLayout, Magic, Netgen and the IHP SG13G2
-kit under PDK_ROOT must be on the machine; Python needs numpy (and pytest for the tests); the layout
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA, OpenROAD with its flow scripts (FLOW_HOME),
+KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT must be on the machine; Python needs numpy (pytest for the tests, matplotlib for `make plots` alone); the layout
 script runs with a Python that has the klayout module (PYTHON_EXE, default /opt/eda/bin/python3).
 
 One conversion run at the typical corner (the whole converter converting a -1 dBFS sine):
@@ -269,6 +278,9 @@ The tests (the unit tests, then the whole sign-off; this is the command CI runs)
 
     make check
 
-Other targets: `make test` (unit tests and the table check alone), `make signoff` (both
-configurations), `make rtl`, `make layout` (the front end's GDS in build/layout), `make layout-png`;
-outside CI, `make halfstep`, `make sigma-temp` and `make crossings` (results recorded above).
+Other targets: `make test` (unit tests, the table and rule checks), `make signoff` (both
+configurations), `make rtl`, `make layout` (the front end's GDS in build/layout), `make layout-png`,
+`make logic` (the logic bench and the reset test), `make flow` (the OpenROAD flow and its checks),
+`make rule` (the SIGMA_SEL rule's data and the estimator map from docs/sigma_points.txt), `make
+plots` (the datasheet's plots); outside CI, `make halfstep`, `make sigma-span`, `make model-span`
+and `make crossings` (results recorded above).
