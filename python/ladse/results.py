@@ -128,6 +128,11 @@ SOURCES = {
     "offset": "transistors: comparator and switches extracted, drivers schematic",
 }
 TRANSISTORS = "transistors: comparator and switches extracted, arrays and drivers schematic"
+# the comparator's own figures, which the model bench passes on from the block decks it runs
+BLOCKS = "transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic"
+FIGURE_SOURCES = {"model.sigma_lsb": BLOCKS, "model.kick_lsb": BLOCKS, "model.mem_shift_abs_mv": BLOCKS,
+                  "model.drift_abs_mv": BLOCKS, "model.wrong_decisions": BLOCKS,
+                  "static.model_diff_lsb": "model against transistors"}
 RESULT = re.compile(r"^(-?[\d.]+(?:e[-+]?\d+)?) ?([A-Za-z]*) \((at most|at least) (-?[\d.]+(?:e[-+]?\d+)?)\) at (\S+?)[;,]?(?: |$)")
 
 
@@ -153,16 +158,15 @@ def datasheet_rows(report, figures, run):
             continue
         got = row_figure(str(it.get("text", "")))
         bench = figures.get(name, "").split(".")[0]
-        where = "model against transistors" if figures.get(name) == "static.model_diff_lsb" else \
-            SOURCES.get(bench, TRANSISTORS)
+        where = FIGURE_SOURCES.get(figures.get(name, ""), SOURCES.get(bench, TRANSISTORS))
         state = STATE.get(it.get("status"), str(it.get("status")))
         if got is None:
             lines.append(f"| {name} | - | {str(it.get('text', '')).replace('|', '/')} | - | - | {where} | {state} |")
             continue
         value, unit, sense, limit, corner = got
         margin = limit - value if sense == "at most" else value - limit
-        lines.append(f"| {name} | {sense} {limit:g} {unit} | {value:.4g} {unit} | {corner} | {margin:+.3g} {unit} "
-                     f"| {where} | {state} |")
+        u = f" {unit}" if unit else ""
+        lines.append(f"| {name} | {sense} {limit:g}{u} | {value:.4g}{u} | {corner} | {margin:+.3g}{u} | {where} | {state} |")
     head = [f"Configuration {report.get('name', '?')}, {run}; verdict {report.get('verdict', '?')}.", "",
             "| Row | Limit | Worst figure | At | Margin | Simulated on | State |", "|---|---|---|---|---|---|---|"]
     return "\n".join(head + lines)
