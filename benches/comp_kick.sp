@@ -29,8 +29,9 @@ VBRK brk 0 PULSE(0 1 1036n 0.2n 0.2n 0.2n 0.8n 20)
 RBRK brk 0 1meg
 * the halt: |OUTP - OUTN| as a fraction of VDD (a controlled source with no load)
 BDEC bdec 0 V = abs(v(xfe.outp) - v(xfe.outn)) / v(vdd)
-* rshunt: the floating plates need a DC path at the operating point (see benches/offset.sp)
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: the floating plates need a DC path at the operating point (see benches/offset.sp); more
+* operating-point iterations and source steps: a trial's op failed with the tail at half width
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl6=200
 .control
 set num_threads=1
 save xfe.outp xfe.outn vdd bdec

@@ -83,8 +83,9 @@ VBRK22 brk22 0 PULSE(0 1 {98n+22*tck} 0.2n 0.2n 0.2n 0.8n 15)
 RBRK22 brk22 0 1meg
 VBRK23 brk23 0 PULSE(0 1 {98n+23*tck} 0.2n 0.2n 0.2n 0.8n 15)
 RBRK23 brk23 0 1meg
-* rshunt: the floating plates need a DC path at the operating point (see benches/offset.sp)
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: the floating plates need a DC path at the operating point (see benches/offset.sp); more
+* operating-point iterations and source steps: a trial's op failed with the tail at half width
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl6=200
 .control
 set num_threads=1
 save xfe.outp xfe.outn vdd

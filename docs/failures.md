@@ -700,3 +700,15 @@ Cause: the clock tree (19 sg13g2_buf_2) and its wiring raise the clock group fro
 Attempts: clock-tree buffers buf_8 16.17 uW; buf_2 14.72 uW (kept); buf_1 14.11 uW with 0.9 nA
 more leakage. The pd and power rows add the synthesis figures; with the routed ones they would be
 about 61.7 nA (limit 100) and 16.6 uW (limit 30).
+
+### The planted tail slip stopped comp_kick instead of failing noise_gain
+Symptom: first CI run with the model fault (commit 7183103): `fail tail_width_slip: no item of
+spec:noise_gain went from pass to fail`, because at tt the faulted copy's comp_kick stopped: one
+trial's operating point failed ("Transient op failed, timestep too small"), so the model bench gave
+no value there; at slow_cold the same copy gave noise_gain 4.17 dB (limit 5).
+Cause: the front end's operating point, from a hold with floating plates, converged only through
+ngspice's fallbacks, and with the tail at half width one input value missed them.
+Fix: comp_kick and comp_memory take itl1 = 1000 and itl6 = 200 (more Newton iterations and source
+steps at the operating point): the faulted copy's model bench then runs at all three corners
+(noise_gain 4.17 dB at slow_cold, caught), and the clean decks give the same thresholds to the digit
+at tt, slow_cold and fast_hot (`signoff sim signoff/ladse.toml comp_kick comp_memory`).
