@@ -246,7 +246,7 @@ the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 | Figure | Value | Run |
 |---|---|---|
 | decisions with every decision step at most half as long (one conversion of -0.87869 V) | identical at tt, slow_cold and fast_hot (25 decisions and RAW: 61, 62, 62); the longest decision step 0.350 / 0.360 / 0.359 ns, rerun with tmax 0.175 / 0.180 / 0.180 ns; 0 bad decisions in either run | `make halfstep` (sweeps/halfstep.sh) |
-| comparator noise over temperature, referred to the converter input (estimate from .noise) | tt 1.2 V: 0.430 / 0.539 / 0.676 LSB; ss 1.08 V: 0.471 / 0.595 / 0.755; ff 1.32 V: 0.410 / 0.497 / 0.644 (at -40 / 27 / 125 C); not met at -40 C (tt, ff) and 125 C (ss) against 0.45 to 0.75 | `make sigma-temp` (the 27 C points at ss and ff, and the rest, from `signoff sim signoff/ladse.toml comp_noise --corner C --at temp=T`) |
+| comparator noise over temperature and supply, extracted comparator and switches, referred to the converter input (estimate from .noise; docs/sigma_points.txt) | tt at 1.08 / 1.2 / 1.32 V: 0.458 / 0.414 / 0.378 (-40 C), 0.583 / 0.516 / 0.475 (27 C), 0.742 / 0.660 / 0.610 LSB (125 C); ss: 0.426 / 0.388 / 0.348, 0.555 / 0.493 / 0.451, 0.711 / 0.663 / 0.598; ff: 0.485 / 0.440 / 0.403, 0.602 / 0.538 / 0.507, 0.725 / 0.672 / 0.639; span against 27 C, 1.2 V x0.733 to x1.438 (tt), x0.706 to x1.443 (ss), x0.749 to x1.348 (ff); 7 of 27 points under 0.45 LSB, none over 0.75 | `make sigma-span` (benches/comp_noise.sp as at f4f9287, the drawing's sixth cut), 2026-12-24 |
 | comparator offset alone, 30 samples, tt | 4.55 mV sigma (-12.7 to 10.2 mV) | `signoff sim signoff/ladse.toml comp_offset --corner tt --samples 30` |
 | comparator decision time for 0.2 mV, energy a decision | 4.1 / 3.8 / 4.3 ns, 73 / 109 / 185 fJ (slow_cold / tt / fast_hot) | `signoff sim signoff/ladse.toml comp_tran --corner C` |
 | MSB group settling to 0.2 mV (worst group, B8) | 18.4 / 25.0 / 14.8 ns (20.0 / 26.6 / 15.4) (tt / slow_cold / fast_hot); crowbar current at leakage level (0.2 / 0.1 / 5 nA) | `signoff sim signoff/ladse.toml drv_settle --corner C` |
@@ -255,7 +255,7 @@ the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 | the drawn switch against its schematic (extracted, drawing as committed; each bench also with `--schematic`) | bootsw_ron at slow_cold: worst Ron 525 against 476 Ohm, least Vgs 0.910 against 0.931 V; bootsw_top at tt: Vgs in track 1.131 against 1.147 V, pedestal -0.24 against -2.14 mV, TRKD's fall after TRK 1.08 against 0.45 ns (slow_cold 1.83 against 0.80: the delay node's 2.4 fF of wiring); bootsw_wake at tt: steady Vgs 0.979 against 0.998 V, first-minus-steady -1.13 against -0.84 mV; bootsw_leak at fast_hot: 26.83 against 26.83 nA (VIN 0, VOUT 1 V) | `signoff sim signoff/ladse.toml bootsw_ron --corner slow_cold` (and bootsw_top, bootsw_wake at tt, bootsw_leak at fast_hot), 2026-12-24 |
 | the drawn comparator's noise against its schematic (comp_noise, sixth cut of the drawing) | extracted 0.420 / 0.516 / 0.639 LSB, C_D 4.88 fF at slow_cold, A1 5.69 / 5.48 / 4.70, offset at D 0.32 / 0.42 / 0.52 mV (slow_cold / tt / fast_hot); the schematic without wiring 0.424 at slow_cold (C_D 3.78 fF, A1 7.73) | `signoff sim signoff/ladse.toml comp_noise --corner C` (and `--schematic`), 2026-12-24 |
 | input switch on-resistance, worst over 0 to 1.0 V (block unchanged since the first cut) | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | `signoff sim signoff/ladse.toml bootsw_ron --corner C`, first cut |
-| estimator window, 0.55 table, offsets -1 to +1 LSB | sigma 0.45 to 0.80 LSB (model: ideal SAR); the SIGMA_SEL rule with this cut's temperature spread (x 0.792 to x 1.296) holds a table for sigma at 27 C of 0.57 to 0.61 LSB only | `PYTHONPATH=python python3 -m ladse.sar` (docs/estimator_map.txt) |
+| estimator windows and the SIGMA_SEL rule (ideal SAR with kT/C 0.032 LSB, offsets -1 to +1 LSB, 0.01 LSB grid; docs/estimator_map.txt) | windows 0.42-0.61 / 0.41-0.79 / 0.56-0.81 / 0.66-0.90 LSB for the 0.45 / 0.55 / 0.65 / 0.75 tables; with the spans above no table holds any sigma(27 C): the rule names the 0.55 table (SIGMA_SEL 01) for tt 0.516, ss 0.493 and ff 0.538 LSB and flags each | `make rule` (PYTHONPATH=python python3 -m ladse.sar --points docs/sigma_points.txt) |
 | each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives | input switch Ron worst 533 / 431 / 611 / 263 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.1 / 4.6 / 4.1 / 4.3 ns, 73 / 122 / 73 / 186 fJ; comparator noise 0.471 / 0.741 / 0.477 / 0.637 LSB (estimate from .noise): every block works and stays inside its budget and the noise window at each crossing, so no crossing became a row | `make crossings` (sweeps/crossings.toml) |
 
 The benches all run with SIGMA_SEL = 01 (the 0.55 table). The architecture puts kit buffers
