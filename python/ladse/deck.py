@@ -1,18 +1,11 @@
-"""Block decks for the command benches: composed from a bench deck, signoff's header and netlist, and run.
+"""Block decks for the command benches, composed from a bench deck, signoff's header and netlist.
 
-A command bench (signoff's `command = ...`) runs its own block simulations through $SIGNOFF_HEADER
-(models, seed, temperature, vdd and the corner's parameters) and $SIGNOFF_NETLIST (the listed cells,
-extracted where they are drawn). compose() does for one deck what signoff does for a deck bench:
-    title line dropped; .include of a project file read in (relative to the including file), with
-    $ROOT replaced; every .subckt of a listed cell or a kit cell left out, since the netlist
-    supplies it (the extracted cell, not the deck's schematic copy); .end dropped, one at the end
-    a d_cosim sim_args path linked into the run folder (ngspice lowers a sim_args path's case)
-    the header read in, or with at_nominal its temperature and supply put at 27 C and 1.2 V of the
-    same process (the reference and every other line as the corner's); with nominal_devices a
-    mismatch sample's model sections replaced by the corner's nominal ones
-run() runs `ngspice -b` in a folder of its own and returns the figures printed as `name = number`;
-it raises DeckError on an error line, a non-zero exit, a failed measure, an analysis at another
-temperature than the header's or none, or a figure asked for that was not printed.
+compose() does for one deck what signoff does for a deck bench: project includes read in, $ROOT
+replaced, the listed cells' and kit cells' own .subckt copies left out (the netlist supplies them),
+a d_cosim path linked into the run folder (ngspice lowers its case). at_nominal moves the header to
+27 C and 1.2 V of the same process; nominal_devices drops a sample's mismatch sections. run() raises
+DeckError on any error line, a non-zero exit, a failed measure, a run at another temperature, or a
+figure asked for and not printed.
 """
 
 import os

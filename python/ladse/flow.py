@@ -1,15 +1,9 @@
 """The routed logic's checks, for the flow bench (flow/flow.sh).
 
-After the stock OpenROAD flow has routed ladse_ctrl (flow/config.mk, work folder build/flow), this
-times the routed block at the kit's slow and at its fast Liberty, one corner loaded in each
-openroad session (flow/sta.tcl), with a 5 % derate and the flow's extracted parasitics
-(6_final.spef); reads the routing violations from the flow's reports (the detailed router's DRC
-count and its last antenna check); and puts the routed netlist, fill cells and clock buffers
-included, through the same activity simulation and OpenSTA power run as the synthesised netlist of
-python/ladse/logic_power.py, with the routed parasitics. It prints both, routed beside synthesis.
-
-A tool that fails, a report that is missing or has no line it needs, a figure that can't be read or
-a slack of no path at all stops it with an error and no figure.
+Slack at the slow and fast Liberty (one corner an openroad session, 5 % derate, routed parasitics),
+routing violations from the flow's reports, and the routed netlist's power and leakage beside the
+synthesised netlist's (python/ladse/logic_power.py). A tool that fails, or a report or figure that
+can't be read, stops it with an error and no figure.
 """
 
 import argparse

@@ -1,16 +1,7 @@
-"""The real-number model (model/ladse_afe_model.sv around rtl/ladse_ctrl.sv) run from Python, and its figures.
+"""The real-number model (model/ladse_afe_model.sv around rtl/ladse_ctrl.sv) run from Python.
 
-The model reads a parameter file ("name value" lines, SI units) and converts one differential input
-a line (V); it writes "raw dout" a conversion. Signs as in python/ladse/sar.py: an offset of x LSB
-is added to the input, so the comparator's threshold at its input is offset_v = -x LSB x atten
-(the model decides one where atten (vin - DAC) exceeds its threshold).
-
-Figures, all from DOUT / 8 (the product's output, LSB) with the plain code RAW + 1/2 beside it:
-    noise at zero input, for each offset: rms over the conversions; noise_lsb = the worst estimated
-        rms over the offsets, noise_gain_db = the worst over the offsets of 20 log10(plain / estimated)
-    SNDR of a coherent sine (N a power of 2, a prime number of cycles, one input a conversion):
-        10 log10(P(signal bins) / P(every other bin but DC))
-    static: the codes at DC inputs, with the noise off
+Offsets are in LSB added to the input, as in python/ladse/sar.py; figures come from DOUT / 8, with
+the plain code RAW + 1/2 beside them.
 """
 
 import math

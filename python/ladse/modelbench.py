@@ -1,22 +1,10 @@
-"""The command benches that run the real-number model with parameters from block simulations.
+"""The model, sndr and static command benches: block runs at the corner, then the model.
 
     python3 -m ladse.modelbench model|sndr|static
 
-signoff starts each in the project's root once a corner (and sample), with $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_DIR and the corner's SIGNOFF_* values set. Every parameter of the model
-comes from block decks that the bench itself runs there (python/ladse/deck.py), in $SIGNOFF_DIR:
-    comp_noise     sigma_lsb (referred to the converter input) and atten, at the corner; again at
-                   27 C and 1.2 V of the same process for SIGMA_SEL (production's rule, sar.sigma_sel_for)
-    cdac_weights   each group's capacitance, both sides (a sample's draws under a mismatch header)
-    comp_kick      the threshold at the MSB test code and at its reverse (thr_msb_mv, thr_rev_mv)
-    comp_memory    the threshold at the 1st repeat after "above" and after "below" histories
-Parameters (V at the comparator input, F):
-    sigma_v = sigma_lsb x atten x VREF / 512
-    cpar = C_array (1 / atten - 1) each side, C_array the side's groups together
-    kick_v = atten x (thr_msb - thr_rev), mem_v = atten x (thr1_above - thr1_below)
-    temp_k from the corner, kT/C on, the model's own seeds fixed
-Figures are printed as `name = number`; notes start with "note:" and CPU times with "cpu:". Any
-failure (a block run's error, a figure not printed, the model not finishing) exits 1.
+Run by signoff once a corner (and sample), with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+the corner's SIGNOFF_* values set. Prints `name = number`, notes as "note:" and CPU times as "cpu:";
+any failure exits 1.
 """
 
 import os
