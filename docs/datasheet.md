@@ -517,6 +517,27 @@ margin, and what it is simulated on. Written by `python3 -m ladse.results --data
 <!-- rows:begin -->
 <!-- rows:end -->
 
+## Routed logic
+
+The logic through the stock OpenROAD flow on ihp-sg13g2 (flow bench, CI run named under Results):
+377 cells and 512 plain fill cells (no decap cells) on a 140 x 140 um die, a 100 um core, 57 % used;
+no routing violation (router DRC, antenna). OpenSTA on the routed block with the flow's extracted
+parasitics and a 5 % derate, one Liberty corner at a time: worst setup slack +19.42 ns (slow) and
++19.76 ns (fast), worst hold slack +0.206 ns (slow) and +0.054 ns (fast); the worst setup path is
+the 20 ns bound on the RST_N assertion, every clocked path has over 60 ns. The router skipped the
+kit's LEF58 via-enclosure rules (DRT-0349), so the zero violations do not cover them, and the kit's
+KLayout DRC was not run on the routed GDS; slow and fast share the one RC rule set the platform has.
+
+| Logic at the typical Liberty | Routed | Synthesis (added by the pd and power rows) |
+|---|---|---|
+| power, 20 conversions of activity (uW) | 14.72 | 11.26 |
+| leakage (nA) | 55.2 | 43.3 |
+| cells | 377 (+ 512 fill) | 252 |
+
+The routed power is over the architecture's 12 uW line for the logic (the clock tree: 0.39 to
+3.42 uW for the clock group); with it the power row would be about 16.6 uW (limit 30) and the
+power-down current about 61.7 nA (limit 100).
+
 ## Plots
 
 Made by `make plots` (python/ladse/plots.py); each names the bench run whose parameters it used.
