@@ -84,10 +84,10 @@ sigma-span: rtl layout
 # ... and the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process, SIGMA_SEL from
 # that process at 27 C, 1.2 V (docs/model_span.txt)
 model-span: rtl layout
-	signoff sim signoff/ladse.toml model --corner tt,slow_cold,fast_hot --at temp=-40,125 \
+	-signoff sim signoff/ladse.toml model --corner tt,slow_cold,fast_hot --at temp=-40,125 \
 	  --at vdd=1.08,1.32 -j 6 --out $(BUILD)/model-span
-	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/model-span/spec/values.csv --expect 12 \
-	  --rows noise,noise_gain,comp_sigma_low --netlist "$(SPAN_NETLIST)" \
+	PYTHONPATH=python $(PY) -m ladse.sigma_span $(BUILD)/model-span/spec/model --expect 12 \
+	  --logs noise_lsb,noise_gain_db,sigma_lsb,sigma27_lsb,sigma_sel,rule_holds --netlist "$(SPAN_NETLIST); model as committed" \
 	  --made-by "make model-span (signoff sim signoff/ladse.toml model at tt, slow_cold and fast_hot with temp -40, 125 and vdd 1.08, 1.32)" \
 	  --what "the model's output noise (LSB rms) and its gain over the plain code (dB), worst over offsets of -1 .. +1 LSB, SIGMA_SEL by the rule from comp_noise at 27 C, 1.2 V of the same process; sigma_lsb at the point itself" \
 	  > docs/model_span.txt
@@ -106,9 +106,10 @@ rule:
 	  > docs/estimator_map.txt
 
 # The datasheet's plots (docs/*.png) from a model and an sndr bench run at tt, and the estimator map.
+# (signoff sim exits 1 where a row misses; the plots need the runs' parameters, and fail without them)
 plots: rtl
-	signoff sim signoff/ladse.toml model --corner tt --out $(BUILD)/plots-model
-	signoff sim signoff/ladse.toml sndr --corner tt --samples 2 --out $(BUILD)/plots-sndr
+	-signoff sim signoff/ladse.toml model --corner tt --out $(BUILD)/plots-model
+	-signoff sim signoff/ladse.toml sndr --corner tt --samples 2 --out $(BUILD)/plots-sndr
 	PYTHONPATH=python $(PY) -m ladse.plots --model-run $(BUILD)/plots-model/spec/model \
 	  --sndr-run $(BUILD)/plots-sndr/spec/sndr --sel $$(grep -h '^sigma_sel = ' \
 	  $(BUILD)/plots-model/spec/model/*/command.log | awk '{print int($$3)}') --out docs

@@ -49,3 +49,18 @@ def test_best_table_names_the_nearest_when_none_holds():
 def test_sigma_sel_for_unknown_process_fails():
     with pytest.raises(ValueError):
         sar.sigma_sel_for(0.52, "nokit")
+
+
+def test_points_from_logs_known_answer_and_missing(tmp_path):
+    ok = tmp_path / "tt_temp_-40.0_vdd_1.32"
+    ok.mkdir()
+    (ok / "command.log").write_text("noise_lsb = 0.265\nnoise_gain_db = 4.38\n")
+    bad = tmp_path / "fast_hot_temp_125.0_vdd_1.08"
+    bad.mkdir()
+    (bad / "command.log").write_text("noise_lsb = 0.4\nmodelbench model: ngspice exit code 1\n")
+    found, why = sigma_span.points_from_logs(str(tmp_path), ["noise_lsb", "noise_gain_db"])
+    assert found[("tt", -40.0, 1.32)] == {"noise_lsb": 0.265, "noise_gain_db": 4.38}
+    assert found[("ff", 125.0, 1.08)] == {"noise_lsb": 0.4, "noise_gain_db": None}
+    assert "exit code 1" in why[("ff", 125.0, 1.08)]
+    with pytest.raises(ValueError):
+        sigma_span.points_from_logs(str(tmp_path / "tt_temp_-40.0_vdd_1.32"), ["noise_lsb"])

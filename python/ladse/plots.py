@@ -14,7 +14,7 @@ from . import FRAC, SIGMAS
 from .model import Model, noiseless, sine_inputs, SINE_CYCLES, sndr_db
 
 NOISE_CONVERSIONS = 4000
-RAMP_STEPS = 16            # inputs a code in the INL/DNL ramp
+RAMP_STEPS = 64            # inputs a code in the INL/DNL ramp
 VREF = 1.0
 
 
@@ -138,8 +138,8 @@ def main(argv=None):
     axs[1].plot(np.arange(1, len(inl) + 1), inl, lw=0.5)
     axs[1].set_ylabel("INL (LSB)")
     axs[1].set_xlabel("code")
-    axs[0].set_title(f"Model, noise off, one sample's capacitor draws: DNL {np.nanmin(dnl):+.2f} / "
-                     f"{np.nanmax(dnl):+.2f}, INL {np.nanmin(inl):+.2f} / {np.nanmax(inl):+.2f} LSB", fontsize=8)
+    axs[0].set_title(f"Model, noise off, one sample's draws: DNL {np.nanmin(dnl):+.2f} / {np.nanmax(dnl):+.2f}, "
+                     f"INL {np.nanmin(inl):+.2f} / {np.nanmax(inl):+.2f} LSB", fontsize=7)
     fig.text(0.01, 0.01, f"parameters: {os.path.relpath(src2)}", fontsize=5)
     fig.tight_layout()
     fig.savefig(os.path.join(a.out, "ladse_inl_dnl.png"))

@@ -256,6 +256,7 @@ the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 | the drawn comparator's noise against its schematic (comp_noise, sixth cut of the drawing) | extracted 0.420 / 0.516 / 0.639 LSB, C_D 4.88 fF at slow_cold, A1 5.69 / 5.48 / 4.70, offset at D 0.32 / 0.42 / 0.52 mV (slow_cold / tt / fast_hot); the schematic without wiring 0.424 at slow_cold (C_D 3.78 fF, A1 7.73) | `signoff sim signoff/ladse.toml comp_noise --corner C` (and `--schematic`), 2026-12-24 |
 | input switch on-resistance, worst over 0 to 1.0 V (block unchanged since the first cut) | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | `signoff sim signoff/ladse.toml bootsw_ron --corner C`, first cut |
 | estimator windows and the SIGMA_SEL rule (ideal SAR with kT/C 0.032 LSB, offsets -1 to +1 LSB, 0.01 LSB grid; docs/estimator_map.txt) | windows 0.42-0.61 / 0.41-0.79 / 0.56-0.81 / 0.66-0.90 LSB for the 0.45 / 0.55 / 0.65 / 0.75 tables; with the spans above no table holds any sigma(27 C): the rule names the 0.55 table (SIGMA_SEL 01) for tt 0.516, ss 0.493 and ff 0.538 LSB and flags each | `make rule` (PYTHONPATH=python python3 -m ladse.sar --points docs/sigma_points.txt) |
+| the model's noise rows over temperature and supply, SIGMA_SEL 01 from each process at 27 C, 1.2 V (model; docs/model_span.txt) | noise / gain at -40 C 1.08 V, -40 C 1.32 V, 125 C 1.08 V, 125 C 1.32 V: tt 0.272 / 5.82, 0.265 / 4.38, 0.442 / 4.81, 0.346 / 5.86; ss 0.261 / 5.38, 0.263 / 3.65, 0.404 / 5.23, 0.326 / 6.21; ff 0.301 / 6.24, not measured (comp_kick's operating point failed), 0.445 / 4.73, 0.376 / 5.47 (LSB / dB; limits 0.40 and 5): 5 of 12 points miss, listed in the pending list | `make model-span` (comp_kick and comp_memory at 38c1c0b), 2026-12-24 |
 | each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives | input switch Ron worst 533 / 431 / 611 / 263 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.1 / 4.6 / 4.1 / 4.3 ns, 73 / 122 / 73 / 186 fJ; comparator noise 0.471 / 0.741 / 0.477 / 0.637 LSB (estimate from .noise): every block works and stays inside its budget and the noise window at each crossing, so no crossing became a row | `make crossings` (sweeps/crossings.toml) |
 
 The benches all run with SIGMA_SEL = 01 (the 0.55 table). The architecture puts kit buffers

@@ -544,7 +544,7 @@ Made by `make plots` (python/ladse/plots.py); each names the bench run whose par
 
 - docs/ladse_noise_hist.png: output at zero input, plain code against estimated (model, tt).
 - docs/ladse_spectrum.png: the -1 dBFS spectrum of DOUT/8 (model, tt, one sample's capacitor draws).
-- docs/ladse_inl_dnl.png: DNL and INL of the plain code from a ramp of 16 inputs a code (model,
+- docs/ladse_inl_dnl.png: DNL and INL of the plain code from a ramp of 64 inputs a code (model,
   noise off, the same sample's draws).
 - docs/ladse_estimator_map.png: worst noise and gain against the comparator's sigma for the four
   tables (ideal SAR with kT/C; docs/estimator_map.txt).

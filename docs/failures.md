@@ -712,3 +712,24 @@ Fix: comp_kick and comp_memory take itl1 = 1000 and itl6 = 200 (more Newton iter
 steps at the operating point): the faulted copy's model bench then runs at all three corners
 (noise_gain 4.17 dB at slow_cold, caught), and the clean decks give the same thresholds to the digit
 at tt, slow_cold and fast_hot (`signoff sim signoff/ladse.toml comp_kick comp_memory`).
+
+### The model's noise rows miss at 5 of 12 points over temperature and supply (not met)
+Symptom: `make model-span` (docs/model_span.txt): with SIGMA_SEL 01 (the rule's table from each
+process at 27 C, 1.2 V), the gain falls under 5 dB at the cold, high-supply points (tt -40 C 1.32 V
+4.38 dB, ss -40 C 1.32 V 3.65 dB; sigma 0.378 and 0.348 LSB) and the noise passes 0.40 LSB at the hot,
+low-supply points (tt 125 C 1.08 V 0.442 LSB, ff 0.445, ss 0.404; sigma 0.742, 0.725, 0.711 LSB).
+Cause: the comparator's span (x0.71 to x1.44 of its 27 C figure) is wider than any table's window;
+and at the hot end the model gives more noise than the ideal map at the same sigma (0.442 LSB at
+sigma 0.742, where the map's 0.55 table gives 0.37 at 0.75): the model adds the kick, the memory and
+the real capacitors, which the map's ideal SAR leaves out, so the windows from the map are
+optimistic at their upper end.
+Fix: none in this issue; the comparator's redesign aims at the span, and its windows should be
+taken from the model rather than the ideal SAR.
+
+### comp_kick's operating point failed at ff, -40 C, 1.32 V (model-span, not measured)
+Symptom: the model bench at that point stopped in comp_kick's first trial: "Transient op failed,
+timestep too small".
+Attempts on that run's composed deck: gminsteps 50, itl1 5000 with itl6 1000, gmin 1e-13,
+noopiter, optran, tighter abstol and vntol: each failed; rshunt of 100 GOhm in place of 1 TOhm
+converged (kick 0.216 LSB) but moves every front-end figure, so it was not taken.
+Fix: none yet; the point stands as not measured in docs/model_span.txt and the pending list.
