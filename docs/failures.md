@@ -720,7 +720,7 @@ process at 27 C, 1.2 V), the gain falls under 5 dB at the cold, high-supply poin
 low-supply points (tt 125 C 1.08 V 0.442 LSB, ff 0.445, ss 0.404; sigma 0.742, 0.725, 0.711 LSB).
 Cause: the comparator's span (x0.71 to x1.44 of its 27 C figure) is wider than any table's window;
 and at the hot end the model gives more noise than the ideal map at the same sigma (0.442 LSB at
-sigma 0.742, where the map's 0.55 table gives 0.37 at 0.75): the model adds the kick, the memory and
+sigma 0.742, where the map's 0.55 table gives 0.370 at 0.74): the model adds the kick, the memory and
 the real capacitors, which the map's ideal SAR leaves out, so the windows from the map are
 optimistic at their upper end.
 Fix: none in this issue; the comparator's redesign aims at the span, and its windows should be
