@@ -1,7 +1,7 @@
 # Ladse review table
 
 Each finding of the Ladse design review (DR-1 to DR-9), of the second review of the plan (cases
-1 to 4) of the review of the first cut (R-1 to R-10) and of the review of the drawn front end (V-1 to V-7),
+1 to 4), of the review of the first cut (R-1 to R-10) and of the review of the drawn front end (V-1 to V-7),
 with the test or bench run that answers it in this cut, or why it is not answered yet. Row figures come from the CI run named in the
 README's table of results (`bash .ci/run` in a clean clone), with the comparator and the four
 switches extracted from their drawing and the rest schematic; block and sweep figures from the runs
