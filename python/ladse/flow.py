@@ -13,8 +13,8 @@ import os
 import re
 import sys
 
-from ladse.logic_power import (CLOCK_PERIOD_NS, CONVERSIONS, ROOT, TYP_LIB, TYP_VDD_V, PowerError,
-                               logic_power, parse_power_report, run)
+from ladse.logic_power import (ROOT, TYP_LIB, TYP_VDD_V, PowerError, activity_power, logic_power,
+                               parse_power_report, run)
 
 LIB_DIR = "libs.ref/sg13g2_stdcell/lib"
 CORNER_LIBS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -167,39 +167,17 @@ def routed_power(work, netlist, cells_v):
     lib = lib_path(TYP_LIB)
     out = os.path.join(work, "power", "routed")
     os.makedirs(out, exist_ok=True)
-    pdk_v = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                         "verilog")
     if not os.path.isfile(cells_v):
         raise FlowError(f"logic_power left no cell models {cells_v}")
     spef = os.path.join(work, "results", FLOW_SUB, "6_final.spef")
-    sim = os.path.join(out, "activity.vvp")
-    run(["iverilog", "-g2012", f"-Pladse_ctrl_activity_tb.CONVERSIONS={CONVERSIONS}", "-o", sim,
-         os.path.join(ROOT, "rtl/tb/ladse_ctrl_activity_tb.sv"), netlist, cells_v,
-         os.path.join(pdk_v, "sg13g2_udp.v")], out)
-    run(["vvp", "-n", sim], out)
-    if not os.path.isfile(os.path.join(out, "activity.vcd")):
-        raise FlowError("the routed activity simulation wrote no VCD")
-    tcl = os.path.join(out, "power.tcl")
-    with open(tcl, "w", encoding="ascii") as f:
-        f.write(f"""read_liberty {lib}
-read_verilog {netlist}
-link_design ladse_ctrl
-create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]
-set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_propagated_clock [all_clocks]
-read_spef {spef}
-read_vcd -scope ladse_ctrl_activity_tb/dut activity.vcd
-report_activity_annotation
-report_power -digits 6
-exit
-""")
-    text = run(["sta", "-no_init", "-no_splash", "-exit", tcl], out)
+    try:
+        text = activity_power(out, netlist, cells_v, lib,
+                              f"set_propagated_clock [all_clocks]\nread_spef {spef}\n")
+    except PowerError as e:
+        raise FlowError(f"routed power: {e}") from e
     with open(os.path.join(out, "power.log"), "w", encoding="utf-8") as f:
         f.write(text)
     check_sta_log(text)
-    unannotated = re.search(r"^unannotated\s+(\d+)", text, re.M)
-    if not unannotated or int(unannotated.group(1)) != 0:
-        raise FlowError("OpenSTA left pins of the routed netlist without activity from the VCD")
     return power_figures(text, "routed")
 
 

@@ -80,8 +80,22 @@ def logic_power(workdir):
         kept.append(line)
     with open(cells, "w", encoding="ascii") as f:
         f.write("\n".join(kept))
+    text = activity_power(workdir, netlist, cells, lib)
+    total, leakage = parse_power_report(text)
+    return {"logic_power_uw": total * 1e6, "logic_leakage_na": leakage / TYP_VDD_V * 1e9,
+            "logic_cells": int(ncells.group(1))}
+
+
+def activity_power(workdir, netlist, cells, lib, extra=""):
+    """OpenSTA's report_power of netlist at lib, with activity from the activity testbench run on the
+    netlist in Icarus in workdir (cells: the kit's cell models as logic_power copies them); extra
+    Tcl lines go before read_vcd. Every pin must be annotated."""
     # on the netlist, not the RTL: read_vcd annotates pins, and the RTL's VCD gave only the 44 port
     # bits (25 uW instead of 11)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise PowerError("PDK_ROOT is not set")
+    vdir = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
     sim = os.path.join(workdir, "activity.vvp")
     run(["iverilog", "-g2012", f"-Pladse_ctrl_activity_tb.CONVERSIONS={CONVERSIONS}", "-o", sim,
          os.path.join(ROOT, "rtl/tb/ladse_ctrl_activity_tb.sv"), netlist, cells,
@@ -96,7 +110,7 @@ read_verilog {netlist}
 link_design ladse_ctrl
 create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]
 set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-read_vcd -scope ladse_ctrl_activity_tb/dut activity.vcd
+{extra}read_vcd -scope ladse_ctrl_activity_tb/dut activity.vcd
 report_activity_annotation
 report_power -digits 6
 exit
@@ -105,9 +119,7 @@ exit
     unannotated = re.search(r"^unannotated\s+(\d+)", text, re.M)
     if not unannotated or int(unannotated.group(1)) != 0:
         raise PowerError("OpenSTA left pins without activity from the VCD")
-    total, leakage = parse_power_report(text)
-    return {"logic_power_uw": total * 1e6, "logic_leakage_na": leakage / TYP_VDD_V * 1e9,
-            "logic_cells": int(ncells.group(1))}
+    return text
 
 
 def main(argv=None):
