@@ -56,9 +56,11 @@ flow:
 
 # The sign-off: the drawn front end (DRC, LVS, its offset row on the extracted netlists), then every
 # bench of the converter at every corner of the limits; only SIGNOFF PASS is signed off.
+# One core over the machine's: signoff gives each of the converter's three faults a third of its
+# cores, and the model fault's three corners then run side by side (8 cores: 3 each, not 2).
 signoff: rtl layout
 	signoff run signoff/ladse_fe.toml
-	signoff run signoff/ladse.toml
+	signoff run signoff/ladse.toml -j $$(( $$(nproc) + 1 ))
 
 # Outside CI (results recorded in the README): one conversion a corner rerun with every step in the
 # decisions at most half as long, decisions compared (review of the first cut, R-1) ...

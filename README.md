@@ -91,33 +91,33 @@ The tables are written by `python3 -m ladse.results` from the two sign-off repor
 schematic run's committed values (docs/results_schematic.csv); they are not typed.
 
 <!-- results:begin -->
-Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit a450a86, 2026-12-24, in a clean clone with an empty HOME, 1388 s on 8 cores, 138 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 7f725aa, 2026-12-24, in a clean clone with an empty HOME, 1828 s on 8 cores, 144 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
 | offset | 4.918181 mV (at most 5) at tt, sigma of 30 samples | met |
 | corners | tt, slow_cold, fast_hot | met |
 
-Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit a450a86, 2026-12-24, in a clean clone with an empty HOME, 1388 s on 8 cores, 138 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 7f725aa, 2026-12-24, in a clean clone with an empty HOME, 1828 s on 8 cores, 144 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
 | static_error | 1 LSB (at most 2) at fast_hot; 3 values from 0 to 1 | met |
-| noise | there is no [[bench]] named model yet | not built yet |
-| noise_gain | there is no [[bench]] named model yet | not built yet |
-| sndr | there is no [[bench]] named sndr yet | not built yet |
+| noise | 0.37641 LSB (at most 0.4) at fast_hot; 3 values from 0.26131 to 0.37641 | met |
+| noise_gain | 5.37569 dB (at least 5) at slow_cold; 3 values from 5.3757 to 6.5495 | met |
+| sndr | 60.2407 dB (at least 56) at fast_hot sample 8; 30 values from 60.241 to 61.631 | met |
 | offset | 5.545631 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.0457 to 5.5456, 1 outside | not met |
 | pd_current | 49.8988 nA (at most 100) at tt | met |
 | wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
 | power | 13.1266 uW (at most 30) at tt | met |
 | convert_tt | 0.649981 LSB (at most 2) at tt | met |
 | convert | 0.649981 LSB (at most 2) at tt; 3 values from 0.48707 to 0.64998 | met |
-| agreement | 3 of 3 runs gave no value: at tt, no line 'model_diff_lsb = number' was printed (only: max_error_lsb, dout_max_error_lsb, dout_mismatches, conversions, k_min, k_max, bad_decisions, unresolved_decisions and 5 more); see build/signoff/ladse/spec/static/tt/run.log | not met |
-| logic_bench | there is no [[bench]] named logic yet | not built yet |
-| logic_reset | there is no [[bench]] named reset yet | not built yet |
-| flow_violations | there is no [[bench]] named flow yet | not built yet |
-| flow_setup | there is no [[bench]] named flow yet | not built yet |
-| flow_hold | there is no [[bench]] named flow yet | not built yet |
+| agreement | 1 LSB (at most 1) at fast_hot; 3 values from 0 to 1 | met |
+| logic_bench | 0 (at most 0) at tt | met |
+| logic_reset | 0 (at most 0) at tt | met |
+| flow_violations | 0 (at most 0) at tt | met |
+| flow_setup | 19.4219 ns (at least 0) at tt | met |
+| flow_hold | 0.0535 ns (at least 0) at tt | met |
 | convert_held | 0.0197223 LSB (at most 1) at fast_hot; 3 values from 0.0098405 to 0.019722 | met |
 | dout_agrees_convert | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | dout_agrees_static | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
@@ -130,8 +130,8 @@ Configuration ladse, made by bash .ci/run (make check: the unit tests, make layo
 | wakeup_repeat_misses | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | power_bad_decisions | 0 (at most 0) at tt | met |
 | power_repeat_misses | 0 (at most 0) at tt | met |
-| comp_sigma_low | 0.419941 LSB (at least 0.45) at slow_cold; 3 values from 0.41994 to 0.63907, 1 outside | not met |
-| comp_sigma_high | 0.639069 LSB (at most 0.75) at fast_hot; 3 values from 0.41994 to 0.63907 | met |
+| comp_sigma_low | 0.425511 LSB (at least 0.45) at slow_cold; 3 values from 0.42551 to 0.63908, 1 outside | not met |
+| comp_sigma_high | 0.639084 LSB (at most 0.75) at fast_hot; 3 values from 0.42551 to 0.63908 | met |
 | comp_memory | 0.210938 mV (at most 0.1) at fast_hot; 3 values from 0.0078125 to 0.21094, 1 outside | not met |
 | comp_drift | 0.0078125 mV (at most 0.1) at tt; 3 values from 0.0078125 to 0.0078125 | met |
 | comp_wrong_decisions | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
@@ -146,6 +146,42 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | static_error | tt | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | static_error | slow_cold | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | static_error | fast_hot | 1 LSB | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | tt | - | 0.2952 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | slow_cold | - | 0.2613 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | fast_hot | - | 0.3764 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | tt | - | 6.549 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | slow_cold | - | 5.376 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | fast_hot | - | 5.467 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 1 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 2 | - | 61.47 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 3 | - | 61.63 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 4 | - | 61.46 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 5 | - | 61.62 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 6 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 7 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 8 | - | 61.06 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 9 | - | 61.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 10 | - | 61.29 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 1 | - | 61.02 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 2 | - | 60.88 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 3 | - | 60.94 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 4 | - | 60.64 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 5 | - | 60.92 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 6 | - | 60.77 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 7 | - | 60.89 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 8 | - | 60.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 9 | - | 60.9 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 10 | - | 60.6 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 1 | - | 60.49 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 2 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 3 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 4 | - | 60.28 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 5 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 6 | - | 60.4 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 7 | - | 60.5 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 8 | - | 60.24 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 9 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 10 | - | 60.27 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -158,6 +194,44 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | convert | tt | 0.6085 LSB | 0.65 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | convert | slow_cold | 0.5159 LSB | 0.4871 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | convert | fast_hot | 0.4538 LSB | 0.4908 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | tt | - | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | slow_cold | - | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | fast_hot | - | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | logic_bench | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | logic_reset | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_violations | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_setup | tt | - | 19.42 ns | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_hold | tt | - | 0.0535 ns | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | sndr_stretch | tt sample 1 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 2 | - | 61.47 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 3 | - | 61.63 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 4 | - | 61.46 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 5 | - | 61.62 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 6 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 7 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 8 | - | 61.06 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 9 | - | 61.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 10 | - | 61.29 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 1 | - | 61.02 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 2 | - | 60.88 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 3 | - | 60.94 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 4 | - | 60.64 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 5 | - | 60.92 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 6 | - | 60.77 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 7 | - | 60.89 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 8 | - | 60.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 9 | - | 60.9 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 10 | - | 60.6 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 1 | - | 60.49 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 2 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 3 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 4 | - | 60.28 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 5 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 6 | - | 60.4 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 7 | - | 60.5 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 8 | - | 60.24 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 9 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 10 | - | 60.27 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -194,10 +268,10 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | power_bad_decisions | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | power_repeat_misses | tt | 0 | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_sigma_low | tt | 0.5386 LSB | 0.5161 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | comp_sigma_low | slow_cold | 0.4709 LSB | 0.4199 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_low | slow_cold | 0.4709 LSB | 0.4255 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_sigma_low | fast_hot | 0.6444 LSB | 0.6391 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_sigma_high | tt | 0.5386 LSB | 0.5161 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | comp_sigma_high | slow_cold | 0.4709 LSB | 0.4199 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | comp_sigma_high | slow_cold | 0.4709 LSB | 0.4255 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_sigma_high | fast_hot | 0.6444 LSB | 0.6391 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_memory | tt | 0.02344 mV | 0.02344 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | comp_memory | slow_cold | 0.007812 mV | 0.007812 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -217,27 +291,41 @@ Offset bench of ladse_fe, each corner's samples: tt mean +0.53 mV, rms 4.86 mV (
 Offset bench of ladse, each corner's samples: fast_hot mean -0.27 mV, rms 5.46 mV (30 samples); slow_cold mean -0.33 mV, rms 3.99 mV (30 samples); tt mean -0.27 mV, rms 4.02 mV (30 samples).
 <!-- results:end -->
 
-In the same run: 57 unit tests passed; the front end's configuration ended SIGNOFF PASS (zero DRC
+In the same run: 143 unit tests passed; the front end's configuration ended SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck, LVS matched for both cells, its offset row 4.92 mV at tt on the
-extracted netlists), and the converter's SIGNOFF OPEN. Its fault checks: the boot capacitor's strap
-over three of four units and the comparator's precharge width slip each failed LVS, as they must
-(2 s); the drivers' NG pull-up from VDD failed pd_current (37 s). The two configurations' offset
-samples are different draws of the same front end: their netlists order the devices otherwise, so
-a seed lands on other devices. The whole converter with the drawn front end: convert 0.65 / 0.49 /
-0.49 LSB (tt / slow_cold / fast_hot), static 0 / 0 / 1 LSB, wake-up 0 LSB at every corner, every
-decision and repeat count 0 (the smallest stage-1 difference at a trigger 0.13 mV), power 13.13 uW
-at tt (11.26 uW of it the logic's OpenSTA figure), power-down 49.9 nA at tt (43.3 nA of it the
-logic's leakage). CI took 1388 s on 8 cores (against a 30-minute target: met) and 138 CPU-minutes
-(user and system time of the whole `.ci/run`, measured with `time`, nothing else running), against
-the 150 aimed at: met (a second run on commit 8402257, whose changes after a450a86 are comments
-and text, gave the same figures in every row in 1436 s and 140 CPU-minutes). Run time of the benches, summed over corners and samples (each run folder's
-file times, single-threaded runs under CI's load): convert 36.0, static 29.1, wakeup 22.5, offset
-15.6 (ladse.toml, 90 samples) and 5.6 (ladse_fe.toml, 30), comp_memory 14.7, power 8.4, comp_kick
-2.3, comp_noise 2.1, pd 0.6 minutes. The offset bench took 8.4 to 9.4 s of CPU a sample measured
-alone (three samples rerun one at a time with `time`), and 10.4 s (ladse.toml) and 11.2 s
-(ladse_fe.toml) a sample of file time under CI's eight parallel runs, where this machine's CPU time
-a run grows with its load. signoff/pending gives the reason for every row that is not met or not
-built.
+extracted netlists), and the converter's SIGNOFF OPEN with only the four rows of the pending list
+failing (offset at fast_hot, comp_sigma_low at slow_cold, comp_memory at fast_hot, comp_kick). Its
+fault checks: the boot capacitor's strap over three of four units and the comparator's precharge
+width slip each failed LVS, as they must; the drivers' NG pull-up from VDD failed pd_current
+(107,509 nA); the ones counter's window slip failed logic_bench (8,950 failed checks); the
+comparator's tail at half width failed noise_gain (4.17 dB at slow_cold). The two configurations'
+offset samples are different draws of the same front end: their netlists order the devices
+otherwise, so a seed lands on other devices.
+
+The model (parameters from block runs at each corner; SIGMA_SEL 01 by the rule from sigma at 27 C,
+1.2 V: 0.516 / 0.493 / 0.538 LSB at tt / ss / ff, no table holding the whole span): output noise at
+zero input, worst over offsets of -1 to +1 LSB, 0.295 / 0.261 / 0.376 LSB rms, 6.55 / 5.38 / 5.47 dB
+below the plain code (tt / slow_cold / fast_hot); SNDR at -1 dBFS worst of 10 capacitor draws
+61.06 / 60.59 / 60.24 dB without kick and memory, 61.59 / 60.98 / 60.46 dB at nominal capacitors with
+both in; with its noise off it gives the transistors' plain code at the six static inputs within
+0 / 0 / 1 LSB (the 1 LSB at fast_hot is the transistors' end compression of the design review's
+V-7). The whole converter: convert 0.65 / 0.49 / 0.49 LSB, static 0 / 0 / 1 LSB, wake-up 0 LSB at
+every corner, every decision and repeat count 0, power 13.13 uW at tt (11.26 uW of it the logic's
+synthesis figure; routed 14.72 uW), power-down 49.9 nA at tt (43.3 nA of it the logic's synthesis
+leakage; routed 55.2 nA). The logic bench: 0 failures in 321,959 checks over 1,192 conversions; the
+reset test: 0 unknown output bits; the routed logic: no violation, setup slack +19.42 ns and hold
+slack +0.054 ns worst of the slow and fast corners with a 5 % derate.
+
+CI took 1828 s on 8 cores (against a 30-minute target: not met, by 28 s) and 144 CPU-minutes (user
+and system time of the whole `.ci/run`, measured with `time`, nothing else running), against the 200
+aimed at with the whole specification built: met. Run time of the benches, summed over corners and
+samples (each run folder's file times, single-threaded runs under CI's load): convert 30.2, static
+25.9 (the transistors and the model's block runs), model 17.0, wakeup 16.9, sndr 13.0 (30 samples),
+offset 11.9 (ladse.toml, 90 samples) and 4.5 (ladse_fe.toml, 30), power 6.4, flow 1.1, pd 0.4, logic
+and reset under 0.1 minutes; the faults took 578 s of the wall time, the model fault's three corners
+on the two cores that signoff gives each of three faults. The comparator's decks (comp_noise,
+comp_kick, comp_memory) no longer run on their own: the model bench runs them and its figures hold
+their rows. signoff/pending gives the reason for every row that is not met.
 
 Recorded outside CI (schematic unless a row says extracted; each with the command that made it, on
 2026-12-23 with the circuits of the second cut, before the comparator's XMDP went from 2 to 1 um and

@@ -515,6 +515,50 @@ Every row of the specification and the project's own rows, from the CI run named
 margin, and what it is simulated on. Written by `python3 -m ladse.results --datasheet`, not typed.
 
 <!-- rows:begin -->
+Configuration ladse_fe, CI run on commit 7f725aa (bash .ci/run in a clean clone, 2026-12-24); verdict PASS.
+
+| Row | Limit | Worst figure | At | Margin | Simulated on | State |
+|---|---|---|---|---|---|---|
+| offset | at most 5 mV | 4.918 mV | tt | +0.0818 mV | transistors: comparator and switches extracted, drivers schematic | met |
+
+Configuration ladse, CI run on commit 7f725aa (bash .ci/run in a clean clone, 2026-12-24); verdict OPEN.
+
+| Row | Limit | Worst figure | At | Margin | Simulated on | State |
+|---|---|---|---|---|---|---|
+| static_error | at most 2 LSB | 1 LSB | fast_hot | +1 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| noise | at most 0.4 LSB | 0.3764 LSB | fast_hot | +0.0236 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
+| noise_gain | at least 5 dB | 5.376 dB | slow_cold | +0.376 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
+| sndr | at least 56 dB | 60.24 dB | fast_hot | +4.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
+| offset | at most 5 mV | 5.546 mV | fast_hot | -0.546 mV | transistors: comparator and switches extracted, drivers schematic | not met |
+| pd_current | at most 100 nA | 49.9 nA | tt | +50.1 nA | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| wakeup | at most 2 LSB | 0 LSB | tt | +2 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| power | at most 30 uW | 13.13 uW | tt | +16.9 uW | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| convert_tt | at most 2 LSB | 0.65 LSB | tt | +1.35 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| convert | at most 2 LSB | 0.65 LSB | tt | +1.35 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| agreement | at most 1 LSB | 1 LSB | fast_hot | +0 LSB | model against transistors | met |
+| logic_bench | at most 0 | 0 | tt | +0 | RTL around the model (Icarus) | met |
+| logic_reset | at most 0 | 0 | tt | +0 | RTL (Icarus) | met |
+| flow_violations | at most 0 | 0 | tt | +0 | routed netlist (OpenROAD, OpenSTA) | met |
+| flow_setup | at least 0 ns | 19.42 ns | tt | +19.4 ns | routed netlist (OpenROAD, OpenSTA) | met |
+| flow_hold | at least 0 ns | 0.0535 ns | tt | +0.0535 ns | routed netlist (OpenROAD, OpenSTA) | met |
+| convert_held | at most 1 LSB | 0.01972 LSB | fast_hot | +0.98 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| dout_agrees_convert | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| dout_agrees_static | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| wakeup_false_drdy | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| convert_bad_decisions | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| convert_repeat_misses | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| static_bad_decisions | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| static_repeat_misses | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| wakeup_bad_decisions | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| wakeup_repeat_misses | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| power_bad_decisions | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| power_repeat_misses | at most 0 | 0 | tt | +0 | transistors: comparator and switches extracted, arrays and drivers schematic | met |
+| comp_sigma_low | at least 0.45 LSB | 0.4255 LSB | slow_cold | -0.0245 LSB | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | not met |
+| comp_sigma_high | at most 0.75 LSB | 0.6391 LSB | fast_hot | +0.111 LSB | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | met |
+| comp_memory | at most 0.1 mV | 0.2109 mV | fast_hot | -0.111 mV | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | not met |
+| comp_drift | at most 0.1 mV | 0.007812 mV | tt | +0.0922 mV | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | met |
+| comp_wrong_decisions | at most 0 | 0 | tt | +0 | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | met |
+| comp_kick | at most 0.1 LSB | 0.264 LSB | fast_hot | -0.164 LSB | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | not met |
 <!-- rows:end -->
 
 ## Routed logic
