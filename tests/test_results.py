@@ -96,3 +96,11 @@ def test_datasheet_margin_signs():
     assert "| noise_gain | at least 5 dB | 4.5 dB | slow_cold | -0.5 dB | model" in t
     with pytest.raises(ValueError):
         results.datasheet_rows({"checks": {}}, {}, "run X")
+
+
+def test_side_by_side_names_the_model():
+    values = {("noise", "tt"): ("0.3", "LSB", "schematic"), ("convert", "tt"): ("0.6", "LSB", "schematic")}
+    t = results.side_by_side({}, [("ladse", ["ladse_comp"], values,
+                                   {"noise": "model.noise_lsb", "convert": "convert.max_error_lsb"})])
+    assert "| ladse | noise | tt | - | 0.3 LSB | model (" in t
+    assert "| ladse | convert | tt | - | 0.6 LSB | extracted ladse_comp; other blocks schematic (schematic) |" in t

@@ -79,12 +79,17 @@ def side_by_side(schematic, runs):
     figure and signoff's own word for the netlist"""
     lines = ["| Configuration | Row | Corner | Schematic run | This run | This run's source (signoff's word) |",
              "|---|---|---|---|---|---|"]
-    for name, drawn, values in runs:
+    for run in runs:
+        name, drawn, values = run[:3]
+        figures = run[3] if len(run) > 3 else {}
         for (row, where), (value, unit, netlist) in values.items():
             old = schematic.get((row, where))
             was = f"{fmt(old[0])} {old[1]}".strip() if old else "-"
+            figure = figures.get(row, "")
+            kind = FIGURE_SOURCES.get(figure) or SOURCES.get(figure.split(".")[0])
+            said = f"{kind}; " if kind and kind.split(" ")[0] in ("model", "RTL", "routed") else ""
             lines.append(f"| {name} | {row} | {where} | {was} | {fmt(value)} {unit} | "
-                         f"{source(drawn)} ({netlist}) |")
+                         f"{said}{source(drawn)} ({netlist}) |")
     return "\n".join(lines)
 
 
@@ -226,7 +231,8 @@ def main(argv=None):
             name = report.get("name", "?")
             tables.append(table(report, run))
             runs.append((name, drawn_cells(report),
-                         read_values(os.path.join(folder, "spec", "values.csv"))))
+                         read_values(os.path.join(folder, "spec", "values.csv")),
+                         config_figures(f"signoff/{name}.toml")))
             offsets.append(offset_line(name, offset_stats(folder)))
         with open(readme_path) as f:
             readme = f.read()

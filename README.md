@@ -146,42 +146,42 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | static_error | tt | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | static_error | slow_cold | 0 LSB | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | static_error | fast_hot | 1 LSB | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise | tt | - | 0.2952 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise | slow_cold | - | 0.2613 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise | fast_hot | - | 0.3764 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise_gain | tt | - | 6.549 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise_gain | slow_cold | - | 5.376 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise_gain | fast_hot | - | 5.467 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 1 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 2 | - | 61.47 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 3 | - | 61.63 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 4 | - | 61.46 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 5 | - | 61.62 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 6 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 7 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 8 | - | 61.06 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 9 | - | 61.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | tt sample 10 | - | 61.29 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 1 | - | 61.02 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 2 | - | 60.88 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 3 | - | 60.94 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 4 | - | 60.64 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 5 | - | 60.92 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 6 | - | 60.77 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 7 | - | 60.89 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 8 | - | 60.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 9 | - | 60.9 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | slow_cold sample 10 | - | 60.6 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 1 | - | 60.49 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 2 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 3 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 4 | - | 60.28 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 5 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 6 | - | 60.4 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 7 | - | 60.5 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 8 | - | 60.24 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 9 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 10 | - | 60.27 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | tt | - | 0.2952 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | slow_cold | - | 0.2613 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | fast_hot | - | 0.3764 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | tt | - | 6.549 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | slow_cold | - | 5.376 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | fast_hot | - | 5.467 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 1 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 2 | - | 61.47 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 3 | - | 61.63 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 4 | - | 61.46 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 5 | - | 61.62 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 6 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 7 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 8 | - | 61.06 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 9 | - | 61.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | tt sample 10 | - | 61.29 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 1 | - | 61.02 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 2 | - | 60.88 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 3 | - | 60.94 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 4 | - | 60.64 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 5 | - | 60.92 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 6 | - | 60.77 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 7 | - | 60.89 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 8 | - | 60.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 9 | - | 60.9 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | slow_cold sample 10 | - | 60.6 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 1 | - | 60.49 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 2 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 3 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 4 | - | 60.28 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 5 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 6 | - | 60.4 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 7 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 8 | - | 60.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 9 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 10 | - | 60.27 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -194,44 +194,44 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | convert | tt | 0.6085 LSB | 0.65 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | convert | slow_cold | 0.5159 LSB | 0.4871 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | convert | fast_hot | 0.4538 LSB | 0.4908 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | agreement | tt | - | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | agreement | slow_cold | - | 0 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | agreement | fast_hot | - | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | logic_bench | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
-| ladse | logic_reset | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
-| ladse | flow_violations | tt | - | 0  | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
-| ladse | flow_setup | tt | - | 19.42 ns | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
-| ladse | flow_hold | tt | - | 0.0535 ns | extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
-| ladse | sndr_stretch | tt sample 1 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 2 | - | 61.47 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 3 | - | 61.63 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 4 | - | 61.46 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 5 | - | 61.62 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 6 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 7 | - | 61.52 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 8 | - | 61.06 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 9 | - | 61.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | tt sample 10 | - | 61.29 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 1 | - | 61.02 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 2 | - | 60.88 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 3 | - | 60.94 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 4 | - | 60.64 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 5 | - | 60.92 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 6 | - | 60.77 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 7 | - | 60.89 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 8 | - | 60.59 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 9 | - | 60.9 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | slow_cold sample 10 | - | 60.6 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 1 | - | 60.49 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 2 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 3 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 4 | - | 60.28 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 5 | - | 60.51 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 6 | - | 60.4 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 7 | - | 60.5 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 8 | - | 60.24 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 9 | - | 60.54 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 10 | - | 60.27 dB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | tt | - | 0 LSB | model against transistors; extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | slow_cold | - | 0 LSB | model against transistors; extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | agreement | fast_hot | - | 1 LSB | model against transistors; extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | logic_bench | tt | - | 0  | RTL around the model (Icarus); extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | logic_reset | tt | - | 0  | RTL (Icarus); extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_violations | tt | - | 0  | routed netlist (OpenROAD, OpenSTA); extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_setup | tt | - | 19.42 ns | routed netlist (OpenROAD, OpenSTA); extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | flow_hold | tt | - | 0.0535 ns | routed netlist (OpenROAD, OpenSTA); extracted ladse_bootsw, ladse_comp; other blocks schematic (configured) |
+| ladse | sndr_stretch | tt sample 1 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 2 | - | 61.47 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 3 | - | 61.63 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 4 | - | 61.46 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 5 | - | 61.62 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 6 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 7 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 8 | - | 61.06 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 9 | - | 61.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | tt sample 10 | - | 61.29 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 1 | - | 61.02 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 2 | - | 60.88 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 3 | - | 60.94 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 4 | - | 60.64 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 5 | - | 60.92 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 6 | - | 60.77 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 7 | - | 60.89 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 8 | - | 60.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 9 | - | 60.9 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | slow_cold sample 10 | - | 60.6 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 1 | - | 60.49 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 2 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 3 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 4 | - | 60.28 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 5 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 6 | - | 60.4 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 7 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 8 | - | 60.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 9 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 10 | - | 60.27 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
