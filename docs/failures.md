@@ -733,3 +733,12 @@ Attempts on that run's composed deck: gminsteps 50, itl1 5000 with itl6 1000, gm
 noopiter, optran, tighter abstol and vntol: each failed; rshunt of 100 GOhm in place of 1 TOhm
 converged (kick 0.216 LSB) but moves every front-end figure, so it was not taken.
 Fix: none yet; the point stands as not measured in docs/model_span.txt and the pending list.
+
+### CI took 1828 s against its 30-minute target
+Symptom: the CI run on 7f725aa: 1828 s on 8 cores (144 CPU-minutes, within 200); the converter's
+spec check 1128 s, its faults 578 s.
+Cause: signoff gives each of the converter's three faults a third of its cores (2 of 8); the model
+fault reruns noise_gain, the model bench at three corners of about 5.5 minutes each (comp_memory
+3.6 of them), which then ran two and one on its two cores while the two short faults' cores idled.
+Fix: `signoff run signoff/ladse.toml -j` one core over the machine's (9 on 8 cores): each fault gets
+3, and the model fault's three corners run side by side (the README gives the run that measured it).
