@@ -17,7 +17,7 @@ extracted); the estimator window from docs/estimator_map.txt (model: ideal SAR).
 | DR-3 convert's reference included the tracking lag | the convert post script judges each conversion against the voltage held on the arrays just after TRK_TOP falls; tests/test_measure.py recovers a known 4 ns lag and reads the held value after TRK_TOP, not after TRK_IN | answered |
 | DR-4 comparator sign could invert the ones count | top N drives the comparator's + input (circuits/ladse.sp); static_error at inputs in both halves of the range at every corner; tests/test_table.py: a positive offset raises the code; every whole-converter bench checks each decision against the sign of the comparator's first stage | answered |
 | DR-5 boot capacitors discharging in power-down | ladse_bootsw keeps the boot capacitor charged by a static path in hold; bootsw_wake (first track after power-down against steady state); the wakeup bench starts from the power-down operating point with code 895's input (0.875 V and 0.125 V a side) at every corner | answered: wakeup met at every corner |
-| DR-6 comparator noise window over temperature | comp_noise prints sigma at every corner (rows comp_sigma_low and comp_sigma_high); `make sigma-span` (once `make sigma-temp`) at -40 and 125 C for each process; python/ladse/sar.py derives the window and the SIGMA_SEL rule with the offset stepped over 2 LSB (docs/estimator_map.txt) | extracted: not met at slow_cold (0.420 LSB against 0.45; 0.516 / 0.639 at tt / fast_hot): the drawing's capacitance on the stage-1 outputs; three attempts recorded; over temperature not met on the schematic (0.410 LSB at ff, -40 C; 0.755 at ss, 125 C) and not rerun drawn; both listed in signoff/pending |
+| DR-6 comparator noise window over temperature | the model bench runs comp_noise at every corner (rows comp_sigma_low and comp_sigma_high); `make sigma-span` at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process on the drawn comparator (docs/sigma_points.txt); python/ladse/sar.py derives the windows with the offset stepped over 2 LSB and kT/C, and the SIGMA_SEL rule from the spans (docs/estimator_map.txt, python/ladse/sigma_rule.py); `make model-span` runs the model's noise rows over temperature and supply | extracted: not met at slow_cold (0.426 LSB against 0.45; 0.516 / 0.639 at tt / fast_hot): the drawing's capacitance on the stage-1 outputs; three attempts recorded; over temperature and supply sigma spans 0.348 to 0.742 LSB, which no table's window holds, and the model's noise rows miss at 5 of 12 points; all listed in signoff/pending |
 | DR-7 logic near the power-down budget | the pd bench adds the logic's OpenSTA leakage (synthesis, typical Liberty) to the macro's transient current: 55 nA at tt (43 nA of it logic) | answered for the synthesised logic; the routed block's fill cells come with the flow (pending) |
 | DR-8 offset budget from device figures | the offset bench: the front end as in a conversion (benches/frontend.inc), bisection, 30 fixed-seed samples at every corner | extracted: 4.08 / 4.05 / 5.55 mV at tt / slow_cold / fast_hot (signoff/ladse_fe.toml at tt: 4.92, met): not met at fast_hot; by part stage 2 leads; three attempts recorded (Ladse design failures, comparator); listed |
 | DR-9 logic power line low | the power bench adds the logic's OpenSTA power with activity from the RTL's testbench run on the synthesised netlist: 11.3 uW, of which the flip-flops 9.7 uW (OpenSTA's sequential group) | answered; the split by register group is not printed yet |
