@@ -91,14 +91,14 @@ The tables are written by `python3 -m ladse.results` from the two sign-off repor
 schematic run's committed values (docs/results_schematic.csv); they are not typed.
 
 <!-- results:begin -->
-Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 7f725aa, 2026-12-24, in a clean clone with an empty HOME, 1828 s on 8 cores, 144 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 0db6aca, 2026-12-24, in a clean clone with an empty HOME, 1666 s on 8 cores, 150 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
 | offset | 4.918181 mV (at most 5) at tt, sigma of 30 samples | met |
 | corners | tt, slow_cold, fast_hot | met |
 
-Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 7f725aa, 2026-12-24, in a clean clone with an empty HOME, 1828 s on 8 cores, 144 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 0db6aca, 2026-12-24, in a clean clone with an empty HOME, 1666 s on 8 cores, 150 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
@@ -316,16 +316,18 @@ leakage; routed 55.2 nA). The logic bench: 0 failures in 321,959 checks over 1,1
 reset test: 0 unknown output bits; the routed logic: no violation, setup slack +19.42 ns and hold
 slack +0.054 ns worst of the slow and fast corners with a 5 % derate.
 
-CI took 1828 s on 8 cores (against a 30-minute target: not met, by 28 s) and 144 CPU-minutes (user
-and system time of the whole `.ci/run`, measured with `time`, nothing else running), against the 200
-aimed at with the whole specification built: met. Run time of the benches, summed over corners and
-samples (each run folder's file times, single-threaded runs under CI's load): convert 30.2, static
-25.9 (the transistors and the model's block runs), model 17.0, wakeup 16.9, sndr 13.0 (30 samples),
-offset 11.9 (ladse.toml, 90 samples) and 4.5 (ladse_fe.toml, 30), power 6.4, flow 1.1, pd 0.4, logic
-and reset under 0.1 minutes; the faults took 578 s of the wall time, the model fault's three corners
-on the two cores that signoff gives each of three faults. The comparator's decks (comp_noise,
-comp_kick, comp_memory) no longer run on their own: the model bench runs them and its figures hold
-their rows. signoff/pending gives the reason for every row that is not met.
+CI took 1666 s on 8 cores (against a 30-minute target: met) and 150 CPU-minutes (user and system
+time of the whole `.ci/run`, measured with `time`, nothing else running), against the 200 aimed at
+with the whole specification built: met. The converter's configuration runs with one core over the
+machine's (`-j 9` here), so that each of its three faults gets three cores and the model fault's
+three corners run side by side: its faults took 360 s, where the run on 7f725aa with eight gave
+578 s and 1828 s in all (144 CPU-minutes; every figure the same). Run time of the benches, summed
+over corners and samples (each run folder's file times, single-threaded runs under CI's load):
+convert 33.1, static 29.5 (the transistors and the model's block runs), wakeup 20.5, model 19.0,
+sndr 14.9 (30 samples), offset 14.0 (ladse.toml, 90 samples) and 3.9 (ladse_fe.toml, 30), power 7.6,
+flow 1.7, pd 0.6, logic and reset under 0.1 minutes. The comparator's decks (comp_noise, comp_kick,
+comp_memory) no longer run on their own: the model bench runs them and its figures hold their rows.
+signoff/pending gives the reason for every row that is not met.
 
 Recorded outside CI (schematic unless a row says extracted; each with the command that made it, on
 2026-12-23 with the circuits of the second cut, before the comparator's XMDP went from 2 to 1 um and

@@ -515,13 +515,13 @@ Every row of the specification and the project's own rows, from the CI run named
 margin, and what it is simulated on. Written by `python3 -m ladse.results --datasheet`, not typed.
 
 <!-- rows:begin -->
-Configuration ladse_fe, CI run on commit 7f725aa (bash .ci/run in a clean clone, 2026-12-24); verdict PASS.
+Configuration ladse_fe, CI run on commit 0db6aca (bash .ci/run in a clean clone, 2026-12-24); verdict PASS.
 
 | Row | Limit | Worst figure | At | Margin | Simulated on | State |
 |---|---|---|---|---|---|---|
 | offset | at most 5 mV | 4.918 mV | tt | +0.0818 mV | transistors: comparator and switches extracted, drivers schematic | met |
 
-Configuration ladse, CI run on commit 7f725aa (bash .ci/run in a clean clone, 2026-12-24); verdict OPEN.
+Configuration ladse, CI run on commit 0db6aca (bash .ci/run in a clean clone, 2026-12-24); verdict OPEN.
 
 | Row | Limit | Worst figure | At | Margin | Simulated on | State |
 |---|---|---|---|---|---|---|
@@ -563,7 +563,7 @@ Configuration ladse, CI run on commit 7f725aa (bash .ci/run in a clean clone, 20
 
 ## Routed logic
 
-The logic through the stock OpenROAD flow on ihp-sg13g2 (flow bench, CI run named under Results):
+The logic through the stock OpenROAD flow on ihp-sg13g2 (flow bench in the CI runs on 7f725aa and 0db6aca, the same figures):
 377 cells and 512 plain fill cells (no decap cells) on a 140 x 140 um die, a 100 um core, 57 % used;
 no routing violation (router DRC, antenna). OpenSTA on the routed block with the flow's extracted
 parasitics and a 5 % derate, one Liberty corner at a time: worst setup slack +19.42 ns (slow) and
