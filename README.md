@@ -321,7 +321,9 @@ time of the whole `.ci/run`, measured with `time`, nothing else running), agains
 with the whole specification built: met. The converter's configuration runs with one core over the
 machine's (`-j 9` here), so that each of its three faults gets three cores and the model fault's
 three corners run side by side: its faults took 360 s, where the run on 7f725aa with eight gave
-578 s and 1828 s in all (144 CPU-minutes; every figure the same). Run time of the benches, summed
+578 s and 1828 s in all (144 CPU-minutes; every figure the same). A run on a27fb19, whose changes after 0db6aca
+are the results script's labels, a test, a comment and text, gave every figure the same in 1755 s
+and 156 CPU-minutes (its spec check 45 s longer and its faults 22 s: this machine's run-to-run spread). Run time of the benches, summed
 over corners and samples (each run folder's file times, single-threaded runs under CI's load):
 convert 33.1, static 29.5 (the transistors and the model's block runs), wakeup 20.5, model 19.0,
 sndr 14.9 (30 samples), offset 14.0 (ladse.toml, 90 samples) and 3.9 (ladse_fe.toml, 30), power 7.6,
