@@ -181,9 +181,7 @@ def bench_sndr(runs, model):
 
 def bench_static(runs, model):
     vref, vdd, temp = float(env("VREF")), float(env("VDD")), float(env("TEMP"))
-    t0 = cpu_seconds()
-    deck.run(Path("benches") / "static.sp", [], runs.dir / "static", CELLS)
-    runs.cpu.append(("static", cpu_seconds() - t0))
+    runs.block("static", [])
     data = measure.read_wrdata(runs.dir / "static" / "static.txt")
     fig, convs = measure.measure_static(data, vdd, vref, SIGMA_SEL_STATIC, STATIC_EXPECT)
     if len(convs) != STATIC_EXPECT:
