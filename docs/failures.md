@@ -674,6 +674,54 @@ Cause: supply moves sigma as much as temperature does: at tt, 27 C, 0.583 / 0.51
 pair's gm/Id over temperature (0.414 / 0.516 / 0.660 at 1.2 V).
 Fix: none in this issue; the comparator's redesign aims at the span.
 
+## The comparator's redesign: tail trials (not drawn; the comparator stays as drawn)
+
+### A tail that limits the pair's current lifts A1 at fast_hot and lowers the noise everywhere
+All on the schematic (`signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot
+--schematic -j 3`, offset with `offset --corner C --samples 30 --schematic -j 5`, the 27-point span
+with `comp_noise --at temp=-40,27,125 --at vdd=1.08,1.2,1.32 --schematic -j 5`; scratch copies of
+circuits/ladse_comp.sp in a separate clone, 2026-12-24). Sigma in LSB, slow_cold / tt / fast_hot;
+A1 and C_D as comp_noise prints them. The schematic's baseline (switched tail, XMDP 1 um):
+0.427 / 0.470 / 0.588, A1 7.71 / 7.67 / 5.70, C_D 3.78 / 3.86 / 4.12 fF, offset at fast_hot 6.24 mV.
+
+| tail (stage 1) | sigma (LSB) | A1 | C_D (fF) | offset fast_hot / slow_cold (mV) |
+|---|---|---|---|---|
+| ideal current 3 uA, switched by CLK (a behavioural source, not a design) | 0.342 / 0.342 / 0.386 | 8.58 / 8.67 / 7.92 | 5.01 / 5.93 / 7.18 | not run |
+| ideal current 4 uA | 0.364 / 0.363 / 0.407 (27 C, 1.2 V of each process: 0.411 / 0.363 / 0.343) | 8.53 / 8.83 / 7.71 | 4.38 / 5.60 / 7.56 | 5.08 / not run |
+| ideal current 6 uA | 0.400 / 0.419 / 0.446 | 8.42 / 8.53 / 7.11 | 3.85 / 4.42 / 6.84 | not run |
+| ideal current 12 uA (the pair limits at every corner) | 0.405 / 0.471 / 0.599 | 8.15 / 7.34 / 5.46 | 3.71 / 3.79 / 3.91 | not run |
+| CLK switch 1u/0.13u over two NMOS gated by INP and INN, 0.3u/6u | 0.281 / 0.333 / 0.398 | 8.40 / 8.69 / 7.99 | 5.02 / 5.33 / 5.82 | not run |
+| the same, 0.3u/2u | 0.307 / 0.361 / 0.430 | 8.18 / 8.28 / 7.48 | 4.87 / 4.85 / 5.51 | not run |
+| the same, 0.5u/2u | 0.332 / 0.385 / 0.457 | 8.16 / 8.58 / 7.08 | 4.65 / 4.67 / 5.33 | 5.77 / 3.59 |
+
+What the trials show:
+- A limiting tail makes A1 nearly flat over the corners (8.2 / 8.6 / 7.1 against 7.7 / 7.7 / 5.7)
+  and narrows sigma's span over temperature and supply: with the 0.5u/2u input-gated tail, sigma /
+  sigma(27 C, 1.2 V) spans x0.77 to x1.34 at tt, x0.76 to x1.36 at ss and x0.77 to x1.35 at ff
+  (ratio about 1.75, against 1.97 for the drawn comparator; kT alone 1.31); with the ideal 4 uA tail
+  x0.78 to x1.37 at tt. A span of 1.75 fits the 0.55 table's window (0.41 to 0.79) for sigma(27 C)
+  of about 0.54 to 0.58 LSB.
+- It lowers the noise at every corner, slow_cold most: sigma(27 C, 1.2 V) 0.34 to 0.41 LSB, far
+  under that band and under the 0.45 row at slow_cold. The pair's 93 fF of gate-source capacitance
+  on the tail node takes the tail's current while the node slews, so the integration to the latch
+  trigger is longer (comp_noise's C_D, pair current over D's slope, reads 4.7 to 7 fF).
+- It lowers the offset at fast_hot where it lifts A1 there: 5.08 mV with the ideal 4 uA tail (A1
+  7.7 at fast_hot), 5.77 mV with the input-gated 0.5u/2u tail (A1 7.1), against 6.24; stage 2's
+  and the precharge's part scales as 1/A1 (about 31 mV at D on this schematic), the pair's 2.65 mV
+  stays.
+The budget these give: with A1 flat at X over the corners, the offset at fast_hot is
+sqrt(2.65^2 + (31/X)^2) mV on the schematic (about 23 mV at D on the drawing, from its 5.55 mV at
+A1 4.70), so 5 mV needs X of at least 7.3 (schematic) or 5.4 (drawn), and 4 mV X of 10.3 or 7.7;
+sigma at slow_cold at least 0.4725 LSB (the row with 5 % margin) needs A1 x C_D at most about
+24 fF there (from the baseline's 0.427 at 29.1 fF, sigma squared as 1 / (A1 C_D)), so C_D of at most
+3.3 fF at X = 7.3 and 4.4 fF at X = 5.4, as comp_noise measures it, where the drawing has 4.88 and a
+limiting tail raises it. Stage 2's sensing devices are about 2 fF of each D (cgg 1.9 fF at D = 0.6 V,
+operating point, tt) and 20 mV at D of stage 2's offset (attribution at fast_hot), so C_D and
+stage 2's offset trade through their area; the pair's junction is 0.34 fF, the precharge 0.07 fF.
+Not done in this session: a candidate with a MOS-only reference or a dynamic bias (the trials above
+use a behavioural source or the inputs themselves), stage 2 and the precharge re-sized, a drawing;
+none of the trials was drawn and the comparator, its drawing and every figure of CI are unchanged.
+
 ## The model, its benches, the logic bench and the flow
 
 ### The model could not open its parameter file from a run folder
