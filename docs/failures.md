@@ -682,7 +682,9 @@ All on the schematic (`signoff sim signoff/ladse.toml comp_noise --corner tt,slo
 with `comp_noise --at temp=-40,27,125 --at vdd=1.08,1.2,1.32 --schematic -j 5`; scratch copies of
 circuits/ladse_comp.sp in a separate clone, 2026-12-24). Sigma in LSB, slow_cold / tt / fast_hot;
 A1 and C_D as comp_noise prints them. The schematic's baseline (switched tail, XMDP 1 um):
-0.427 / 0.470 / 0.588, A1 7.71 / 7.67 / 5.70, C_D 3.78 / 3.86 / 4.12 fF, offset at fast_hot 6.24 mV.
+0.427 / 0.470 / 0.588, A1 7.71 / 7.67 / 5.70, C_D 3.78 / 3.86 / 4.12 fF (run in this session), offset
+at fast_hot 6.24 mV (the baseline run of attempt 3 under "Front-end offset 6.0 mV at fast_hot", not
+rerun).
 
 | tail (stage 1) | sigma (LSB) | A1 | C_D (fF) | offset fast_hot / slow_cold (mV) |
 |---|---|---|---|---|
@@ -701,10 +703,11 @@ What the trials show:
   (ratio about 1.75, against 1.97 for the drawn comparator; kT alone 1.31); with the ideal 4 uA tail
   x0.78 to x1.37 at tt. A span of 1.75 fits the 0.55 table's window (0.41 to 0.79) for sigma(27 C)
   of about 0.54 to 0.58 LSB.
-- It lowers the noise at every corner, slow_cold most: sigma(27 C, 1.2 V) 0.34 to 0.41 LSB, far
-  under that band and under the 0.45 row at slow_cold. The pair's 93 fF of gate-source capacitance
+- It lowers the noise at every corner, by about a fifth with the 0.5u/2u input-gated tail:
+  sigma(27 C, 1.2 V) 0.34 to 0.42 LSB, far under that band, and under the 0.45 row at slow_cold.
+  The pair's 87 fF of gate-source capacitance (cgs 43 fF a device, operating point, tt)
   on the tail node takes the tail's current while the node slews, so the integration to the latch
-  trigger is longer (comp_noise's C_D, pair current over D's slope, reads 4.7 to 7 fF).
+  trigger is longer (comp_noise's C_D, pair current over D's slope, reads 4.4 to 7.6 fF).
 - It lowers the offset at fast_hot where it lifts A1 there: 5.08 mV with the ideal 4 uA tail (A1
   7.7 at fast_hot), 5.77 mV with the input-gated 0.5u/2u tail (A1 7.1), against 6.24; stage 2's
   and the precharge's part scales as 1/A1 (about 31 mV at D on this schematic), the pair's 2.65 mV
