@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD    := build
 
-.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span model-span plots clean
+.PHONY: all rtl layout layout-png check-table check-cdac check-rule rule test convert logic flow signoff check halfstep crossings sigma-span model-span offset-parts plots clean
 
 all: rtl
 
@@ -93,6 +93,21 @@ model-span: rtl layout
 	  --made-by "make model-span (signoff sim signoff/ladse.toml model at tt, slow_cold and fast_hot with temp -40, 125 and vdd 1.08, 1.32)" \
 	  --what "the model's output noise (LSB rms) and its gain over the plain code (dB), worst over offsets of -1 .. +1 LSB, SIGMA_SEL by the rule from comp_noise at 27 C, 1.2 V of the same process; sigma_lsb at the point itself" \
 	  > docs/model_span.txt
+
+# ... and the offset bench with mismatch on in one part of the front end at a time (30 samples a
+# corner, the samples' own decks and seeds from signoff sim) beside comp_noise, the comparator's
+# budget by part (docs/offset_parts.txt). signoff sim exits 1 where a row misses; the script reads
+# every sample's figure itself and fails on a missing one.
+OP_DIR = $(BUILD)/offset-parts
+OP_NETLIST = ladse_comp and ladse_bootsw extracted by signoff from layout/ladse_fe.py at $(shell git log -1 --format=%h -- layout/ladse_fe.py circuits/ladse_comp.sp circuits/ladse_bootsw.sp), other cells schematic; benches/offset.sp at $(shell git log -1 --format=%h -- benches/offset.sp benches/frontend.inc), benches/comp_noise.sp at $(shell git log -1 --format=%h -- benches/comp_noise.sp); sweeps/offset_parts.py at $(shell git log -1 --format=%h -- sweeps/offset_parts.py python/ladse/offset_parts.py)
+$(OP_DIR)/signoff/spec/values.csv:
+	-signoff sim signoff/ladse.toml offset --corner tt,slow_cold,fast_hot --samples 30 -j 3 --out $(OP_DIR)/signoff
+$(OP_DIR)/noise/spec/values.csv:
+	-signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot -j 3 --out $(OP_DIR)/noise
+offset-parts: rtl layout $(OP_DIR)/signoff/spec/values.csv $(OP_DIR)/noise/spec/values.csv
+	$(PY) sweeps/offset_parts.py --signoff-run $(OP_DIR)/signoff --noise $(OP_DIR)/noise -j 3 \
+	  --out $(OP_DIR) --netlist "$(OP_NETLIST)" > $(OP_DIR)/offset_parts.txt
+	cp $(OP_DIR)/offset_parts.txt docs/offset_parts.txt
 
 # The rule's data and the estimator map, generated from the committed points; check-rule proves
 # them current.
