@@ -59,6 +59,12 @@ def deck(run_sp, models, steps):
     if len(libs) < 2:
         raise SystemExit("offset_parts: no .lib lines in the composed deck")
     text = LIB.sub(lambda m: f".lib {models}/{m[2]} {m[3]}", run_sp)
+    # The kit's bondpad file (a subcircuit with a '.params' line, used by nothing here) makes the
+    # models skip the draws of a device whose mismatch is off, rewritten or not: leave it out.
+    pad = re.findall(r"^\.include \S+/sg13g2_bondpad\.lib\n", text, re.M)
+    if len(pad) != 1 or text.lower().count("bondpad") != 1:
+        raise SystemExit("offset_parts: the deck's bondpad include not found once, or a bondpad used")
+    text = text.replace(pad[0], "")
     for old, new, count in (("let nsteps = 4", f"let nsteps = {steps}", 1),
                             ("let nsteps = 8", f"let nsteps = {steps + 4}", 2)):
         if text.count(old) != count:
@@ -69,6 +75,69 @@ def deck(run_sp, models, steps):
 
 OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e12"
 RETRY = "itl1=300 itl2=300"
+
+
+DEVICE = re.compile(r"^\s*\d+ : ([nc]\.\S+) (.*)$")
+
+
+def listing(folder, run_sp, cells, init):
+    """{device: its expanded line} of one deck, from ngspice's 'listing e' (no simulation)."""
+    os.makedirs(folder, exist_ok=True)
+    a, b = run_sp.index(".control"), run_sp.index(".endc")
+    text = run_sp[:a] + ".control\nlisting e > list_e.txt\nquit 0\n" + run_sp[b:]
+    for name, t in (("run.sp", text), ("cells.spice", cells), (".spiceinit", init)):
+        open(os.path.join(folder, name), "w").write(t)
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    path = os.path.join(folder, "list_e.txt")
+    if p.returncode != 0 or not os.path.exists(path):
+        raise SystemExit(f"offset_parts: {folder}: listing failed")
+    out = {}
+    for line in open(path).read().splitlines():
+        m = DEVICE.match(line)
+        if m:
+            out[m[1]] = " ".join(m[2].split()[1:]) if m[1].startswith("c.") else m[2]
+    mos = [k for k in out if k.startswith("n.")]
+    if not mos or any("delvto=" not in out[k] or "factuo=" not in out[k] for k in mos):
+        raise SystemExit(f"offset_parts: {folder}: a MOS line without delvto and factuo")
+    return out
+
+
+def varied(line):
+    """Whether one expanded device line carries a mismatch draw."""
+    m = re.search(r"delvto=\s*(\S+)", line)
+    if m:
+        return float(m[1]) != 0.0
+    m = re.search(r"scale=\s*(\S+)", line)
+    return bool(m) and float(m[1]) != 1.0
+
+
+def check_draws(lists, corner, sample):
+    """Each part's decks keep the draws of the whole: every device on in a part has the line it has
+    with all on, the parts' devices are disjoint and make up all that vary, and the scratch deck
+    with all on has signoff's draws."""
+    ref, sig = lists["all"], lists["signoff"]
+    if ref.keys() != sig.keys() or any(ref[k] != sig[k] for k in ref):
+        bad = [k for k in ref if ref[k] != sig.get(k)][:3]
+        raise SystemExit(f"offset_parts: {corner} sample {sample}: scratch draws differ from signoff's: {bad}")
+    seen = {}
+    for v, lst in lists.items():
+        if v in ("all", "signoff"):
+            continue
+        if lst.keys() != ref.keys():
+            raise SystemExit(f"offset_parts: {corner} {v} sample {sample}: other devices than with all on")
+        on = [k for k in lst if varied(lst[k])]
+        if v == "none" and on:
+            raise SystemExit(f"offset_parts: {corner} none sample {sample}: {on[:3]} vary")
+        for k in on:
+            if lst[k] != ref[k]:
+                raise SystemExit(f"offset_parts: {corner} {v} sample {sample}: {k} drew other numbers than with all on")
+            if k in seen:
+                raise SystemExit(f"offset_parts: {corner}: {k} on in {seen[k]} and {v}")
+            seen[k] = v
+    missing = [k for k in ref if varied(ref[k]) and k not in seen]
+    if missing:
+        raise SystemExit(f"offset_parts: {corner} sample {sample}: {missing[:3]} vary with all on but in no part")
+    return len(seen)
 
 
 def run_one(job):
@@ -157,6 +226,21 @@ def main():
                 jobs.append((folder, op.mark_off(text, keep), op.mark_off(cells, keep), init))
                 meta[folder] = (c, v, s)
 
+    checked = 0
+    for c in corners:
+        for s in (1, 2):
+            lists = {}
+            src = os.path.join(spec, f"{c}_sample_{s}")
+            lists["signoff"] = listing(os.path.join(a.out, "listing", c, f"sample_{s}", "signoff"),
+                                       open(os.path.join(src, "run.sp")).read(),
+                                       open(os.path.join(src, "cells.spice")).read(), init)
+            for folder, run_sp, cells, _ in jobs:
+                cv, v, sv = meta[folder]
+                if (cv, sv) == (c, s):
+                    lists[v] = listing(os.path.join(a.out, "listing", c, f"sample_{s}", v), run_sp, cells, init)
+            n = check_draws(lists, c, s)
+            checked += 1
+            print(f"offset_parts: {c} sample {s}: {n} varying devices, each in one part with its draws", flush=True)
     print(f"offset_parts: {len(jobs)} runs, -j {a.j}", flush=True)
     got, cpu = {}, 0.0
     with cf.ProcessPoolExecutor(max_workers=a.j) as pool:
@@ -189,6 +273,8 @@ def main():
     w(f"# offset bench decks as composed by signoff sim (seeds 1..{a.samples}), bisection of {a.steps} steps "
       f"({32 / 2 ** a.steps:g} mV), scratch model copy whose agauss always draws;")
     w("# mismatch on in one part only (mm_ok=0 on every other MOS and cap_cmim instance); sigma with n - 1, mV at the comparator input")
+    w("# draws checked by ngspice's expanded listing at samples 1 and 2 of each corner: each part's devices keep the numbers they have "
+      "with all on, the parts are disjoint and make up every varying device, and all on has the numbers of signoff's deck")
     w(f"# runs retried with {RETRY} after a failed first operating point: "
       + (", ".join(f"{c} {v} sample {s}" for c, v, s in retries) or "none"))
     w("")
