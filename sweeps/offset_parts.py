@@ -207,7 +207,7 @@ def main():
                 kit = LIB.findall(run_sp)[0][0]
                 models = os.path.abspath(os.path.join(a.out, "models"))
                 n = scratch_models(kit, models)
-                print(f"offset_parts: scratch models in {models}, {n} agauss rewritten")
+                print(f"offset_parts: scratch models in {models}, {n} agauss rewritten", file=sys.stderr, flush=True)
             text, _ = deck(run_sp, models, a.steps)
             found = op.subckts(cells)
             if "ladse_comp" not in found:
@@ -240,15 +240,15 @@ def main():
                     lists[v] = listing(os.path.join(a.out, "listing", c, f"sample_{s}", v), run_sp, cells, init)
             n = check_draws(lists, c, s)
             checked += 1
-            print(f"offset_parts: {c} sample {s}: {n} varying devices, each in one part with its draws", flush=True)
-    print(f"offset_parts: {len(jobs)} runs, -j {a.j}", flush=True)
+            print(f"offset_parts: {c} sample {s}: {n} varying devices, each in one part with its draws", file=sys.stderr, flush=True)
+    print(f"offset_parts: {len(jobs)} runs, -j {a.j}", file=sys.stderr, flush=True)
     got, cpu = {}, 0.0
     with cf.ProcessPoolExecutor(max_workers=a.j) as pool:
         for folder, value, t in pool.map(run_one, jobs):
             got[meta[folder]] = value
             cpu += t
     retries = sorted(meta[f] for f in meta if os.path.exists(os.path.join(f, "retried")))
-    print(f"offset_parts: ngspice CPU {cpu:.0f} s (user+sys, runs made now); {len(retries)} retried")
+    print(f"offset_parts: ngspice CPU {cpu:.0f} s (user+sys, runs made now); {len(retries)} retried", file=sys.stderr, flush=True)
 
     with open(os.path.join(a.out, "offsets.csv"), "w") as f:
         f.write("corner,variant,sample,offset_mv\n")
