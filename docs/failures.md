@@ -674,6 +674,56 @@ Cause: supply moves sigma as much as temperature does: at tt, 27 C, 0.583 / 0.51
 pair's gm/Id over temperature (0.414 / 0.516 / 0.660 at 1.2 V).
 Fix: none in this issue; the comparator's redesign aims at the span.
 
+## The comparator's redesign: budget by part (drawn second cut)
+
+### Offset and noise by part at each corner, and what each lever must buy
+From `make offset-parts` (sweeps/offset_parts.py, 2026-12-24; docs/offset_parts.txt, its generated
+record): the offset bench's own decks and seeds from `signoff sim signoff/ladse.toml offset
+--samples 30`, with mismatch on in one part only (every other MOS and cap_cmim instance's mismatch
+switch off, in a scratch copy of the kit's models whose agauss draws its number even when off, so
+each part keeps the draws it has with all on; checked on ngspice's expanded listing at two samples a
+corner); noise from `signoff sim signoff/ladse.toml comp_noise --corner tt,slow_cold,fast_hot`.
+All extracted (the comparator and the four switches drawn by layout/ladse_fe.py, the rest schematic).
+Offset sigma in mV at the comparator input, tt / slow_cold / fast_hot:
+
+| part | tt | slow_cold | fast_hot | at D, fast_hot (x A1) |
+|---|---|---|---|---|
+| input pair XM1/XM2 | 2.98 | 3.02 | 3.07 | 14.4 |
+| stage 2's sensing devices MR3/MR4 | 2.58 | 2.41 | 3.72 | 17.5 |
+| stage 2's latch PMOS MP3/MP4 and tail MT2 | 2.09 | 1.95 | 3.23 | 15.2 |
+| latch NMOS MN3/MN4 | 0.18 | 0.00 | 0.64 | 3.0 |
+| precharge MR1/MR2 | 1.47 | 1.23 | 2.20 | 10.3 |
+| the rest of the comparator (clocks, stage-1 tail, buffers, pair dummies) | 0.00 | 0.00 | 0.00 | 0 |
+| the four switches and the arrays | 0.55 | 0.44 | 0.53 | |
+| kit cells and drivers | 0.00 | 0.00 | 0.00 | |
+| all (the sweep's 6-step bisection) | 4.27 | 4.03 | 5.56 | |
+| all (signoff sim, the bench as it is) | 4.08 | 4.05 | 5.55 | |
+| the comparator less the pair, in power | 3.64 | 3.34 | 5.43 | 25.5 |
+| noise: stage 1 / reset kT/C / stage 2 (mV at the input) | 0.853 / 0.243 / 0.368 | 0.704 / 0.204 / 0.305 | 1.085 / 0.326 / 0.348 | |
+| noise sigma (LSB); A1; C_D (fF) | 0.516; 5.48; 4.66 | 0.426; 5.62; 4.88 | 0.639; 4.70; 4.69 | |
+
+The parts in power come to 4.73 / 4.53 / 6.26 mV against 4.27 / 4.03 / 5.56 with all on: they are
+not independent (the sample-by-sample sum of the parts' offsets has a sigma of 4.32 / 4.04 / 5.43),
+so the table ranks the parts rather than adding exactly. The architecture's schematic figures at
+fast_hot (pair 2.65, stage 2 5.29, precharge 2.22 mV) hold for stage 2 and the precharge; the drawn
+pair is 3.07 mV, and the non-pair part at D is 25.5 mV drawn against the architecture's 31 mV
+(schematic, A1 5.70).
+
+The noise rows are consistent with sigma^2 = k T / (A1 C_D): sigma^2 A1 C_D / T is 0.0226 / 0.0213 /
+0.0226 LSB^2 fF/K at tt / slow_cold / fast_hot. The budget of the new design, from these figures:
+- Noise at slow_cold with 5 % margin (0.4725 LSB) needs A1 C_D at most 22.3 fF there (27.4 today);
+  at fast_hot with 5 % margin (0.7125) at least 17.7 fF (22.0 today).
+- Offset at fast_hot of 4 mV (the design aim) with the drawn pair's 3.07 mV leaves 2.57 mV for the
+  rest, i.e. the non-pair part at D at most 2.57 A1(fast_hot); 5 mV leaves 3.95 mV.
+- With today's stage 2 (25.5 mV at D) that is A1(fast_hot) at least 9.9 (4 mV) or 6.5 (5 mV); with
+  stage 2 and the precharge cut to 15 mV at D (x0.6: the sensing devices, the latch PMOS and the
+  precharge each about x0.6) it is 5.8 or 3.8.
+- So with C_D at 4.7 fF, A1(slow_cold) must stay at or under 4.7 while A1(fast_hot) is at least 5.8:
+  A1(fast_hot) / A1(slow_cold) at least 1.22 (today 0.84). With C_D cut to 3.5 fF, A1(slow_cold) may
+  be 6.4 and the ratio 0.91. The three levers, stage 2's offset at D, C_D and the flatness of A1, are
+  each needed: the flatness alone, with today's stage 2 and C_D, needs the ratio at 2.2 for 4 mV (1.4
+  for 5 mV), and C_D alone leaves the offset where it is.
+
 ## The comparator's redesign: tail trials (not drawn; the comparator stays as drawn)
 
 ### A tail that limits the pair's current lifts A1 at fast_hot and lowers the noise everywhere
