@@ -96,6 +96,7 @@ class Drawer:
 COMP_DY = 0.2  # stage 2 and above raised (sixth cut) to make room for the precharge islands
 COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.6, ya=8.1, yb=8.6, pbot=9.1, vdd=12.4)
 COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
+COMP_XC = 0.47  # the crossing's Metal2 verticals: M2 0.225 from the axis vias
 COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
 
 
@@ -226,10 +227,11 @@ def draw_comp(ly):
         comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, yl), (xd * s, y), (xv * s, y)],
                   0.16)
         comp_via(d, xv * s, y, "Metal1", "Metal2")
-        # Metal2 from the upper track down 0.35 um outside the other net's Metal1 (not over it), in
+        # Metal2 down between the axis vias and the drain strips (eighth cut; it ran 0.35 um
+        # outside the strips, over the row-2 gate), across the other net's Metal1 track once, out
         # to the row-2 strip's via
-        comp_path(d, "Metal2", [(xv * s, y), (-(xd + 0.35) * s, y), (-(xd + 0.35) * s, yu),
-                                (-(xd + 0.35) * s, y2c), (-xd * s, y2c)])
+        comp_path(d, "Metal2", [(xv * s, y), (-COMP_XC * s, y), (-COMP_XC * s, yu),
+                                (-COMP_XC * s, y2c), (-xd * s, y2c)])
         comp_via(d, -xd * s, y2c, "Metal1", "Metal2")
     comp_via(d, xd, y1c, "Metal1", "Metal2")
     comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up
