@@ -587,6 +587,32 @@ needs (sixth cut), so no drain arrangement closes it alone. Untried: one device 
 two 0.5u fingers sharing a drain on the axis (junction halved, no crossing) gives up the quad's
 common centroid in y and routes DP past DN.
 
+### The eighth and ninth cuts took 36 aF off C_D; no cut of D's wiring opens slow_cold's window (not met)
+Symptom: slow_cold's sigma_lsb 0.4255 on the sixth cut (at least 0.45, 0.4725 with 5 % margin),
+C_D 4.88 fF against the schematic's 3.84 (comp_noise's cd_ff).
+Cause (sweeps/comp_cd: D's capacitance by neighbour and source at each corner, Magic ablations of
+scratch copies of the layout script): of D's 1.01 fF of wiring a side to other nets than the other
+D, the gap's crossing is 0.24, the Metal2 link to the precharge island 0.18 (already the shortest
+Manhattan path to MR3/MR4's gate), the island's Metal1 link 0.08, MR3/MR4's poly stem and contact
+0.06, the PCells' drain strips, contacts and the island's drain the rest; the devices give 3.49 fF
+(MR3/MR4's gate 2.43, the pair 0.89 with 0.33 of junction, the precharge 0.18), all at slow_cold.
+Fix, eighth cut: the crossing's Metal2 verticals at x = -/+0.47 um, beside the axis vias instead
+of over the row-2 gates: -23 aF a side. Ninth cut: the crossing's symmetry stubs dropped: -12 aF a
+side, DP-DN 0.44 to 0.33 fF, A1 +3.4 %, but DP now carries 7 aF more than DN and the offset at D
+(stage1_offset_mv) rose from 0.38-0.56 to 0.61-0.96 mV, about 0.2 mV at the input. comp_noise
+(extracted, ninth cut): 0.526 / 0.428 / 0.644 LSB at tt / slow_cold / fast_hot, cd_ff 4.64 / 4.85 /
+4.67; offset at fast_hot 5.44 mV (two of 30 samples one 2 mV step lower); ladse_fe's offset at tt
+4.73 mV; DRC zero, LVS matched.
+Bound (scratch reruns of the ninth cut's comp_noise decks with capacitors dropped from the
+extracted cell): with no wiring on D at all, 0.557 / 0.467 / 0.711 LSB: under 0.4725 at slow_cold
+and at the top of 0.7125 at fast_hot, so the drawing's C_D cannot open the window; the sigma ratio
+fast_hot to slow_cold (1.52) is already the window's own (1.51). sigma is about 80 % stage 1,
+which goes with the integration time only: a smaller DP-DN capacitance raises A1 and leaves it.
+Other nets' wiring moves sigma more than D's: without CLKD's 2 fF, 0.371 / 0.563 at slow_cold /
+fast_hot (the precharge released sooner, the integration longer); without XP/XN's, 0.441 / 0.661.
+Open: the window needs the comparator redesigned (issue 14), not the drawing; a faster CLKD
+lowers sigma, so the precharge's release is a noise knob to size with the new tail.
+
 ## The drawn front end in the benches
 
 ### comp_noise stopped on the drawn comparator: "unknown subckt ladse_comp_s1"
