@@ -90,6 +90,8 @@ Commands (each run's CPU as /usr/bin/time gave it, user + sys):
   sigma 5.437 mV, samples -13 .. 9 mV
 - `signoff sim signoff/ladse_fe.toml offset --corner tt --samples 30 -j 2 --out build/c1fe` (eighth,
   249.3 s): 4.918 mV, as CI's sixth cut; `--out build/c2fe` (ninth, 238.7 s): 4.73 mV, samples -9 .. 11
+- `signoff sim signoff/ladse.toml comp_kick --corner tt --out build/c2k` (ninth, 44.8 s): kick_lsb
+  0.2 (thresholds -0.328 / +0.063 mV), as the sixth cut's 0.20; the operating point converges
 - the scratch runs above: `ngspice -b run.sp` in copies of build/c2n/spec/comp_noise/CORNER with the
   edited cells.spice (36.0 s for the three corners with no comparator wiring, 36.7 s with no D
   wiring, 154.2 s for the six single-net pairs at slow_cold and fast_hot)
