@@ -217,21 +217,21 @@ def draw_comp(ly):
     comp_path(d, "Metal4", [(-2.5, yt), (-2.5, yb), (3.5, yb)])  # INP
     comp_path(d, "Metal5", [(2.5, yt), (2.5, yb), (-3.5, yb)])  # INN
     # cross DN and DP in the gap: each Metal1 from its row-1 strip, Metal2 from its row-2 strip,
-    # Via1 on the axis; the two crossings as long as each other (Metal1 + Metal2), DN's track above
-    # DP's, and each third net's coupling to DN within 21 aF of DP's (Magic)
+    # Via1 on the axis; the two crossings are each other's image turned 180 degrees about the gap's
+    # centre, so every third net sees DN as it sees DP
     xd = 0.255 + B
     xv = 0.0  # the Via1 of each net, on the axis, the two 0.48 um apart (M2 space 0.22)
     y1c, y2c, ym = Y["r1"] + 0.25, Y["r2"] + 0.25, (Y["r2"] + 0.5 + Y["r1"]) / 2
     yu, yl = ym + 0.30, ym - 0.18  # DN's track, DP's track (DN's Metal2 0.23 under DP's row-1 via)
     for s, y in ((-1, yu), (1, yl)):  # s = -1: DN (row 1 left), s = +1: DP
-        comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, y), (xv * s, y)], 0.16)
+        comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, yl), (xd * s, y), (xv * s, y)],
+                  0.16)
         comp_via(d, xv * s, y, "Metal1", "Metal2")
         # Metal2 down between the axis vias and the drain strips (eighth cut; it ran 0.35 um
-        # outside the strips, over the row-2 gate), out to the row-2 strip's via. No stubs past
-        # the own track (ninth cut): DN has 0.48 um less Metal1 and DP as much less Metal2, and
-        # only DN's Metal2 crosses the other net's track (DP-DN 0.33 fF against 0.44)
-        comp_path(d, "Metal2", [(xv * s, y), (-COMP_XC * s, y), (-COMP_XC * s, y2c),
-                                (-xd * s, y2c)])
+        # outside the strips, over the row-2 gate), across the other net's Metal1 track once, out
+        # to the row-2 strip's via
+        comp_path(d, "Metal2", [(xv * s, y), (-COMP_XC * s, y), (-COMP_XC * s, yu),
+                                (-COMP_XC * s, y2c), (-xd * s, y2c)])
         comp_via(d, -xd * s, y2c, "Metal1", "Metal2")
     comp_via(d, xd, y1c, "Metal1", "Metal2")
     comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up

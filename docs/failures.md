@@ -587,7 +587,7 @@ needs (sixth cut), so no drain arrangement closes it alone. Untried: one device 
 two 0.5u fingers sharing a drain on the axis (junction halved, no crossing) gives up the quad's
 common centroid in y and routes DP past DN.
 
-### The eighth and ninth cuts took 36 aF off C_D; no cut of D's wiring opens slow_cold's window (not met)
+### The eighth cut took 23 aF off C_D; no cut of D's wiring opens slow_cold's window (not met)
 Symptom: slow_cold's sigma_lsb 0.4255 on the sixth cut (at least 0.45, 0.4725 with 5 % margin),
 C_D 4.88 fF against the schematic's 3.84 (comp_noise's cd_ff).
 Cause (sweeps/comp_cd: D's capacitance by neighbour and source at each corner, Magic ablations of
@@ -610,8 +610,11 @@ fast_hot to slow_cold (1.52) is already the window's own (1.51). sigma is about 
 which goes with the integration time only: a smaller DP-DN capacitance raises A1 and leaves it.
 Other nets' wiring moves sigma more than D's: without CLKD's 2 fF, 0.371 / 0.563 at slow_cold /
 fast_hot (the precharge released sooner, the integration longer); without XP/XN's, 0.441 / 0.661.
-Open: the window needs the comparator redesigned (issue 14), not the drawing; a faster CLKD
-lowers sigma, so the precharge's release is a noise knob to size with the new tail.
+Open: the window needs the comparator redesigned, not the drawing; a faster CLKD lowers sigma,
+so the precharge's release is a noise knob to size with the new tail.
+Kept: the eighth cut. The ninth was not merged: it gives up the crossing's symmetry (its halves
+no longer images of one shape) for 12 aF, and doubles the drawn stage 1's offset at D, where the
+decision check of the records outside CI already meets a decision against stage 1 at tt.
 
 ## The drawn front end in the benches
 
