@@ -725,6 +725,17 @@ Not done in this session: a candidate with a MOS-only reference or a dynamic bia
 use a behavioural source or the inputs themselves), stage 2 and the precharge re-sized, a drawing;
 none of the trials was drawn and the comparator, its drawing and every figure of CI are unchanged.
 
+### A limiting tail with a real bias still leaves sigma under its window at slow_cold (schematic)
+Symptom: with the stage-1 tail limited by a mirror from VREF (sweeps/comp_trials/c3_mirror_wide.sp),
+comp_noise gives 0.415 / 0.413 / 0.432 LSB at slow_cold / tt / fast_hot (A1 7.94 / 8.45 / 7.46),
+under the 0.4725 row at slow_cold; offset 3.91 / 3.47 mV at fast_hot / slow_cold (30 samples).
+Cause: at slow_cold the pair is headroom-bound (2.36 uA with S at 25 mV), so A1 there stays the
+switched tail's, and C_D as comp_noise reads it rises to 4.2-5.6 fF. With tails of under 1 uA
+a device, sigma also falls under 1 / (A1 C_D): S relaxes after the edge with C_S / (2 gm), about
+10 ns, so the pair carries less than comp_noise's replica during the integration.
+Fix: none in the tail; sigma at slow_cold needs a smaller C_D (stage 2) or a lower A1 there.
+Runs and figures in sweeps/comp_trials/RESULTS.md.
+
 ## The model, its benches, the logic bench and the flow
 
 ### The model could not open its parameter file from a run folder
