@@ -1,5 +1,4 @@
-ladse_comp tail bias: power-down release, VREF current, kick on VB
-* run: ngspice -b with a corner header (the kit's model sections, .temp, vdd, vref) included first
+ladse_comp tail bias: power-down release, VREF's current, the clock's kick on VB
 .param tpd = 0.5u
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
@@ -18,7 +17,7 @@ XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1
 set num_threads=1
 save v(x1.xs1.vb) i(vir) v(clk) v(outp) v(x1.xs1.n) v(x1.xs1.s)
 tran 0.1n 3u
-let ir = -i(vir)
+let ir = i(vir)
 meas tran ipd avg ir from=0.3u to=0.5u
 meas tran vbpd max v(x1.xs1.vb) from=0.3u to=0.5u
 meas tran vbend avg v(x1.xs1.vb) from=2.5u to=2.8125u
