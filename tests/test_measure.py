@@ -295,3 +295,18 @@ def test_halfstep_needs_one_conversion_a_run():
     with pytest.raises(MeasureError):
         measure.measure_halfstep(a, sr.make([consistent(701, 0.6, 15), consistent(701, 0.6, 15)]),
                                  sr.VDD, 1.0, 1)
+
+
+def test_against_decisions_above_a_floor():
+    # synth records put DP - DN at 10 mV: an against decision there is above a 5 mV floor and under
+    # a 20 mV one; the CI count (bad_decisions) stays 1 either way
+    rec = sr.make([consistent(701, 0.6, 15)], faults={(0, 12): "against"})
+    convs = [c for c in measure.conversions(rec, sr.VDD) if not c["cut"]]
+    lsb = 1.0 / 512
+    low = measure.decision_checks(rec, sr.VDD, convs, lsb, floor_v=5e-3)
+    high = measure.decision_checks(rec, sr.VDD, convs, lsb, floor_v=20e-3)
+    assert low["against_above_floor"] == 1 and high["against_above_floor"] == 0
+    assert low["bad_decisions"] == high["bad_decisions"] == 1
+    assert low["against_max_stage1_mv"] == pytest.approx(10.0, abs=0.1)
+    plain = measure.decision_checks(rec, sr.VDD, convs, lsb)
+    assert "against_above_floor" not in plain

@@ -9,7 +9,8 @@ import pytest
 from ladse import offset_parts as op
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-SCHEMATIC = open(os.path.join(ROOT, "circuits", "ladse_comp.sp")).read()
+# the drawn second cut's schematic (a copy of circuits/ladse_comp.sp as of that cut), which DRAWN draws
+SCHEMATIC = open(os.path.join(ROOT, "tests", "data", "ladse_comp_second_cut.sp")).read()
 
 # A drawn comparator as Magic writes it: devices renumbered, internal nets renamed, the pair in
 # 0.5 um fingers with four dummies on the tail, source and drain in either order.

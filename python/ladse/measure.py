@@ -161,17 +161,20 @@ def last_rise(t, v, level, t0, t1):
     return t[i0]
 
 
-def decision_checks(data, vdd, convs, lsb_v):
+def decision_checks(data, vdd, convs, lsb_v, floor_v=None):
     """The two trust counts of every whole-converter bench: bad decisions (unresolved in the half
     cycle, or against the sign of DP - DN at the latch trigger, the last rise of |XP - XN| through
     5 mV) and repeat misses (repeats against the LSB decision where the held residue exceeds
-    0.1 LSB); with the smallest |DP - DN| met at a trigger (mV) and the unresolved count."""
+    0.1 LSB); with the smallest |DP - DN| met at a trigger (mV) and the unresolved count, and the
+    largest |DP - DN| met at a decision against it (mV). With floor_v (outside CI: stage 2's decision
+    floor from the comp_floor bench) also the count of decisions against DP - DN above the floor."""
     need(data, *COMPARATOR_VECTORS)
     t = data["time"]
     half = vdd / 2
     split = np.abs(data["cxp"] - data["cxn"])
     clk_f = crossings(t, data["clk"], half, rising=False)
     against = unresolved = misses = 0
+    against_mv = []
     smallest = None
     for c in convs:
         edges = c["edges"]
@@ -191,6 +194,7 @@ def decision_checks(data, vdd, convs, lsb_v):
             smallest = abs(dpdn) if smallest is None else min(smallest, abs(dpdn))
             if (dpdn > 0) != outp:
                 against += 1
+                against_mv.append(abs(dpdn) * 1e3)
         lsb_bit = c["raw"] & 1
         residue = c["held_v"] / lsb_v - ((c["raw"] | 1) - 512)
         if abs(residue) > RESIDUE_MIN_LSB:
@@ -203,6 +207,10 @@ def decision_checks(data, vdd, convs, lsb_v):
     }
     if smallest is not None:
         fig["min_stage1_mv"] = smallest * 1e3
+    if against_mv:
+        fig["against_max_stage1_mv"] = max(against_mv)
+    if floor_v is not None:
+        fig["against_above_floor"] = sum(v > floor_v * 1e3 for v in against_mv)
     return fig
 
 
@@ -310,7 +318,7 @@ def measure_wakeup(data, vdd, vref, sigma_sel, expect):
     return fig, convs
 
 
-def measure_halfstep(data, other, vdd, vref, sigma_sel):
+def measure_halfstep(data, other, vdd, vref, sigma_sel, floor_v=None):
     """halfstep (outside CI): the same conversion run twice, the second with every step in the
     decisions at most half the first's longest; the 25 decisions (CMP just before rising edges 7 to
     31) and RAW must be identical. Prints decisions_differ and each run's decision counts."""
@@ -322,11 +330,16 @@ def measure_halfstep(data, other, vdd, vref, sigma_sel):
             raise MeasureError(f"{len(convs)} whole conversions, the bench runs 1 a run")
         c = convs[0]
         cmp = np.interp(c["edges"][7:32] - EDGE_GUARD_S, rec["time"], rec["cmp"]) > vdd / 2
-        runs.append((c, cmp, decision_checks(rec, vdd, convs, lsb)))
+        runs.append((c, cmp, decision_checks(rec, vdd, convs, lsb, floor_v)))
     (ca, da, fa), (cb, db, fb) = runs
     fig = {"decisions_differ": int(np.sum(da != db)) + int(ca["raw"] != cb["raw"]),
            "raw_a": ca["raw"], "raw_b": cb["raw"],
            "bad_decisions_a": fa["bad_decisions"], "bad_decisions_b": fb["bad_decisions"]}
+    for tag, f in (("a", fa), ("b", fb)):
+        if "against_max_stage1_mv" in f:
+            fig[f"against_max_stage1_mv_{tag}"] = f["against_max_stage1_mv"]
+        if floor_v is not None:
+            fig[f"against_above_floor_{tag}"] = f["against_above_floor"]
     return fig, [ca, cb]
 
 
@@ -352,6 +365,8 @@ def main(argv=None):
     ap.add_argument("--expect", type=int, required=True, help="whole conversions the bench runs")
     ap.add_argument("--list", action="store_true", help="also print each conversion")
     ap.add_argument("--other", help="halfstep: the second run's wrdata file")
+    ap.add_argument("--floor-mv", type=float,
+                    help="halfstep: stage 2's decision floor at D (the comp_floor bench's floor_mv)")
     a = ap.parse_args(argv)
     try:
         vdd = a.vdd if a.vdd is not None else env_float("SIGNOFF_VDD")
@@ -364,7 +379,8 @@ def main(argv=None):
             if not a.other:
                 raise MeasureError("halfstep needs --other, the second run's file")
             fig, convs = measure_halfstep(read_wrdata(place(a.file)), read_wrdata(place(a.other)),
-                                          vdd, vref, a.sigma_sel)
+                                          vdd, vref, a.sigma_sel,
+                                          None if a.floor_mv is None else a.floor_mv * 1e-3)
         else:
             fig, convs = MEASURES[a.bench](read_wrdata(place(a.file)), vdd, vref, a.sigma_sel, a.expect)
     except MeasureError as e:

@@ -11,7 +11,7 @@ PARTS = [
     ("mp_mt2", "stage 2 latch PMOS MP3/MP4 and tail MT2"),
     ("mn34", "latch NMOS MN3/MN4"),
     ("mr12", "precharge MR1/MR2"),
-    ("rest", "rest of the comparator (clocks, stage-1 tail, buffers, pair dummies)"),
+    ("rest", "rest of the comparator (clocks, stage-1 tail and its bias, buffers, pair dummies)"),
     ("switches", "four sampling switches and the arrays"),
     ("kit", "kit cells and drivers"),
 ]
@@ -21,9 +21,8 @@ SCHEMATIC = {
     "mp_mt2": ["XMP3", "XMP4", "XMT2"],
     "mn34": ["XMN3", "XMN4"],
     "mr12": ["XMR1", "XMR2"],
-    "rest": ["XMCP", "XMCN", "XMDP", "XMDN", "XMT", "XMB1P", "XMB1N", "XMB2P", "XMB2N",
-             "XMB3P", "XMB3N", "XMB4P", "XMB4N"],
 }
+# "rest" is every other MOS device of the schematic (clocks, the stage-1 tail and its bias, buffers)
 # The drawing splits each pair device in two fingers (the cross-coupled quad) and adds four end
 # dummies (all terminals on the tail), which LVS drops; they count with "rest".
 FINGERS = {"pair": 2}
@@ -162,7 +161,9 @@ def check_counts(part, devs, schematic):
     """Each comparator part against the schematic: device count (pair fingers and dummies
     included), and each device's type and size; raises on any difference."""
     sizes = schematic_sizes(schematic)
-    for key, names in SCHEMATIC.items():
+    named = {n for names in SCHEMATIC.values() for n in names}
+    parts = dict(SCHEMATIC, rest=sorted(n for n in sizes if n not in named))
+    for key, names in parts.items():
         missing = [n for n in names if n not in sizes]
         if missing:
             raise ValueError(f"schematic lacks {missing}")
