@@ -725,6 +725,33 @@ Not done in this session: a candidate with a MOS-only reference or a dynamic bia
 use a behavioural source or the inputs themselves), stage 2 and the precharge re-sized, a drawing;
 none of the trials was drawn and the comparator, its drawing and every figure of CI are unchanged.
 
+### Stage 2 and the precharge sized for offset cut stage 2's share at D by a fifth (not met: noise)
+The trials, their commands and every figure are in sweeps/comp_trials/RESULTS.md. All were run on
+the schematic with the switched tail; none was drawn.
+
+Symptom:
+- The best trial, c5, gives 4.97 / 3.64 mV of offset at fast_hot / slow_cold (baseline 6.24 / 3.85).
+- Its noise is 0.400 / 0.448 / 0.555 LSB, still under 0.4725 at slow_cold and tt.
+- Its non-pair offset referred to D at fast_hot fell only from about 32 to 26 mV.
+
+Causes:
+- A latch PMOS 4x longer at the same width (0.6u/1.2u) cuts its own part at D from about 14 to
+  3 mV. It also slows XN/XP, so the trigger comes later. c1 has no other change: there D reached
+  0.375 V at fast_hot, the pair went into triode and A1 fell from 5.70 to 4.41.
+- The pair's channel charge pumps D 0.24-0.56 V above VDD when the tail turns on. A longer
+  precharge clamps that rise less, so A1 rises and the noise falls. Once D rises past CLKD by
+  |VTp|, the precharge conducts in reverse and its threshold mismatch again sets D's start.
+- MR3/MR4 carry about 22 mV at D (c3, pair and sensing mismatch off). Their gate is half of C_D,
+  so at a fixed A1 x C_D a larger area gains nothing.
+
+Fixes tried:
+- c5 pairs the long latch with a 3x stronger stage-2 tail and a precharge 0.15u/0.5u released
+  late. It holds A1 at slow_cold (7.78) and raises it at fast_hot (6.29 against 5.70).
+- The cost is a decision 1.6 ns later at slow_cold (5.8 ns) and 26-33 % more energy per decision.
+
+Open: stage 2's share at D is bounded by the sensing devices. The offset row at 4 mV needs A1 at
+fast_hot nearer A1 at slow_cold, and that is the stage-1 tail's to give.
+
 ## The model, its benches, the logic bench and the flow
 
 ### The model could not open its parameter file from a run folder
