@@ -736,7 +736,7 @@ Symptom:
 
 Causes:
 - A latch PMOS 4x longer at the same width (0.6u/1.2u) cuts its own part at D from about 14 to
-  3 mV. It also slows XN/XP, so the trigger comes later. c1 has no other change: there D reached
+  3 mV (estimated from the operating point at the trigger). It also slows XN/XP, so the trigger comes later. c1 has no other change: there D reached
   0.375 V at fast_hot, the pair went into triode and A1 fell from 5.70 to 4.41.
 - The pair's channel charge pumps D 0.24-0.56 V above VDD when the tail turns on. A longer
   precharge clamps that rise less, so A1 rises and the noise falls. Once D rises past CLKD by

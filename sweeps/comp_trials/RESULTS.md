@@ -37,6 +37,16 @@ The columns are slow_cold / tt / fast_hot, or the corners named.
   error of 30 samples (about 13 %) on top of the 2 mV steps.
 - c3 at fast_hot with the mismatch of both the pair and MR3/MR4 off: 2.74 mV.
 
+The span of sigma(T, V) / sigma(27 C, 1.2 V) over -40 / 27 / 125 C and 1.08 / 1.2 / 1.32 V, run with
+`signoff sim signoff/ladse.toml comp_noise --at temp=-40,27,125 --at vdd=1.08,1.2,1.32 --schematic
+-j 2 --out build/cNs` (only c0 and c5 were run). Per process, ss / tt / ff:
+- c0: sigma(27 C, 1.2 V) 0.470 / 0.470 / 0.469 LSB; span x0.759-x1.349 / x0.753-x1.340 /
+  x0.769-x1.401 (ratio 1.78 / 1.78 / 1.82). At tt and 1.2 V: 0.389 / 0.470 / 0.588 LSB at -40 / 27 /
+  125 C.
+- c5: sigma(27 C, 1.2 V) 0.456 / 0.448 / 0.463 LSB; span x0.753-x1.361 / x0.772-x1.365 /
+  x0.754-x1.327 (ratio 1.81 / 1.77 / 1.76). At tt and 1.2 V: 0.375 / 0.448 / 0.572 LSB.
+- Every end sits at (-40 C, 1.32 V) and (125 C, 1.08 V). Stage 2 does not narrow the span.
+
 Non-pair offset referred to D (input offset x A1 at the same corner), fast_hot / slow_cold:
 - With the pair removed (measured): c5 26.2 / 16.9 mV, c3 28.2 / 16.1 mV.
 - From the totals, with the pair's 2.65 mV from the earlier attribution subtracted in power
@@ -104,5 +114,5 @@ Non-pair offset referred to D (input offset x A1 at the same corner), fast_hot /
   stage-2 term fell with the longer latch, and A1 x C_D at slow_cold is 29.5 fF against about 24.
 - **The energy per decision rises by a quarter to a third** with the stronger tail and the larger
   latch: 92 against 73 fJ at slow_cold, 243 against 182 at fast_hot.
-- **Not done.** No trial was drawn or extracted. The 27-point span was not run for any trial.
+- **Not done.** No trial was drawn or extracted. The 27-point span was run for c0 and c5 only.
   comp_memory was not run.
