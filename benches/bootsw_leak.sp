@@ -38,5 +38,14 @@ alter vo dc = 0.25
 op
 let i25m = i(vo)*1e12
 echo "leak_top_minus250mv_pa = $&i25m"
+* a plate pulled to VSS by a full-scale residue: the real-number model's lk_i0 and lk_v
+alter vo dc = 0
+op
+let it0 = i(vo)*1e12
+echo "leak_top_at0_pa = $&it0"
+alter vo dc = 0.1
+op
+let it1 = i(vo)*1e12
+echo "leak_top_at100mv_pa = $&it1"
 .endc
 .end

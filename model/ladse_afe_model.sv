@@ -23,6 +23,8 @@ module ladse_afe_model (
   real kick_v;                 // threshold with the P MSB group at VREF minus with it at VSS
   real mem_v;                  // threshold after a one minus after a zero
   real temp_k;                 // sampling temperature, for kT/C
+  real lk_i0;                  // hold leak of a top-plate switch into its plate at 0 V, from VCM
+  real lk_v;                   // the plate voltage that cuts that leak by e (subthreshold slope)
   integer ktc;                 // 1: kT/C noise on each side's sampled charge
   integer seed;
 
@@ -56,13 +58,16 @@ module ladse_afe_model (
         "kick_v":   kick_v = value;
         "mem_v":    mem_v = value;
         "temp_k":   temp_k = value;
+        "lk_i0":    lk_i0 = value;
+        "lk_v":     lk_v = value;
         "ktc":      ktc = $rtoi(value);
         "seed":     seed = $rtoi(value);
         default: $fatal(1, "ladse_afe_model: unknown parameter %0s", name);
       endcase
     end
     $fclose(fd);
-    if (seen != 31) $fatal(1, "ladse_afe_model: %0d parameter lines read, 31 needed", seen);
+    if (seen != 33) $fatal(1, "ladse_afe_model: %0d parameter lines read, 33 needed", seen);
+    if (lk_i0 < 0.0 || lk_v <= 0.0) $fatal(1, "ladse_afe_model: lk_i0 below 0 or lk_v not above 0");
   end
 
   // A standard normal draw (Box-Muller on the model's own seed).
@@ -75,7 +80,10 @@ module ladse_afe_model (
 
   // Sample: the top plates open at VCM with the bottom plates on the inputs; kT/C on each side.
   real vs_p, vs_n, ct_p, ct_n;
+  real ql_p = 0.0, ql_n = 0.0;   // charge leaked into each plate since sampling
   always @(negedge trk_top) begin
+    ql_p = 0.0;
+    ql_n = 0.0;
     ct_p = cpar_p;
     ct_n = cpar_n;
     for (int j = 0; j <= 10; j++) begin
@@ -100,9 +108,30 @@ module ladse_afe_model (
       qp = qp + c_p[j] * ((d[j] ? vref : 0.0) - vs_p);
       qn = qn + c_n[j] * ((d[j] ? 0.0 : vref) - vs_n);
     end
-    vp = vcm + qp / ct_p;
-    vn = vcm + qn / ct_n;
+    vp = vcm + (qp + ql_p) / ct_p;
+    vn = vcm + (qn + ql_n) / ct_n;
   endtask
+
+  // Leak through the off top-plate switches while the drivers hold a code: a plate below VCM takes
+  // lk_i0 exp(-V / lk_v) from VCM (the way back, above VCM, is picoamperes: left out). Each plate's
+  // voltage is held from one code change to the next (the leak moves it well under 1 %).
+  function automatic real leak(input real v);
+    return v < vcm ? lk_i0 * $exp(-v / lk_v) : 0.0;
+  endfunction
+  real tl = 0.0, vlp, vln;
+  logic held = 1'b0;
+  task automatic leak_to_now();
+    if (held) begin
+      ql_p = ql_p + leak(vlp) * ($realtime - tl) * 1e-9;
+      ql_n = ql_n + leak(vln) * ($realtime - tl) * 1e-9;
+    end
+    tl = $realtime;
+  endtask
+  always @(d or drv_en) begin
+    leak_to_now();
+    held = (drv_en === 1'b1);
+    if (held) tops(vlp, vln);
+  end
 
   // Decide while CLK falls with the comparator enabled (CMP_CLK = NOR(CLK, CMP_EN_N)); the SR latch
   // holds the decision until the next one. Top N is the + input.
@@ -111,6 +140,7 @@ module ladse_afe_model (
   initial cmp = 1'b0;
   always @(negedge clk) begin
     if (!cmp_en_n && drv_en) begin
+      leak_to_now();
       tops(vtp, vtn);
       vth = offset_v + (d[9] ? 0.5 : -0.5) * kick_v + (last ? 0.5 : -0.5) * mem_v + sigma_v * gauss();
       last = (vtn - vtp) > vth;

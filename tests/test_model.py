@@ -84,6 +84,31 @@ def test_static_codes_in_order_and_kick_sign(mdl):
     assert list(M.static_codes(mdl, p, [0.5 * LSB], 1, 1.0)) == [513]
 
 
+def leak_for(lsb_charge, code, lk_v=0.01, unit=2.13e-15):
+    """lk_i0 that puts lsb_charge LSB into the low plate during the MSB test of code's bin centre (ideal
+    parameters: no parasitic, plate at VCM - |input| / 2 for one 156.25 ns cycle; with lk_v = 10 mV the
+    later tests, the plate 0.25 V higher, take e^-25 of it)."""
+    v = 0.5 - abs(code - 511.5) * LSB / 2
+    q = lsb_charge * LSB * 1024 * unit
+    return q / 156.25e-9 * math.exp(v / 0.01)
+
+
+def test_top_plate_leak_compresses_both_ends(mdl):
+    # a leak into the plate below VCM moves it up: code 10 (top N low) reads high, 1014 (top P low)
+    # reads low; 0.75 LSB of charge flips a bin centre, half of it (0.375) does not
+    codes = [10, 1014]
+    vin = [(c - 511.5) * LSB for c in codes]
+    p = M.ideal_params(0.0)
+    assert list(M.static_codes(mdl, p, vin, 1, 1.0)) == codes
+    p.update(lk_i0=leak_for(0.75, 10), lk_v=0.01)
+    assert list(M.static_codes(mdl, p, vin, 1, 1.0)) == [11, 1013]
+    p.update(lk_i0=leak_for(0.375, 10))
+    assert list(M.static_codes(mdl, p, vin, 1, 1.0)) == codes
+    # inner codes keep their plates far above VSS: no change even at the larger leak
+    p.update(lk_i0=leak_for(0.75, 10))
+    assert list(M.static_codes(mdl, p, [(c - 511.5) * LSB for c in (200, 824)], 1, 1.0)) == [200, 824]
+
+
 def test_garbled_model_output_fails(tmp_path):
     f = tmp_path / "out.txt"
     f.write_text("512 4100\n511 4090\n")
@@ -106,6 +131,11 @@ def test_parameter_file_refuses_gaps(tmp_path):
     p["c_p9"] = 0.0
     with pytest.raises(ModelError):
         M.write_params(tmp_path / "a.txt", p)
+    for name, value in (("lk_i0", -1e-9), ("lk_v", 0.0)):
+        p = M.ideal_params(1e-3)
+        p[name] = value
+        with pytest.raises(ModelError):
+            M.write_params(tmp_path / "a.txt", p)
 
 
 def estimator_map_point(table, sigma):

@@ -15,13 +15,27 @@ def weights():
 def test_params_known_answer():
     w = weights()
     w["c_n9"] *= 1.01                       # one side larger: its own parasitic
-    p = B.params(w, atten=0.9, sigma_lsb=0.5, vref=1.0, kick_v=1e-4, mem_v=-2e-5, temp_c=-40)
+    p = B.params(w, atten=0.9, sigma_lsb=0.5, vref=1.0, kick_v=1e-4, mem_v=-2e-5, temp_c=-40, leak=(2e-8, 0.04))
     assert sorted(p) == sorted(PARAMS)
     assert p["cpar_p"] == pytest.approx(1024 * UNIT * (1 / 0.9 - 1))
     assert p["cpar_n"] == pytest.approx((1024 * UNIT + 0.01 * 512 * UNIT) * (1 / 0.9 - 1))
     assert p["sigma_v"] == pytest.approx(0.5 * 0.9 / 512)
     assert p["temp_k"] == pytest.approx(233.15)
     assert p["ktc"] == 1 and p["kick_v"] == 1e-4 and p["mem_v"] == -2e-5
+    assert p["lk_i0"] == 2e-8 and p["lk_v"] == 0.04
+
+
+def test_leak_known_answer_and_refusals():
+    # fast_hot's switch: 17146 pA at 0 V, 1329.2 pA at 0.1 V: e-fold in 39.1 mV
+    i0, v = B.leak_from({"leak_top_at0_pa": 17146.0, "leak_top_at100mv_pa": 1329.2})
+    assert i0 == pytest.approx(17.146e-9)
+    assert v == pytest.approx(0.1 / 2.5572, rel=1e-3)
+    # the points swapped (a leak that grows with the plate's voltage), equal, or not positive
+    for a, b in ((1329.2, 17146.0), (10.0, 10.0), (10.0, -1.0), (0.0, 0.0)):
+        with pytest.raises(B.BenchError):
+            B.leak_from({"leak_top_at0_pa": a, "leak_top_at100mv_pa": b})
+    with pytest.raises(KeyError):
+        B.leak_from({"leak_top_at0_pa": 17146.0})
 
 
 def test_kick_and_memory_signs():
@@ -55,6 +69,9 @@ class StubRuns:
     def memory(self):
         return {"thr1_above_mv": 0.0, "thr1_below_mv": 0.0, "mem_shift_abs_mv": 0.0, "drift_abs_mv": 0.0,
                 "wrong_decisions": 0}
+
+    def leak(self):
+        return {"leak_top_at0_pa": 17146.0, "leak_top_at100mv_pa": 1329.2}
 
 
 @pytest.mark.parametrize("bench", [B.bench_model, B.bench_sndr])

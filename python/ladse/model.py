@@ -16,7 +16,8 @@ from . import DOUT_MAX, FRAC
 
 GROUPS = [str(b) for b in range(10)] + ["d"]
 PARAMS = ([f"c_p{g}" for g in GROUPS] + [f"c_n{g}" for g in GROUPS]
-          + ["cpar_p", "cpar_n", "sigma_v", "offset_v", "kick_v", "mem_v", "temp_k", "ktc", "seed"])
+          + ["cpar_p", "cpar_n", "sigma_v", "offset_v", "kick_v", "mem_v", "temp_k", "lk_i0", "lk_v", "ktc",
+             "seed"])
 SOURCES = ["model/ladse_afe_model.sv", "model/ladse_model_tb.sv", "rtl/ladse_ctrl.sv", "rtl/ladse_cg.sv",
            "rtl/ladse_table.sv"]
 OFFSETS_LSB = [round(-1.0 + 0.25 * i, 2) for i in range(9)]   # comparator offsets of the noise figure
@@ -32,10 +33,10 @@ class ModelError(Exception):
 
 
 def ideal_params(sigma_v, unit=UNIT_F, temp_k=300.0, seed=1):
-    """Binary groups of equal units, no parasitic, no offset, kick or memory, kT/C off."""
+    """Binary groups of equal units, no parasitic, no offset, kick, memory or leak, kT/C off."""
     p = {f"c_{s}{g}": unit * (1 if g == "d" else 2 ** int(g)) for s in "pn" for g in GROUPS}
     p.update(cpar_p=0.0, cpar_n=0.0, sigma_v=sigma_v, offset_v=0.0, kick_v=0.0, mem_v=0.0, temp_k=temp_k,
-             ktc=0, seed=seed)
+             lk_i0=0.0, lk_v=0.03, ktc=0, seed=seed)
     return p
 
 
@@ -52,6 +53,8 @@ def write_params(path, params):
             raise ModelError(f"parameter {name} = {value} is not finite")
         if name.startswith("c_") and value <= 0:
             raise ModelError(f"capacitance {name} = {value} is not positive")
+        if (name == "lk_i0" and value < 0) or (name == "lk_v" and value <= 0):
+            raise ModelError(f"leak {name} = {value}: lk_i0 must be at least 0 and lk_v above 0")
         if name in ("ktc", "seed"):
             lines.append(f"{name} {int(value)}")
         else:

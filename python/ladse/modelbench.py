@@ -7,6 +7,7 @@ the corner's SIGNOFF_* values set. Prints `name = number`, notes as "note:" and 
 any failure exits 1.
 """
 
+import math
 import os
 import resource
 import sys
@@ -20,6 +21,8 @@ NOISE_WANT = ["sigma_lsb", "atten"]
 CDAC_WANT = [f"c_{s}{g}_ff" for s in "pn" for g in GROUPS]
 KICK_WANT = ["thr_msb_mv", "thr_rev_mv", "kick_lsb"]
 MEMORY_WANT = ["thr1_above_mv", "thr1_below_mv", "mem_shift_abs_mv", "drift_abs_mv", "wrong_decisions"]
+LEAK_WANT = ["leak_top_at0_pa", "leak_top_at100mv_pa"]
+LEAK_DV = 0.1               # V between bootsw_leak's two plate levels
 STATIC_EXPECT = 6
 SIGMA_SEL_STATIC = 1        # the transistor benches run with SIGMA_SEL = 01 (benches/ladse_tb.inc)
 
@@ -91,6 +94,9 @@ class Runs:
     def memory(self):
         return self.block("comp_memory", MEMORY_WANT)
 
+    def leak(self):
+        return self.block("bootsw_leak", LEAK_WANT)
+
     def report(self):
         for tag, s in self.cpu:
             print(f"cpu: {tag} {s:.1f} s")
@@ -102,14 +108,14 @@ def sigma_sel(sigma27, process):
     return int(sel), bool(holds)
 
 
-def params(weights, atten, sigma_lsb, vref, kick_v, mem_v, temp_c, seed=1):
-    """The model's parameter set from the block figures (module docstring)."""
+def params(weights, atten, sigma_lsb, vref, kick_v, mem_v, temp_c, leak, seed=1):
+    """The model's parameter set from the block figures (module docstring); leak is (lk_i0, lk_v)."""
     p = dict(weights)
     for s in "pn":
         c_array = sum(weights[f"c_{s}{g}"] for g in GROUPS)
         p[f"cpar_{s}"] = c_array * (1 / atten - 1)
     p.update(sigma_v=sigma_lsb * atten * vref / 512, offset_v=0.0, kick_v=kick_v, mem_v=mem_v,
-             temp_k=temp_c + 273.15, ktc=1, seed=seed)
+             temp_k=temp_c + 273.15, lk_i0=leak[0], lk_v=leak[1], ktc=1, seed=seed)
     return p
 
 
@@ -121,6 +127,16 @@ def kick_v_from(kick, atten):
 def mem_v_from(mem, atten):
     """The model's mem_v (V at the comparator input) from comp_memory's thresholds (mV at the input)."""
     return atten * (mem["thr1_above_mv"] - mem["thr1_below_mv"]) * 1e-3
+
+
+def leak_from(leak):
+    """(lk_i0 in A, lk_v in V) from bootsw_leak's current into a plate at 0 and 0.1 V (pA), the switch
+    off with VCM on its other side: I = lk_i0 exp(-V / lk_v)."""
+    i0, i1 = leak["leak_top_at0_pa"], leak["leak_top_at100mv_pa"]
+    if not (i0 > i1 > 0):
+        raise BenchError(f"bootsw_leak gave {i0} pA at 0 V and {i1} pA at 0.1 V: a leak into the plate "
+                         "that falls with its voltage is needed")
+    return i0 * 1e-12, LEAK_DV / math.log(i0 / i1)
 
 
 def show(name, value):
@@ -135,7 +151,8 @@ def bench_model(runs, model):
     kick = runs.kick()
     mem = runs.memory()
     kick_v, mem_v = kick_v_from(kick, atten), mem_v_from(mem, atten)
-    p = params(weights, atten, sigma, vref, kick_v, mem_v, temp)
+    leak = leak_from(runs.leak())
+    p = params(weights, atten, sigma, vref, kick_v, mem_v, temp, leak)
     noise_lsb, gain_db, plain, points = noise(model, p, sel, vref, atten)
     for off, est, pl in points:
         print(f"note: offset {off:+.2f} LSB: estimated {est:.4f} LSB rms, plain {pl:.4f}")
@@ -152,6 +169,8 @@ def bench_model(runs, model):
     show("kick_v_uv", kick_v * 1e6)
     show("mem_v_uv", mem_v * 1e6)
     show("kick_lsb", kick["kick_lsb"])
+    show("lk_i0_na", leak[0] * 1e9)
+    show("lk_v_mv", leak[1] * 1e3)
     show("mem_shift_abs_mv", mem["mem_shift_abs_mv"])
     show("drift_abs_mv", mem["drift_abs_mv"])
     show("wrong_decisions", int(mem["wrong_decisions"]))
@@ -171,7 +190,7 @@ def bench_sndr(runs, model):
         print("note: comp_noise on the corner's nominal devices; cdac_weights with this sample's mismatch")
     sigma, atten, sigma27 = runs.comp_noise(nominal_devices=sampled)
     sel, _ = sigma_sel(sigma27, env("PROCESS"))
-    p = params(runs.weights(), atten, sigma, vref, 0.0, 0.0, temp)
+    p = params(runs.weights(), atten, sigma, vref, 0.0, 0.0, temp, leak_from(runs.leak()))
     est, plain = sndr(model, p, sel, vref)
     show("sndr_db", est)
     show("plain_sndr_db", plain)
@@ -190,7 +209,8 @@ def bench_static(runs, model):
     weights = runs.weights()
     kick = runs.kick()
     kick_v = kick_v_from(kick, atten)
-    p = noiseless(params(weights, atten, sigma, vref, kick_v, 0.0, temp))
+    leak = leak_from(runs.leak())
+    p = noiseless(params(weights, atten, sigma, vref, kick_v, 0.0, temp, leak))
     raw_model, _ = model.convert(p, [c["src_v"] for c in convs], SIGMA_SEL_STATIC, vref)
     lsb = vref / 512
     diffs = []
@@ -203,6 +223,8 @@ def bench_static(runs, model):
         show(name, value)
     show("model_diff_lsb", max(diffs))
     show("kick_lsb", kick["kick_lsb"])
+    show("lk_i0_na", leak[0] * 1e9)
+    show("lk_v_mv", leak[1] * 1e3)
 
 
 BENCHES = {"model": bench_model, "sndr": bench_sndr, "static": bench_static}
