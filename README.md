@@ -48,7 +48,7 @@ drivers take the code bits from the logic's pins, the N side's through one kit i
 | python/ladse/ | the table, the ideal-SAR noise map and SIGMA_SEL rule, every bench measurement |
 | benches/ | ngspice decks; benches/ladse_tb.inc is what the whole-converter decks share, benches/ladse_logic.sp joins the logic through d_cosim, benches/frontend.inc is the front end as in a conversion for the offset, kick and memory decks |
 | sweeps/ | outside CI: the crossings configuration and the half-step rerun script |
-| model/ | ladse_afe_model.sv, the analog part as a real-number model (charge on the arrays, kT/C, the comparator's offset, noise, kick and memory), and ladse_model_tb.sv, which converts a list of inputs around ladse_ctrl |
+| model/ | ladse_afe_model.sv, the analog part as a real-number model (charge on the arrays, kT/C, the comparator's offset, noise, kick and memory, the top-plate switches' hold leakage), and ladse_model_tb.sv, which converts a list of inputs around ladse_ctrl |
 | flow/ | the logic through the stock OpenROAD flow on ihp-sg13g2 (flow.sh, config.mk, the SDC, sta.tcl for slack at the slow and fast Liberty with a 5 % derate) |
 | rtl/tb/ | the logic's self-checking bench around the model, the reset test, the activity bench for OpenSTA |
 | python/ladse/ (model) | model.py (the model's runs and figures), modelbench.py (the model, sndr and static command benches), deck.py (block decks composed from signoff's header and netlist), sigma_rule.py (the SIGMA_SEL rule's data, generated), plots.py (the datasheet's plots) |

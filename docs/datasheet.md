@@ -377,8 +377,9 @@ the first track), vgs_first_v, vgs_steady_v, vgs_after_10us_v and their differen
 vout_first_minus_steady_mv.
 
 **bootsw_leak.sp**: hold leakage from VOUT at DC (TRK low is static): VIN 0 V with VOUT 1.0 V and
-the reverse, and the top-plate case (VIN 0.5 V, VOUT 0.5 V +-10 mV and +-250 mV); also the
-switch's supply current in hold. A 2.2 pF plate drifts 1.82 mV/nA over 4 us.
+the reverse, and the top-plate case (VIN 0.5 V, VOUT 0.5 V +-10 mV and +-250 mV, and VOUT at 0 and
+0.1 V: leak_top_at0_pa and leak_top_at100mv_pa, the model's lk_i0 and lk_v); also the switch's
+supply current in hold. A 2.2 pF plate drifts 1.82 mV/nA over 4 us.
 
 **cdac_drift.sp**: the array alone on ideal sources (B9 0.5 to 1.0 V and B8 0.5 to 0 V at 10 ns,
 the rest at 0 V), the top plate on 1 TOhm to 0.5 V; drift_uv_300ns is its change from 100 to
@@ -449,15 +450,20 @@ sample's seed) each unit instance takes its own cap_cmim draw.
 (model/ladse_afe_model.sv) around the same ladse_ctrl in Icarus, its parameters from block runs
 that the bench makes at its corner through the corner's header and the cells signoff gives:
 comp_noise (sigma and the attenuation at the corner; sigma again at 27 C, 1.2 V of the same
-process, which picks SIGMA_SEL by the rule below), cdac_weights (the groups), comp_kick and
-comp_memory. The model's equations: at TRK_TOP's fall each side samples its input with kT/C noise
+process, which picks SIGMA_SEL by the rule below), cdac_weights (the groups), comp_kick,
+comp_memory and bootsw_leak. The model's equations: at TRK_TOP's fall each side samples its input with kT/C noise
 sqrt(kT/C_total) at the corner's temperature; with the drivers on, V_top = VCM + sum C_i (V_bot,i -
 V_sampled) / C_total, C_total the groups plus the top-plate parasitic C_array (1/atten - 1); the P
 side takes the code, the N side its complement (P dummy at VSS, N dummy at VREF); at each falling
 edge with the comparator enabled, CMP = 1 when V_topN - V_topP exceeds offset + kick (+-1/2 by the P
 MSB group's level) + memory (+-1/2 by the last decision) + a fresh Gaussian draw of sigma
 (sigma_lsb x atten x VREF/512 at the comparator input); kick and memory from the thresholds that
-comp_kick and comp_memory measure, times the attenuation. At zero input, for comparator offsets
+comp_kick and comp_memory measure, times the attenuation. While the drivers hold a code, a plate
+below VCM takes lk_i0 exp(-V_top / lk_v) through its off top-plate switch, V_top held from one code
+change to the next; lk_i0 is bootsw_leak's leak into a plate at 0 V and lk_v = 0.1 V / ln(leak at
+0 V / leak at 0.1 V) (fast_hot 17.1 nA and 39.1 mV, tt 67 pA, slow_cold 0.02 pA): it compresses
+the ends of the range at hot corners (docs/failures.md, V-7). The static and model benches
+print lk_i0_na and lk_v_mv. At zero input, for comparator offsets
 of -1 to +1 LSB in 0.25 LSB steps, 4000 conversions each: noise_lsb is the worst rms of DOUT/8,
 noise_gain_db the worst 20 log10(rms of RAW + 1/2 over rms of DOUT/8). It also prints sigma_lsb,
 sigma27_lsb, sigma_sel, rule_holds, atten, and the comparator's figures from the decks it ran

@@ -872,3 +872,55 @@ fault reruns noise_gain, the model bench at three corners of about 5.5 minutes e
 3.6 of them), which then ran two and one on its two cores while the two short faults' cores idled.
 Fix: `signoff run signoff/ladse.toml -j` one core over the machine's (9 on 8 cores): each fault gets
 3, and the model fault's three corners run side by side (the README gives the run that measured it).
+
+## The ends of the range at fast_hot (design review V-7)
+
+### The top-plate switches' hold leak compresses the ends by 1 LSB at fast_hot
+Symptom: static at fast_hot converts code 10 as 11 and 1014 as 1013, the held input within 0.026
+LSB of the source; the four inner codes, tt and slow_cold are exact (`signoff sim
+signoff/ladse.toml static --corner fast_hot --out build/v7/static_ff`, and `--corner tt`; extracted
+ladse_bootsw and ladse_comp, the rest schematic, 2026-12-24).
+Cause: the off top-plate switch (ladse_bootsw as XSTN/XSTP, main device 4u/0.13u) leaks from VCM
+into a plate pulled to VSS. During the MSB test (one 156 ns cycle) a full-scale input holds the
+low plate at 0.023-0.025 V; with its gate at 0 the switch passes 9.1 nA into it, 1.39 fC (top N,
+code 10) and 1.45 fC (top P, code 1014) up to the LSB decision, 0.36 and 0.37 LSB (1 LSB = 1984 fF
+x 1.953 mV = 3.9 fC at fast_hot); from the second test on the plate stays above 0.27 V (under
+0.2 nA). DC (bootsw_leak, VCM on VIN): 17.1 nA at 0 V, 8.0 at 0.03 V, 1.33 at 0.1 V, 27 pA at 0.25 V
+(e-fold in 39 mV) at fast_hot; 67 pA at 0 V at tt, 0.02 pA at slow_cold. The leak alone is under
+half an LSB: it flips a bin centre with a further +0.25 LSB that fast_hot has without it.
+Runs: one conversion of the static deck as composed by those runs, sense sources on the switches'
+outputs and the comparator's inputs, edits on scratch copies (`SPICE_USERINIT_DIR=RUN/spice
+python3 sweeps/v7_leak/ablate.py RUN/spec/static/C/static/run.sp CODE VARIANTS build/v7/abl_C`);
+the plates' error is the residue at the decision that flipped against the held input, LSB:
+
+| Run (extracted front end) | RAW | plates' error | switch leak in |
+|---|---|---|---|
+| fast_hot, code 10, as composed | 11 | +0.61 | 1.39 fC (top N) |
+| fast_hot, code 10, an ideal switch in series with each top switch, open once its gate is under 0.3 V | 10 | +0.25 | none |
+| fast_hot, code 10, rshunt 1e14 (1e12 in the benches) | 11 | +0.56 | 1.38 fC |
+| fast_hot, code 10, VREF without its 50 Ohm | 11 | +0.61 | 1.39 fC |
+| fast_hot, code 1014, as composed | 1013 | -0.61 | 1.45 fC (top P) |
+| fast_hot, code 1014, ideal series switch | 1014 | -0.23 | none |
+| tt, code 10, as composed / ideal series switch | 10 / 10 | +0.10 / +0.10 | 0.000 fC |
+
+The other candidates: the reference's settling moves nothing (0.002 LSB). The 0.25 LSB left at
+fast_hot: the comparator's inputs return +0.47 fC more to top N than to top P between two reset
+instants (0.12 LSB; -0.19 fC at tt), which is its dynamic input charge, not gate leakage (its DC
+gate current in reset with 0.025 and 0.973 V on its inputs is 11 pA, a few aC a cycle); the
+simulator's rshunt 0.05 LSB; 0.08 LSB not assigned. The plates' parasitic does not itself move
+the last decisions (the plates return near VCM), but it is not linear: the plates swing 0.963 to
+0.973 of the input at the MSB test where comp_noise's small-signal atten is 0.949, so the low
+plate sits 11 mV lower than a linear array puts it, 1.3 times the leak. The estimator is not
+involved: static_error judges RAW, and k (15 or 0) follows the LSB decision.
+Fix: the model carries the leak (lk_i0, lk_v from bootsw_leak at the corner: a plate below VCM
+takes lk_i0 exp(-V/lk_v)); with its linear plate at 0.035 V it puts 7.0 nA for 156 ns, 0.28 LSB,
+in at code 10 (from its parameters), so it
+still converts 10 and 1014 at fast_hot and model_diff_lsb stays 1 (`signoff sim
+signoff/ladse.toml static --corner fast_hot --out build/v7/static_ff2`); the model bench at
+fast_hot gives sndr_full_db 60.39 dB, 60.47 dB with lk_i0 = 0 on the same parameters. The block to
+change is the top-plate switch, not yet changed: a longer thin-oxide channel leaks more (at
+0.025 V, fast_hot: 4u/0.26u 48 nA, 4u/0.5u 72 nA, against 9.1 nA at 4u/0.13u), a stack of two
+4u/0.13u 3.7 nA, a thick-oxide sg13_hv_nmos 4u/0.45u 0.10 nA (93 times less) with 1.32 kOhm on
+against 185 Ohm at VCM + VDD on its gate (sweeps/v7_leak/top_switch_leak.sp after the fast_hot and
+tt headers; tt 0.03 nA against 0.04 pA). A thick-oxide top switch, widened for its Ron against the
+tracking budget, takes the leak's 0.36 LSB out; the comparator's 0.12 LSB goes to its redesign.

@@ -81,4 +81,4 @@ The cases held for the plan; in the project's own words:
 | V-4 the rule's factors were taken at the corner's supply | the spans are sigma(T, V) / sigma(27 C, 1.2 V) at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process (docs/sigma_points.txt); `make model-span` runs the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process with SIGMA_SEL from that process at 27 C, 1.2 V (docs/model_span.txt, the README) | answered by the sweeps; the points that miss are listed in the pending list |
 | V-5 a static tail reference had no budget line and no wake-up | the comparator's redesign (the next issue) | open |
 | V-6 the records outside CI predate the drawing | the span sweep ran on the drawn comparator and names its netlist (docs/sigma_points.txt); halfstep and crossings are rerun with the comparator's redesign (the next issue) | partly answered |
-| V-7 the ends of the range compress by 1 LSB at fast_hot | the comparator's redesign (the next issue); static_error at fast_hot stays 1 LSB (met, limit 2) | open |
+| V-7 the ends of the range compress by 1 LSB at fast_hot | cause measured (docs/failures.md, V-7): the top-plate switches' hold leak (0.36 LSB, 9.1 nA into a plate at 0.025 V for the MSB cycle) on top of 0.25 LSB present without it (0.12 the comparator's input charge); the model carries the leak (lk_i0, lk_v from bootsw_leak); a thick-oxide top switch and the comparator's redesign are the fixes, not built; static_error at fast_hot stays 1 LSB (met, limit 2) | partly answered |
