@@ -30,8 +30,11 @@ Cause: in hold every top and bottom plate is a node with only capacitors, transi
 OSDI junctions, which add no gmin, so the matrix is singular; the logic's outputs were also
 unknown (0.6 V) at the operating point.
 Fix: the output bridges give the logic's reset levels before its first event, and the
-whole-converter benches set rshunt = 1 TOhm (0.5 pA at 0.5 V: about 1 uV on 2.2 pF over a
-conversion; the pd bench prints its share of the current as shunt_na).
+whole-converter benches set rshunt = 1 TOhm (the pd bench prints its share of the current as
+shunt_na). It loads every node, each cap_cmim unit's inner node too: about 1 GOhm a top plate, and
+at fast_hot it moves the residue of a full-scale input by about 0.05 LSB over a conversion (the V-7
+trace: code 10 with rshunt 1e14 instead of 1e12, Ladse design failures, end compression at
+fast_hot); the figure first written here, 1 uV on 2.2 pF, counted one shunt a plate.
 
 ## Capacitor array and drivers (ladse_cdac, ladse_drv)
 
