@@ -6,7 +6,8 @@
 
 Wire: Magic's coupling capacitors (Cw) from DP or DN to each other net, as extracted. Devices: the
 cell flattened into an ngspice deck at each corner with DP and DN held at VD (default comp_noise's
-mid-window level), CLK high (integration: tail on, precharge off), INP = INN = 0.5 V; an AC run at
+mid-window level), CLK high (integration: tail on, precharge off), INP = INN = 0.5 V, VREF 1.0 V,
+PD low; an AC run at
 1 MHz gives each D's common-mode capacitance (both driven: comp_noise's C_D), and each device's
 part is the fall when its terminal on D moves to a quiet copy of D (same DC, no AC); its junction
 part the fall when its D junction's area and perimeter are made negligible. The wire part is the
@@ -67,7 +68,7 @@ def flat(netlist_lines, ports, drop_wires=False, moved=(), nojunction=()):
     device terminals on D moved to a quiet copy of D (dpq, dnq: same DC, no AC), or some devices'
     D junctions made negligible"""
     top = {"INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn",
-           "VDD": "vdd", "VSS": "0"}
+           "VDD": "vdd", "VSS": "0", "VREF": "vref", "PD": "0"}
     out = []
     for line in netlist_lines:
         t = line.split()
@@ -102,6 +103,7 @@ def ac_deck(body, corner, vd):
         ".lib %s/cornerCAP.lib %s" % (MODELS, cap),
         ".temp %g" % temp,
         "VDD vdd 0 %g" % vdd,
+        "VRF vref 0 1.0",
         "VCK clk 0 %g" % vdd,
         "VIP inp 0 0.5",
         "VIN inn 0 0.5",
