@@ -616,6 +616,33 @@ Kept: the eighth cut. The ninth was not merged: it gives up the crossing's symme
 no longer images of one shape) for 12 aF, and doubles the drawn stage 1's offset at D, where the
 decision check of the records outside CI already meets a decision against stage 1 at tt.
 
+### DRC on the tenth cut's first drawing (the nine-pin comparator)
+Symptom: `signoff run signoff/ladse_fe.toml --only drc,lvs` on the first drawing of the redesigned
+comparator (tail stack, bias block, XCB): LVS matched (50 devices, 29 nets), DRC failed M1.d at
+XML's VB contacts and XMB2A's VP via, Gat.b under the reference's poly spine, M2.b at VP's Metal2
+corner, TM1.a where VB's TopMetal1 leaves XCB.
+Cause: lone contacts with 0.067 um2 of Metal1; the spine's 0.3 um contact pad 0.095 um under row
+0's gate on a 0.2 um spine (a notch); VP's Metal2 turned down onto a via pad; the TopMetal1 strap
+0.28 um below the cap's own TopMetal1 edge, leaving a 0.74 um step.
+Fix: 0.4 x 0.23 um Metal1 at XML's VB contacts; the spine 0.3 um wide; VP's via at the Metal2
+line's end, Metal1 up to it from XMB2A; the strap's bottom edge on the cap's TopMetal1 bottom edge.
+DRC zero, LVS matched.
+
+### The drawn redesign: A1 falls by a quarter and sigma at slow_cold falls further under its window (not met)
+Symptom (comp_noise, 2026-12-24, layout/ladse_fe.py at 32c6791, build/draw_n against the
+schematic's build/draw_ns, tt / slow_cold / fast_hot): sigma_lsb 0.392 / 0.370 / 0.506 extracted
+against 0.395 / 0.414 / 0.419 schematic; A1 6.02 / 5.92 / 5.19 against 8.47 / 7.98 / 7.44; cd_ff
+6.53 / 6.06 / 5.52 against 5.06 / 4.24 / 5.82; stage1_offset_mv 0.65 / 0.49 / 0.81. Offset
+(extracted, 30 samples): 5.32 mV at fast_hot, 4.15 at slow_cold.
+Cause: D's wiring is the eighth cut's (dcap.py: 995.5 / 989.9 aF to other nets, 436.7 between the
+D's, sweeps/comp_cd/dcap_cut10.md), and as there it lowers A1 by about a quarter; the drawing
+lengthens stage 1's integration at slow_cold (tint 2.62 ns against 2.12). Scratch reruns of the
+slow_cold deck with capacitors dropped from the extracted cell (not sign-off figures): without D's
+wiring cd_ff 4.96, A1 7.35, sigma 0.398; without S's and N's 5.83, 5.79, 0.365; without CLKD's
+5.81, 6.61, 0.324; without VB's, G's and EN's 6.32, 6.75, 0.360.
+Open: slow_cold's sigma (0.370, row 0.45) and fast_hot's offset (5.32 mV, row 5) need the
+comparator's sizes (stage 2, CLKD), not the tail's drawing.
+
 ## The drawn front end in the benches
 
 ### comp_noise stopped on the drawn comparator: "unknown subckt ladse_comp_s1"
