@@ -36,7 +36,7 @@ RBN bns bn 10
 IIDN 0 x1.dn PWL(0 0 {ts} 0 {ts+20p} {iinj})
 IIDP x1.dp 0 PWL(0 0 {ts} 0 {ts+20p} {iinj})
 .ic v(inp)={vref/2 + a0/2} v(inn)={vref/2 - a0/2}
-X1 inp inn clk outp outn vrefx 0 vddc 0 ladse_comp
+X1 inp inn clk outp outn vddc 0 ladse_comp
 * halt on the decision: |OUTP - OUTN| / VDD, no load
 BDEC bdec 0 V = abs(v(outp) - v(outn)) / v(vdd)
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
@@ -49,7 +49,7 @@ VNP np 0 DC 0.5 AC 1
 VNN nn 0 DC 0.5
 VNC nc 0 {vdd}
 VNS vns 0 {vdd}
-XN1 np nn nc nc ndp ndn vrefx 0 vns 0 ladse_comp_s1
+XN1 np nn nc nc ndp ndn vns 0 ladse_comp_s1
 VDP ndp 0 0.6
 VDN ndn 0 0.6
 HP hp 0 VDP 1e5

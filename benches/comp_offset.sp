@@ -10,8 +10,7 @@ RIP ip inp 100k
 RIN in inn 100k
 CIP inp 0 2.2p
 CIN inn 0 2.2p
-VREF vref 0 {vref}
-X1 inp inn clk outp outn vref 0 vdd 0 ladse_comp
+X1 inp inn clk outp outn vdd 0 ladse_comp
 * load: SR latch of two kit NOR2
 XL1 cmp outn cmpb vdd 0 sg13g2_nor2_1
 XL2 cmpb outp cmp vdd 0 sg13g2_nor2_1

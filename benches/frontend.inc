@@ -88,7 +88,7 @@ XDN6 bn6 sinn vgn dn6 en enb VREF VDD VSS ladse_drv wp=0.75u wn=0.15u ws=0.6u ls
 XDNL bnl sinn vgn dnl en enb VREF VDD VSS ladse_drv wp=4.5u wn=0.9u ws=0.6u ls=0.13u
 
 * decide
-XCMP topn topp cclk outp outn VREF VSS VDD VSS ladse_comp
+XCMP topn topp cclk outp outn VDD VSS ladse_comp
 XLS q outn qb VDD VSS sg13g2_nor2_1
 XLR qb outp q VDD VSS sg13g2_nor2_1
 XBCM CMP q VDD VSS sg13g2_buf_1
@@ -165,7 +165,7 @@ XDN9 bn9 sinn vgn dn9 en enb VREF VDD VSS ladse_drv wp=2u wn=0.65u ws=4u ls=0.13
 XDNR bnr sinn vgn dnr en enb VREF VDD VSS ladse_drv wp=7u wn=1.53u ws=4u ls=0.13u
 
 * decide
-XCMP topn topp cclk outp outn VREF VSS VDD VSS ladse_comp
+XCMP topn topp cclk outp outn VDD VSS ladse_comp
 XLS q outn qb VDD VSS sg13g2_nor2_1
 XLR qb outp q VDD VSS sg13g2_nor2_1
 XBCM CMP q VDD VSS sg13g2_buf_1

@@ -1,5 +1,5 @@
 * ladse macro top, analog part
-.subckt ladse VINP VINN VCM VREF CLK PD TRK_TOP TRK_IN DRV_EN CMP_EN_N
+.subckt ladse VINP VINN VCM VREF CLK TRK_TOP TRK_IN DRV_EN CMP_EN_N
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CMP VDD VSS
 
 * buffer the logic's outputs: one buffer for both top switches, one for both input switches,
@@ -62,7 +62,7 @@ XDN0 bn0 sinn vgn dn0 en enb VREF VDD VSS ladse_drv wp=0.75u wn=0.15u ws=0.15u l
 XDND bnd sinn vgn enb VSS VREF VSS ladse_drv_out wp=0.75u wn=0.15u ws=0.15u ls=1.3u
 
 * decide: comparator, SR latch holding the decision through reset
-XCMP topn topp cclk outp outn VREF PD VDD VSS ladse_comp  $ top N on +: CMP = 1 for an input above the test threshold; PD turns its tail bias off
+XCMP topn topp cclk outp outn VDD VSS ladse_comp  $ top N on +: CMP = 1 for an input above the test threshold
 XLS q outn qb VDD VSS sg13g2_nor2_1
 XLR qb outp q VDD VSS sg13g2_nor2_1
 XBCM CMP q VDD VSS sg13g2_buf_1

@@ -87,20 +87,16 @@ class Drawer:
 
 # ---- ladse_comp ---------------------------------------------------------------------------------
 # Floor plan, mirrored about x = 0 (left DN/XP/OUTP, right DP/XN/OUTN), bottom to top: VSS rail;
-# the tail stack (XMT over XMK on the axis, XML's halves beside them); the pair quad (row 2, gap,
-# row 1); the precharge islands; stage-2 NMOS row; XP/XN crossing; PMOS row; MT2; VDD rail. The
-# clock inverters and G's inverter sit at the right end of stage 2, outside the matched part; the
-# bias block lies right of the pair under its cap (COMP_BX on), VB along the bottom to XML.
+# tail MT; the pair quad (row 2, gap, row 1); the precharge islands; stage-2 NMOS row; XP/XN
+# crossing; PMOS row; MT2; VDD rail. The clock inverters sit at the right end, outside the matched
+# part.
 # Pair, 0.5u/6u fingers: row 1 = S | A | DN | DP | B | S, row 2 = S | B | DP | DN | A | S
 # (A = XM1 on INP, B = XM2 on INN), common centroid; drains apart in the middle, sources and dummies
 # at the ends, where their capacitance lands on S.
 COMP_DY = 0.2  # stage 2 and above raised (sixth cut) to make room for the precharge islands
 COMP_Y = dict(r2=2.9, r1=4.4, nbot=7.6, ya=8.1, yb=8.6, pbot=9.1, vdd=12.4)
 COMP_BRK = 0.5  # added half-break between the pair's drain strips (first cut 0)
-COMP_XC = 0.47  # the crossing's Metal2 verticals: M2 0.225 from the axis vias
 COMP_LD = 1.0  # XMDP's length in circuits/ladse_comp.sp (LVS compares it)
-COMP_YR = -1.69  # the bottom VSS rail's taps (rail 0.09 to 0.69 above), under the tail stack
-COMP_BX = 9.6  # left end of the bias block, beyond the pair's tap ring
 
 
 def comp_via(d, x, y, bottom, top, patch="v"):
@@ -149,145 +145,8 @@ def comp_dev(d, kind, x0, y0, mirror=False, **p):
     return inst
 
 
-
-# the tail stack, sizes as in circuits/ladse_comp.sp (LVS compares them)
-COMP_TAIL = dict(wt=0.6, lt=0.5, wk=0.3, lk=0.5, wl=4.5, ll=1.0)
-
-
-def comp_tail(d, yr0):
-    """the tail below the pair's S line (Metal2, y 2.1): XMT (CLK) over XMK (G) turned on the axis,
-    N between them; XML's two halves (two fingers each, N in the middle strip) mirror images beside
-    them, their gates joined below on a poly bar and taken to VB's Metal2 line"""
-    T = COMP_TAIL
-    # XMT: S strip on top under the S via, N strip below, gate contact right of the axis (CLK)
-    d.dev("nmos", T["wt"] / 2, 1.05, rot=1, w="%gu" % T["wt"], l="%gu" % T["lt"], ng="1")
-    d.box("Metal1", -0.08, 1.85, 0.08, 2.25)
-    comp_via(d, 0.0, 2.1, "Metal1", "Metal2")
-    d.box("GatPoly", 0.15, 1.45, 0.75, 1.75)
-    comp_polycont(d, 0.6, 1.6)
-    comp_via(d, 0.6, 1.6, "Metal1", "Metal3", "h")
-    comp_m1pad(d, 0.6, 1.6)
-    # XMK: N strip on top (0.21 under XMT's active), VSS strip below, gate contact right (G)
-    yk = 1.05 - 0.21 - 1.18
-    d.dev("nmos", T["wk"] / 2, yk, rot=1, w="%gu" % T["wk"], l="%gu" % T["lk"], ng="1")
-    d.box("Metal1", -T["wk"] / 2, yk + 0.95, T["wk"] / 2, 1.28)  # N: XMK's drain to XMT's source
-    comp_via(d, 0.0, 0.95, "Metal1", "Metal2")
-    d.box("Metal1", -T["wk"] / 2, yr0 + 0.6, T["wk"] / 2, yk + 0.23)  # XMK's source to VSS
-    ygk = yk + 0.59
-    d.box("GatPoly", 0.15, ygk - 0.15, 0.75, ygk + 0.15)
-    comp_polycont(d, 0.6, ygk)
-    comp_via(d, 0.6, ygk, "Metal1", "Metal3", "h")
-    comp_m1pad(d, 0.6, ygk)
-    # XML: per half one two-finger device, VSS | N | VSS, its active 1.0 um from the axis
-    wf = T["wl"] / 4
-    yl = -0.3
-    xn = None
-    for m, s in ((False, 1), (True, -1)):
-        inst = comp_dev(d, "nmos", 1.0, yl, m, w="%gu" % (2 * wf), l="%gu" % T["ll"], ng="2")
-        strips = [b for b in d.shapes_of(inst, "Metal1")]
-        gates = d.shapes_of(inst, "GatPoly")
-        xs = sorted({round((b[0] + b[2]) / 2, 3) for b in strips}, key=abs)
-        xn = abs(xs[1])  # the middle strip: N
-        for x in (xs[0], xs[2]):  # VSS strips down to the rail, over the gate bar
-            d.box("Metal1", x - 0.08, yr0 + 0.6, x + 0.08, yl + 0.1)
-        d.box("Metal1", xn * s - 0.08, yl + wf - 0.1, xn * s + 0.08, 1.1)  # N up to its Metal2 bar
-        comp_via(d, xn * s, 0.95, "Metal1", "Metal2")
-        gx0, gx1 = min(g[0] for g in gates), max(g[2] for g in gates)
-        d.box("GatPoly", gx0, yl - 0.48, gx1, yl - 0.17)  # gates joined below
-        comp_polycont(d, xn * s, yl - 0.33)
-        comp_via(d, xn * s, yl - 0.33, "Metal1", "Metal2")
-        d.box("Metal1", xn * s - 0.2, yl - 0.445, xn * s + 0.2, yl - 0.215)  # M1 area
-    comp_path(d, "Metal2", [(-xn, 0.95), (xn, 0.95)], 0.3)  # N
-    return xn, yl - 0.33, ygk
-
-
-
-def comp_bias(d, bx, yr0, yvb):
-    """the bias block from x = bx: the reference chain XMB2A..F (six 0.15u/10u rows, a serpentine,
-    gates joined by a poly spine, EN), below it XMB4 and XMBD|XMEN, above it the VREF well (XMB3|XMB1
-    sharing VREF, XMEP, the well's tap); XCB over all of it, VSS on its Metal5 plate, VB on its
-    TopMetal1 taken down left of the plate to VB's Metal2 line at yvb"""
-    # the chain: row 0 = XMB2F (VSS right), row 5 = XMB2A (VP right)
-    yc = [1.0 + 0.7 * i for i in range(6)]  # poly 0.19 apart
-    for y in yc:
-        comp_dev(d, "nmos", bx, y, w="0.15u", l="10u", ng="1")
-    xl, xr = bx + 0.15, bx + 10.59
-    for i in (0, 2, 4):  # left ends: R5, R3, R1
-        d.box("Metal1", xl - 0.08, yc[i] + 0.02, xl + 0.08, yc[i + 1] + 0.28)
-    for i in (1, 3):  # right ends: R4, R2
-        d.box("Metal1", xr - 0.08, yc[i] + 0.02, xr + 0.08, yc[i + 1] + 0.28)
-    d.box("Metal1", xr - 0.08, yr0 + 0.6, xr + 0.08, yc[0] + 0.28)  # XMB2F to VSS
-    xs = bx + 8.57  # the spine (EN), contacted below row 0 and above row 5
-    d.box("GatPoly", xs - 0.15, 0.5, xs + 0.15, 5.45)
-    comp_polycont(d, xs, 0.65)
-    comp_polycont(d, xs, 5.3)
-    # XMBD | XMEN (VB | VSS | EN, gates PD joined above) and XMB4 (VSS | VB, diode) in the row below
-    xe = xs - 1.29
-    comp_dev(d, "nmos", xe, -0.5, w="0.3u", l="0.13u", ng="2")
-    d.box("GatPoly", xe + 0.37, -0.095, xe + 1.07, 0.3)
-    comp_polycont(d, xe + 0.72, 0.15)
-    comp_via(d, xe + 0.72, 0.15, "Metal1", "Metal3", "h")
-    comp_m1pad(d, xe + 0.72, 0.15)
-    d.box("Metal1", xe + 0.64, yr0 + 0.6, xe + 0.80, -0.3)  # VSS
-    d.box("Metal1", xe + 1.21, -0.48, xe + 1.37, 0.78)  # EN up to the spine
-    d.box("Metal1", xe + 0.07, yvb - 0.15, xe + 0.23, 0.33)  # VB
-    comp_via(d, xe + 0.15, yvb, "Metal1", "Metal2")
-    x4 = xe - 2.18
-    comp_dev(d, "nmos", x4, -0.5, w="0.3u", l="1u", ng="1")
-    d.box("GatPoly", x4 + 0.69, -0.1, x4 + 0.99, 0.35)
-    comp_polycont(d, x4 + 0.84, 0.2)
-    d.box("Metal1", x4 + 0.07, yr0 + 0.6, x4 + 0.23, -0.3)  # VSS
-    d.box("Metal1", x4 + 1.45, -0.48, x4 + 1.61, 0.33)  # VB
-    # the VREF well: XMB3 | XMB1 (VB | VREF | VP, gates VP joined below), XMEP (VREF | EN), tap
-    xb = xs - 4.12
-    yp = 6.0
-    comp_dev(d, "pmos", xb, yp, w="0.6u", l="1u", ng="2")
-    d.box("GatPoly", xb + 0.34, yp - 0.5, xb + 2.72, yp - 0.17)
-    comp_polycont(d, xb + 2.2, yp - 0.38)
-    d.box("Metal1", xb + 2.12, yp - 0.51, xb + 2.99, yp - 0.25)
-    d.box("Metal1", xb + 2.83, 4.9, xb + 2.99, yp + 0.3)  # VP down to its Metal2
-    comp_via(d, xb + 2.91, 5.05, "Metal1", "Metal2")
-    comp_path(d, "Metal2", [(xb + 2.91, 5.05), (xr, 5.05)])  # VP to XMB2A
-    d.box("Metal1", xr - 0.08, yc[5] + 0.02, xr + 0.08, 5.2)
-    comp_via(d, xr, 5.05, "Metal1", "Metal2")
-    comp_m1pad(d, xr, 5.05)
-    d.box("Metal1", xb + 0.07, 0.07, xb + 0.23, yp + 0.3)  # VB down over the chain
-    d.box("Metal1", xb + 0.07, 0.07, xe + 0.23, 0.33)  # VB: XMB3, XMB4's gate and drain, XMBD
-    xp = xb + 3.4
-    comp_dev(d, "pmos", xp, yp, w="0.15u", l="0.13u", ng="1")
-    d.box("GatPoly", xp + 0.37, yp + 0.4, xp + 0.5, yp + 0.9)
-    d.box("GatPoly", xp + 0.37, yp + 0.6, xp + 0.95, yp + 0.9)
-    comp_polycont(d, xp + 0.8, yp + 0.75)
-    comp_via(d, xp + 0.8, yp + 0.75, "Metal1", "Metal3", "h")
-    comp_m1pad(d, xp + 0.8, yp + 0.75)
-    d.box("Metal1", xp + 0.64, 5.17, xp + 0.80, yp + 0.28)  # EN down to the spine
-    xt = bx + 3.0
-    d.dev("ntap1", xt, yp, w="1u", l="1u")
-    for x in (xb + 1.53, xp + 0.15):  # VREF sources up to the bar
-        d.box("Metal1", x - 0.08, yp, x + 0.08, yp + 1.35)
-    d.box("Metal1", xt + 0.08, yp + 0.9, xt + 0.92, yp + 1.35)
-    d.box("Metal1", xt + 0.08, yp + 1.1, xp + 0.23, yp + 1.35)  # VREF
-    d.box("NWell", xt - 0.3, yp - 0.35, xp + 1.25, yp + 1.45)
-    d.box("pSD", xb - 0.18, yp - 0.3, xp + 1.05, yp + 0.6)
-    # PD: XMBD | XMEN's gate up to XMEP's on Metal3
-    comp_path(d, "Metal3", [(xe + 0.72, 0.15), (xe + 0.72, yp + 0.75), (xp + 0.8, yp + 0.75)])
-    # XCB: 11 x 11 um; Metal5 plate (VSS) down to the rail, TopMetal1 (VB) out left over an island
-    ym = -0.9
-    d.dev("cmim", bx, ym, w="11u", l="11u")
-    comp_via(d, bx + 1.0, yr0 + 0.39, "Metal1", "Metal5")
-    xi, yi = bx - 1.15, ym + 1.28  # TopMetal1 out along the plate's own bottom edge (TM1.a)
-    d.box("Metal5", xi - 0.31, yi - 0.31, xi + 0.31, yi + 0.31)
-    d.box("TopVia1", xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
-    d.box("TopMetal1", xi - 0.63, yi - 0.82, bx + 2.0, yi + 0.82)
-    comp_via(d, xi, yi, "Metal2", "Metal5")
-    comp_path(d, "Metal2", [(xi, yi), (xi, yvb)])
-    d.label("Metal1", "VREF", bx + 5.0, yp + 1.22)
-    d.label("Metal3", "PD", xe + 0.72, 3.0)
-    return xe + 0.15
-
-
 def draw_comp(ly):
-    """ladse_comp: ports INP INN CLK OUTP OUTN VREF PD VDD VSS (circuits/ladse_comp.sp)"""
+    """ladse_comp: ports INP INN CLK OUTP OUTN VDD VSS (circuits/ladse_comp.sp)"""
     d = Drawer(ly, "ladse_comp")
     Y = COMP_Y
     B = COMP_BRK
@@ -296,20 +155,16 @@ def draw_comp(ly):
     # ---- tap rails: VSS at the bottom and between pair and stage 2, VDD on top (the NWell tap)
     Z = COMP_DY
     yrt = 6.29  # top of the VSS rail between pair and stage 2
-    yr0 = COMP_YR
-    xend = COMP_BX + 11.3  # the bottom rail runs on under the bias block
-    d.box("Metal1", -XR, yr0 + 0.09, xend, yr0 + 0.69)
+    d.box("Metal1", -XR, 0.09, XR, 0.69)
     # between pair and stage 2 the rail leaves room for the precharge islands (|x| 1.17..3.12):
     # a middle piece (axis tap, latch source), the outer pieces, and a 0.2 um bar under the islands
     d.box("Metal1", -0.9, 5.69, 0.9, yrt)
     for s in (-1, 1):
-        d.box("Metal1", 3.45 * s, 5.69, (XR if s < 0 else 10.9) * s, yrt)  # to XMGN's source
+        d.box("Metal1", 3.45 * s, 5.69, XR * s, yrt)
     d.box("Metal1", -3.6, 5.56, 3.6, 5.76)
-    for yr in (yr0, 5.6):
+    for yr in (0.0, 5.6):
         for xt in (-7.9 - B, -4.4, -0.39, 3.62, 7.12 + B):
             d.dev("ptap1", xt, yr)
-    for xt in (11.2, 13.7, 16.2, 18.7):
-        d.dev("ptap1", xt, yr0)
     d.box("Metal1", -XR, Y["vdd"] + 0.09, XR, Y["vdd"] + 0.69)
     for xt in (-8.32 - B, -4.5, -0.5, 3.5, 7.32 + B):  # 1 um wide, mirror images about the axis
         d.dev("ntap1", xt, Y["vdd"], w="1u", l="1u")  # 1 um: NBL.a
@@ -334,9 +189,18 @@ def draw_comp(ly):
         comp_polycont(d, xg, 3.85)
         d.box("Metal1", xs, 3.75, xg + 0.08 * s, 3.95)  # dummy gate to S: all terminals on S
         d.dev("ptap1", 7.75 + B if s > 0 else -8.53 - B, 3.46)
-        d.box("Metal1", (7.89 + B) * s, yr0 + 0.09, (8.39 + B) * s, 6.29)
+        d.box("Metal1", (7.89 + B) * s, 0.09, (8.39 + B) * s, 6.29)
     comp_path(d, "Metal2", [(-6.635 - B, 2.1), (6.635 + B, 2.1)])  # S
-    xn, yvb, ygk = comp_tail(d, yr0)
+    # tail MT (0.3u/0.5u) turned, centred on the axis: VSS strip below, S strip above, gate across
+    # with its contact right of the axis (CLK)
+    d.dev("nmos", 0.15, 1.05, rot=1, w="0.3u", l="0.5u", ng="1")
+    d.box("Metal1", -0.08, 0.5, 0.08, 1.35)
+    d.box("Metal1", -0.08, 1.85, 0.08, 2.25)
+    comp_via(d, 0.0, 2.1, "Metal1", "Metal2")
+    d.box("GatPoly", 0.15, 1.45, 0.7, 1.75)
+    comp_polycont(d, 0.55, 1.6)
+    comp_via(d, 0.55, 1.6, "Metal1", "Metal3", "h")
+    comp_m1pad(d, 0.55, 1.6)
     # gates: row 1 contacted above (INP left, INN right), row 2 below (INN left, INP right)
     yt, yb = Y["r1"] + 0.82, Y["r2"] - 0.32
     for x, top in ((-2.5, "Metal4"), (2.5, "Metal5")):
@@ -362,11 +226,10 @@ def draw_comp(ly):
         comp_path(d, "Metal1", [(xd * s, Y["r1"] + 0.1), (xd * s, yl), (xd * s, y), (xv * s, y)],
                   0.16)
         comp_via(d, xv * s, y, "Metal1", "Metal2")
-        # Metal2 down between the axis vias and the drain strips (eighth cut; it ran 0.35 um
-        # outside the strips, over the row-2 gate), across the other net's Metal1 track once, out
+        # Metal2 from the upper track down 0.35 um outside the other net's Metal1 (not over it), in
         # to the row-2 strip's via
-        comp_path(d, "Metal2", [(xv * s, y), (-COMP_XC * s, y), (-COMP_XC * s, yu),
-                                (-COMP_XC * s, y2c), (-xd * s, y2c)])
+        comp_path(d, "Metal2", [(xv * s, y), (-(xd + 0.35) * s, y), (-(xd + 0.35) * s, yu),
+                                (-(xd + 0.35) * s, y2c), (-xd * s, y2c)])
         comp_via(d, -xd * s, y2c, "Metal1", "Metal2")
     comp_via(d, xd, y1c, "Metal1", "Metal2")
     comp_via(d, -xd, y1c, "Metal1", "Metal2")  # DN up
@@ -483,29 +346,7 @@ def draw_comp(ly):
     d.box("Metal1", xc + 0.58, yrt - 0.1, xc + 0.74, nt - 0.15)  # MCN source
     d.box("Metal1", xc + 0.58, pb, xc + 0.74, Y["vdd"] + 0.2)  # MCP source
     comp_path(d, "Metal3", [(xc + 0.15, 10.84 + Z), (0.55, 10.84 + Z)])  # CLKB to MT2
-    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.6), (0.6, 1.6)])  # CLK to XMT
-
-    # ---- G's inverter right of MC (XMGN long, XMGP): gates joined N to P at the left end of XMGN's
-    # gate, CLK on Metal3 from MC's gate contact; G (left strips) down on Metal3 to XMK's gate
-    xg = xc + 1.2
-    comp_dev(d, "nmos", xg, nt - 0.3, w="0.15u", l="2u", ng="1")  # XMGN
-    comp_dev(d, "pmos", xg + 0.03, pb, w="0.3u", l="0.13u", ng="1")  # XMGP, gate over XMGN's left end
-    d.box("GatPoly", xg + 0.37, nt, xg + 0.5, pb)
-    d.box("GatPoly", xg + 0.37, Y["ya"] - 0.15, xg + 1.0, Y["ya"] + 0.15)
-    comp_polycont(d, xg + 0.85, Y["ya"])
-    comp_via(d, xg + 0.85, Y["ya"], "Metal1", "Metal3", "h")
-    comp_m1pad(d, xg + 0.85, Y["ya"])
-    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xg + 0.85, Y["ya"])])  # CLK
-    d.box("Metal1", xg + 0.07, nt - 0.28, xg + 0.26, pb + 0.28)  # G: both drains
-    d.box("Metal1", xg + 2.51, yrt - 0.1, xg + 2.67, nt - 0.15)  # XMGN source
-    d.box("Metal1", xg + 0.61, pb, xg + 0.77, Y["vdd"] + 0.2)  # XMGP source
-    comp_via(d, xg + 0.165, nt - 0.15, "Metal1", "Metal3")
-    comp_path(d, "Metal3", [(xg + 0.165, nt - 0.15), (xg - 0.05, nt - 0.15), (xg - 0.05, ygk),
-                            (0.6, ygk)])  # G
-
-    # ---- bias block (VREF well, reference chain, VB devices) under XCB, right of the pair
-    xvb = comp_bias(d, COMP_BX, yr0, yvb)
-    comp_path(d, "Metal2", [(-xn, yvb), (xvb, yvb)])  # VB to XML's gates
+    comp_path(d, "Metal3", [(xc + 0.68, Y["ya"]), (xc + 0.68, 1.6), (0.55, 1.6)])  # CLK to MT
 
     # ---- ports
     d.label("Metal4", "INP", -2.5, 3.85)
@@ -514,7 +355,7 @@ def draw_comp(ly):
     d.label("Metal1", "OUTP", -4.32, 8.15 + Z)
     d.label("Metal1", "OUTN", 4.32, 8.15 + Z)
     d.label("Metal1", "VDD", 0.0, Y["vdd"] + 0.39)
-    d.label("Metal1", "VSS", 0.0, yr0 + 0.39)
+    d.label("Metal1", "VSS", 0.0, 0.39)
     return d.cell
 
 

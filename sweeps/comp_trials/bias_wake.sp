@@ -1,4 +1,6 @@
-ladse_comp tail bias: power-down release, VREF's current, the clock's kick on VB
+ladse_comp tail bias (trial c3): power-down release, VREF's current, the clock's kick on VB
+* run by signoff sim on a nine-pin comparator (a trial copy of circuits/ladse_comp.sp) after adding a
+* [[bench]] comp_bias with this deck to signoff/ladse.toml; the product comparator has seven pins
 .param tpd = 0.5u
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}

@@ -82,7 +82,7 @@ simulates them extracted (capacitance only) while the arrays, drivers and kit ce
 
 | Cell | Size | What the drawing keeps | Extracted wiring (signoff extract, 2026-12-24) |
 |---|---|---|---|
-| ladse_comp (docs/ladse_comp.png) | 30.7 x 15.36 um | input pair as a cross-coupled quad of 0.5u/6u fingers (A B / B A, common centroid) with end dummies (gate, source and drain on the tail, dropped by LVS); the drain crossing drawn as two images of one shape turned about its centre; stage 2, the precharge devices (own NWell islands beside the pair) and the output buffers mirror images about the pair's axis; the tail stack on the axis below the pair (XMT over XMK, N between them, XML as two two-finger halves mirrored about the axis, VB along the bottom on Metal2); the bias block (VREF well, the six-device reference as a serpentine under one poly spine, XMB4, XMBD) right of the pair under XCB, whose TopMetal1 is VB and Metal5 plate VSS; G's inverter after the clock inverters | 43.1 fF in all (VB 8.6 fF beside XCB's 180); DP 1.432 and DN 1.427 fF, each coupling of DP and DN to a third net equal within 19 aF, 0.44 fF between them (tenth cut: D's wiring as the eighth cut's) |
+| ladse_comp (docs/ladse_comp.png) | 19.0 x 13.67 um | input pair as a cross-coupled quad of 0.5u/6u fingers (A B / B A, common centroid) with end dummies (gate, source and drain on the tail, dropped by LVS); the drain crossing drawn as two images of one shape turned about its centre; stage 2, the precharge devices (own NWell islands beside the pair) and the output buffers mirror images about the pair's axis | 22.2 fF in all; DP 1.451 and DN 1.447 fF, each coupling of DP and DN to a third net equal within 20 aF, 0.43 fF between them |
 | ladse_bootsw (docs/ladse_bootsw.png), four copies | 41.0 x 21.1 um | one device row over a Metal2 channel, the four 8 um boot units in a row above on merged plates, VDD and VSS rails across the cell so that copies abut, VIN and VOUT at opposite ends, MP_TOP and MP_CT in a second NWell tied to CT | 76.0 fF in all; VG 5.9, CT 7.6, CB 14.5, TN 2.4 fF (the schematic's estimates were 4, 4 and 15 fF, and none on TN) |
 
 ## Results

@@ -615,9 +615,11 @@ Other nets' wiring moves sigma more than D's: without CLKD's 2 fF, 0.371 / 0.563
 fast_hot (the precharge released sooner, the integration longer); without XP/XN's, 0.441 / 0.661.
 Open: the window needs the comparator redesigned, not the drawing; a faster CLKD lowers sigma,
 so the precharge's release is a noise knob to size with the new tail.
-Kept: the eighth cut. The ninth was not merged: it gives up the crossing's symmetry (its halves
-no longer images of one shape) for 12 aF, and doubles the drawn stage 1's offset at D, where the
-decision check of the records outside CI already meets a decision against stage 1 at tt.
+Neither kept: the ninth gives up the crossing's symmetry (its halves no longer images of one
+shape) for 12 aF and doubles the drawn stage 1's offset at D, where the decision check of the
+records outside CI already meets a decision against stage 1 at tt; the eighth's 23 aF (sigma
+0.426 to 0.428 at slow_cold) did not earn a rerun of the records outside CI that ran on the sixth
+cut (the span and the model over temperature and supply), so the product keeps the sixth cut.
 
 ### DRC on the tenth cut's first drawing (the nine-pin comparator)
 Symptom: `signoff run signoff/ladse_fe.toml --only drc,lvs` on the first drawing of the redesigned
@@ -645,6 +647,13 @@ wiring cd_ff 4.96, A1 7.35, sigma 0.398; without S's and N's 5.83, 5.79, 0.365; 
 5.81, 6.61, 0.324; without VB's, G's and EN's 6.32, 6.75, 0.360.
 Open: slow_cold's sigma (0.370, row 0.45) and fast_hot's offset (5.32 mV, row 5) need the
 comparator's sizes (stage 2, CLKD), not the tail's drawing.
+Not kept: drawn, the redesign is worse than the drawn second cut on the row it was made for
+(sigma at slow_cold 0.370 against 0.426; under the 0.55 table's gain window of about 0.41 from
+docs/estimator_map.txt, so the model's gain row would fail too) and barely better on the offset
+(5.32 against 5.55 mV at fast_hot, both over 5), with comp_kick 0.12 LSB at tt against 0.20. The
+product goes back to the second cut (seven pins, the sixth cut of the drawing); the redesign's
+netlist is kept as sweeps/comp_trials/c3_drawn.sp and its drawing in the history (32c6791 to
+ffcd5c4).
 
 ## The drawn front end in the benches
 
