@@ -842,6 +842,30 @@ Fixes tried:
 Open: stage 2's share at D is bounded by the sensing devices. The offset row at 4 mV needs A1 at
 fast_hot nearer A1 at slow_cold, and that is the stage-1 tail's to give.
 
+### Smaller sensing devices and a narrower pair lift sigma over 0.50 LSB, but the kick rises over its line (schematic; not met)
+The three attempts, their commands and every figure are in sweeps/comp_trials/noise/RESULTS.md.
+All ran on the schematic in a helper clone; none was drawn, and the comparator is unchanged.
+
+Symptom:
+- n3 (c5's stage 2, MR3/MR4 0.2u/0.4u, pair 0.8u/9u) gives sigma 0.516 / 0.521 / 0.546 LSB at
+  slow_cold / tt / fast_hot, offset 3.25 / 2.46 mV at fast_hot / slow_cold, decision 7.05 ns at
+  slow_cold, but comp_kick 0.136 LSB at tt against 0.1.
+- n1 (the pair unchanged) gives 0.523 / 0.497 / 0.515, offset 3.53 / 2.86 mV and kick 0.120.
+- n2 (MR3/MR4 0.2u/0.5u, pair 0.8u/9u) gives 0.498 / 0.518 / 0.542, offset 3.56 / 2.70 mV and kick 0.120.
+
+Causes:
+- Half-width sensing devices take about 1 fF off C_D and raise the trigger level by 0.07-0.1 V:
+  sigma rises by a fifth. The 0.8u pair takes more off C_D; at slow_cold it is headroom-bound, so
+  a lower W/L cannot lower its gm/Id there.
+- A1 rose (8.3-10.2) while C_D fell, and c5's latch PMOS cut stage 2's part at D, so the offset fell.
+- The kick's cause was not found: the precharge back at 0.13u left it at 0.136.
+- Sigma no longer goes as 1 / (A1 C_D): A1 exceeds gm1 x tint / C_D by 1.2-1.5 (1.04-1.17
+  before). Scaled from the present comparator's sigma^2 A1 C_D / T, n3 would be 0.49 / 0.47 /
+  0.42 LSB. So the lift rests partly on comp_noise's stage-1 term, taken from the replica's gm.
+
+Fix: none adopted. Open: the kick, and a transient noise run with seeded sources to settle which
+sigma reading holds.
+
 ## The model, its benches, the logic bench and the flow
 
 ### The model could not open its parameter file from a run folder
