@@ -337,7 +337,7 @@ the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 
 | Figure | Value | Run |
 |---|---|---|
-| decisions with every decision step at most half as long (one conversion of -0.87869 V) | identical at tt, slow_cold and fast_hot (25 decisions and RAW: 61, 62, 62); the longest decision step 0.350 / 0.360 / 0.359 ns, rerun with tmax 0.175 / 0.180 / 0.180 ns; 0 bad decisions in either run | `make halfstep` (sweeps/halfstep.sh) |
+| decisions with every decision step at most half as long (one conversion of -0.87869 V), extracted comparator and switches (the drawing's sixth cut), beside stage 2's decision floor (comp_floor: the largest DP - DN at the trigger that a decision of the comparator alone goes against, 41 inputs 10 uV apart around its offset) | identical at tt, slow_cold and fast_hot (25 decisions and RAW: 61, 62, 62); the longest decision step 0.387 / 0.430 / 0.425 ns, rerun with tmax 0.193 / 0.215 / 0.213 ns; floor 0.164 / 0.357 / 0.128 mV at D; at tt one decision against stage 1 in both runs (cycle 14, a SAR decision on a residue of about 0.1 LSB, 0.336 / 0.327 mV at D), above the tt floor: not a step artefact, not explained by the comparator alone (V-6, open); none at slow_cold and fast_hot | `make halfstep` (sweeps/halfstep.sh, circuits/ladse_comp.sp and layout/ladse_fe.py at 4fc9b74), 2026-12-24 |
 | comparator noise over temperature and supply, extracted comparator and switches, referred to the converter input (estimate from .noise; docs/sigma_points.txt) | tt at 1.08 / 1.2 / 1.32 V: 0.458 / 0.414 / 0.378 (-40 C), 0.583 / 0.516 / 0.475 (27 C), 0.742 / 0.660 / 0.610 LSB (125 C); ss: 0.426 / 0.388 / 0.348, 0.555 / 0.493 / 0.451, 0.711 / 0.663 / 0.598; ff: 0.485 / 0.440 / 0.403, 0.602 / 0.538 / 0.507, 0.725 / 0.672 / 0.639; span against 27 C, 1.2 V x0.733 to x1.438 (tt), x0.706 to x1.443 (ss), x0.749 to x1.348 (ff); 7 of 27 points under 0.45 LSB, none over 0.75 | `make sigma-span` (benches/comp_noise.sp as at f4f9287, the drawing's sixth cut), 2026-12-24 |
 | comparator offset alone, 30 samples, tt | 4.55 mV sigma (-12.7 to 10.2 mV) | `signoff sim signoff/ladse.toml comp_offset --corner tt --samples 30` |
 | comparator decision time for 0.2 mV, energy a decision | 4.1 / 3.8 / 4.3 ns, 73 / 109 / 185 fJ (slow_cold / tt / fast_hot) | `signoff sim signoff/ladse.toml comp_tran --corner C` |
@@ -349,7 +349,7 @@ the drawn cells lost their estimated wiring, unless a row gives 2026-12-24):
 | input switch on-resistance, worst over 0 to 1.0 V (block unchanged since the first cut) | 319 / 533 / 277 Ohm (tt / slow_cold / fast_hot) | `signoff sim signoff/ladse.toml bootsw_ron --corner C`, first cut |
 | estimator windows and the SIGMA_SEL rule (ideal SAR with kT/C 0.032 LSB, offsets -1 to +1 LSB, 0.01 LSB grid; docs/estimator_map.txt) | windows 0.42-0.61 / 0.41-0.79 / 0.56-0.81 / 0.66-0.90 LSB for the 0.45 / 0.55 / 0.65 / 0.75 tables; with the spans above no table holds any sigma(27 C): the rule names the 0.55 table (SIGMA_SEL 01) for tt 0.516, ss 0.493 and ff 0.538 LSB and flags each | `make rule` (PYTHONPATH=python python3 -m ladse.sar --points docs/sigma_points.txt) |
 | the model's noise rows over temperature and supply, SIGMA_SEL 01 from each process at 27 C, 1.2 V (model; docs/model_span.txt) | noise / gain at -40 C 1.08 V, -40 C 1.32 V, 125 C 1.08 V, 125 C 1.32 V: tt 0.272 / 5.82, 0.265 / 4.38, 0.442 / 4.81, 0.346 / 5.86; ss 0.261 / 5.38, 0.263 / 3.65, 0.404 / 5.23, 0.326 / 6.21; ff 0.301 / 6.24, not measured (comp_kick's operating point failed), 0.445 / 4.73, 0.376 / 5.47 (LSB / dB; limits 0.40 and 5): 5 of 12 points miss, listed in the pending list | `make model-span` (comp_kick and comp_memory at 38c1c0b), 2026-12-24 |
-| each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives | input switch Ron worst 533 / 431 / 611 / 263 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.1 / 4.6 / 4.1 / 4.3 ns, 73 / 122 / 73 / 186 fJ; comparator noise 0.471 / 0.741 / 0.477 / 0.637 LSB (estimate from .noise): every block works and stays inside its budget and the noise window at each crossing, so no crossing became a row | `make crossings` (sweeps/crossings.toml) |
+| each block's shortest bench at the crossings: ss 1.08 V -40 C (wcs passives), ff 1.08 V 125 C (bcs), ss 1.08 V -40 C with bcs passives, ff 1.32 V 125 C with wcs passives; extracted comparator and switches (the drawing's sixth cut) | input switch Ron worst 476 / 406 / 542 / 255 Ohm; MSB settling to 0.2 mV 25.0 / 17.2 / 20.8 / 17.5 ns; comparator decision for 0.2 mV 4.2 / 4.7 / 4.2 / 4.3 ns, 73 / 121 / 73 / 182 fJ; comparator noise 0.426 / 0.657 / 0.427 / 0.585 LSB (estimate from .noise): under the 0.45 LSB window at both ss crossings, as at slow_cold (comp_sigma_low in the pending list); every other figure inside its budget | `make crossings` (sweeps/crossings.toml, layout/ladse_fe.py at 4fc9b74), 2026-12-24 |
 
 The benches all run with SIGMA_SEL = 01 (the 0.55 table). The architecture puts kit buffers
 between every logic output and the analog blocks; in this cut the P side's drivers take the code
