@@ -80,5 +80,5 @@ The cases held for the plan; in the project's own words:
 | V-3 noise and offset pull A1 in opposite directions | the budget by part on the drawing (`make offset-parts`, docs/offset_parts.txt; Ladse design failures, the comparator's redesign: budget by part): the three levers needed together (stage 2's offset at D, C_D, the flatness of A1); the redesign with a tail limited by a mirror from a VREF reference (trial c3): schematic offset 3.91 / 3.47 mV at fast_hot / slow_cold and A1 flat (7.9 / 8.5 / 7.5), but drawn (tenth cut) A1 falls by a quarter, sigma 0.370 LSB at slow_cold and 5.32 mV at fast_hot, so it was not kept; three schematic attempts on it (sweeps/comp_trials/noise: smaller sensing devices, a larger pair, stage 2 sized for offset) lift comp_noise's sigma to 0.50-0.55 LSB with 3.3-3.6 mV but comp_kick 0.12-0.14 LSB, and their sigma breaks the 1 / (A1 C_D) check, so the lift is not settled; none drawn | open: offset at fast_hot and comp_sigma_low at slow_cold listed as before, with these attempts |
 | V-4 the rule's factors were taken at the corner's supply | the spans are sigma(T, V) / sigma(27 C, 1.2 V) at -40, 27, 125 C and 1.08, 1.2, 1.32 V of each process (docs/sigma_points.txt); `make model-span` runs the model's noise rows at -40 and 125 C and 1.08 and 1.32 V of each process with SIGMA_SEL from that process at 27 C, 1.2 V (docs/model_span.txt, the README) | answered by the sweeps; the points that miss are listed in the pending list |
 | V-5 a static tail reference had no budget line and no wake-up | trial c3's bias (sweeps/comp_trials/c3_drawn.sp and bias_wake.sp, schematic and drawn): 0.50 / 0.52 / 0.45 uA from VREF at tt / slow_cold / fast_hot, 0.06 nA at tt in power-down (PD turns it off and pulls VB to VSS), VB within 5 % 370-440 ns after PD falls, the clock's kick on VB 8-13 mV peak to peak on 180 fF; not self-biased, so no start-up circuit; not in the product, since the redesign was not kept | open: the product has no tail reference; the budget line stays as the architecture gives it |
-| V-6 the records outside CI predate the drawing | `make halfstep` and `make crossings` rerun on the drawing's sixth cut (README, records outside CI, each naming the netlist); the span sweep ran on it before (docs/sigma_points.txt); halfstep: decisions identical at both step sizes at every corner; the one decision against stage 1 at tt (0.33 mV at D, a SAR decision on about 0.1 LSB) stands in both runs, so it is not a step artefact; stage 2's decision floor of the comparator alone (the comp_floor bench, outside CI, beside each halfstep run) is 0.16 mV at tt (0.36 at slow_cold, 0.13 at fast_hot), even on a symmetric schematic (0.15 mV), so a floor is needed; but the tt decision lies above it: neither the floor nor a lacking symmetry has been shown to explain it | partly answered: the tt decision's cause is open (the front end's kick and input charge at the decision are the next candidates) |
+| V-6 the records outside CI predate the drawing | `make halfstep` and `make crossings` rerun on the drawing's sixth cut (README, records outside CI, each naming the netlist); the span sweep ran on it before (docs/sigma_points.txt); halfstep: decisions identical at both step sizes at every corner; the one decision against stage 1 at tt (0.33 mV at D, a SAR decision on about 0.1 LSB) stands in both runs, so it is not a step artefact; stage 2's decision floor of the comparator alone (the comp_floor bench, outside CI, beside each halfstep run) is 0.16 mV at tt (0.36 at slow_cold, 0.13 at fast_hot), and 0.08 mV on the symmetric schematic (7 of 41 decisions against), so a floor is needed; but the tt decision lies above it: neither the floor nor a lacking symmetry has been shown to explain it | partly answered: the tt decision's cause is open (the front end's kick and input charge at the decision are the next candidates) |
 | V-7 the ends of the range compress by 1 LSB at fast_hot | cause measured (docs/failures.md, V-7): the top-plate switches' hold leak (0.36 LSB, 9.1 nA into a plate at 0.025 V for the MSB cycle) on top of 0.25 LSB present without it (0.12 the comparator's input charge); the model carries the leak (lk_i0, lk_v from bootsw_leak); a thick-oxide top switch and the comparator's redesign are the fixes, not built; static_error at fast_hot stays 1 LSB (met, limit 2) | partly answered |
