@@ -56,7 +56,7 @@ def test_the_other_bench_log_fails():
 
 def test_afe_parameters_nominal():
     p = lb.afe_parameters()
-    assert len(p) == 31
+    assert len(p) == 33 and p["lk_i0"] == 0.0
     assert p["c_p0"] == pytest.approx(2.1e-15) and p["c_n9"] == pytest.approx(512 * 2.1e-15)
     assert p["c_pd"] == p["c_nd"] == pytest.approx(2.1e-15)
     assert sum(p[f"c_p{i}"] for i in range(10)) + p["c_pd"] == pytest.approx(1024 * 2.1e-15)
@@ -71,9 +71,13 @@ def test_afe_file_names_the_model_reads(tmp_path):
     lines = path.read_text().splitlines()
     names = [line.split()[0] for line in lines]
     model = open(os.path.join(lb.ROOT, "model", "ladse_afe_model.sv")).read()
-    assert len(lines) == 31
+    assert len(lines) == 33
     assert all(f'"{n}"' in model for n in names)
     assert float(dict(line.split() for line in lines)["c_p9"]) == pytest.approx(1.0752e-12)
+    bad = lb.afe_parameters()
+    del bad["lk_v"]
+    with pytest.raises(lb.BenchError):
+        lb.write_afe(path, bad)
 
 
 def test_table_file(tmp_path):

@@ -14,6 +14,7 @@ import subprocess
 import sys
 
 from . import LSB_V
+from .model import ModelError, write_params
 from .table import tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -46,7 +47,7 @@ class BenchError(Exception):
 
 
 def afe_parameters(unit=UNIT_F, cpar=CPAR_F, sigma_lsb=SIGMA_LSB, vref=1.0, seed=MODEL_SEED):
-    """The model's 31 parameters, nominal: no mismatch, offset, kick or memory; kT/C on."""
+    """The model's 33 parameters, nominal: no mismatch, offset, kick, memory or leak; kT/C on."""
     p = {}
     for side in ("p", "n"):
         for i in range(10):
@@ -55,14 +56,16 @@ def afe_parameters(unit=UNIT_F, cpar=CPAR_F, sigma_lsb=SIGMA_LSB, vref=1.0, seed
         p[f"cpar_{side}"] = cpar
     attenuation = 1024 * unit / (1024 * unit + cpar)
     p["sigma_v"] = sigma_lsb * vref / 512 * attenuation
-    p.update(offset_v=0.0, kick_v=0.0, mem_v=0.0, temp_k=TEMP_K, ktc=1, seed=seed)
+    p.update(offset_v=0.0, kick_v=0.0, mem_v=0.0, temp_k=TEMP_K, lk_i0=0.0, lk_v=0.03, ktc=1, seed=seed)
     return p
 
 
 def write_afe(path, params):
-    with open(path, "w") as f:
-        for name, value in params.items():
-            f.write(f"{name} {value:.9g}\n")
+    """The model's parameter file, as the model bench writes it (every name once, checked)."""
+    try:
+        write_params(path, params)
+    except ModelError as e:
+        raise BenchError(str(e)) from e
 
 
 def write_table(path, tabs=None):

@@ -907,6 +907,17 @@ sigma reading holds.
 
 ## The model, its benches, the logic bench and the flow
 
+### The logic bench read 31 parameters where the model needed 33 (CI, 2026-12-24)
+Symptom: CI on 0f830cc: the logic bench stopped at once ("ladse_afe_model: 31 parameter lines
+read, 33 needed"), so logic_bench gave no value and the planted ones-window fault could catch
+nothing (SIGNOFF FAIL ladse, spec and faults); every other figure as before.
+Cause: the top-plate switches' hold leak (lk_i0, lk_v) entered the model and the model bench's
+parameter writer; the logic bench wrote its own nominal file and was not run with the change
+(the unit tests only counted its 31 names).
+Fix: the logic bench writes through the model's own parameter writer (every name once, checked),
+with no leak (lk_i0 = 0); its test counts 33 names and fails on a missing one. `signoff sim
+signoff/ladse.toml logic --corner tt`: 0 failures in 321959 checks, 1192 conversions.
+
 ### The model could not open its parameter file from a run folder
 Symptom: the first logic-bench run stopped with "ladse_afe_model: cannot open the parameter file".
 Cause: the model read the +afe path into the 16-character register it uses for parameter names,
