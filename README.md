@@ -91,21 +91,21 @@ The tables are written by `python3 -m ladse.results` from the two sign-off repor
 schematic run's committed values (docs/results_schematic.csv); they are not typed.
 
 <!-- results:begin -->
-Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 0db6aca, 2026-12-24, in a clean clone with an empty HOME, 1666 s on 8 cores, 150 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse_fe, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 365a162, 2026-12-24, in a clean clone with an empty HOME, 1632 s on 8 cores, 147 CPU-minutes; verdict PASS; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
 | offset | 4.918181 mV (at most 5) at tt, sigma of 30 samples | met |
 | corners | tt, slow_cold, fast_hot | met |
 
-Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 0db6aca, 2026-12-24, in a clean clone with an empty HOME, 1666 s on 8 cores, 150 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
+Configuration ladse, made by bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 365a162, 2026-12-24, in a clean clone with an empty HOME, 1632 s on 8 cores, 147 CPU-minutes; verdict OPEN; figures extracted ladse_bootsw, ladse_comp; other blocks schematic.
 
 | Row | Result (signoff's words) | State |
 |---|---|---|
 | static_error | 1 LSB (at most 2) at fast_hot; 3 values from 0 to 1 | met |
-| noise | 0.37641 LSB (at most 0.4) at fast_hot; 3 values from 0.26131 to 0.37641 | met |
+| noise | 0.376466 LSB (at most 0.4) at fast_hot; 3 values from 0.26131 to 0.37647 | met |
 | noise_gain | 5.37569 dB (at least 5) at slow_cold; 3 values from 5.3757 to 6.5495 | met |
-| sndr | 60.2407 dB (at least 56) at fast_hot sample 8; 30 values from 60.241 to 61.631 | met |
+| sndr | 60.1846 dB (at least 56) at fast_hot sample 8; 30 values from 60.185 to 61.631 | met |
 | offset | 5.545631 mV (at most 5) at fast_hot, sigma of 30 samples; 3 values from 4.0457 to 5.5456, 1 outside | not met |
 | pd_current | 49.8988 nA (at most 100) at tt | met |
 | wakeup | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | met |
@@ -148,10 +148,10 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | static_error | fast_hot | 1 LSB | 1 LSB | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | noise | tt | - | 0.2952 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | noise | slow_cold | - | 0.2613 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise | fast_hot | - | 0.3764 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise | fast_hot | - | 0.3765 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | noise_gain | tt | - | 6.549 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | noise_gain | slow_cold | - | 5.376 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | noise_gain | fast_hot | - | 5.467 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | noise_gain | fast_hot | - | 5.463 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr | tt sample 1 | - | 61.52 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr | tt sample 2 | - | 61.47 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr | tt sample 3 | - | 61.63 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -172,16 +172,16 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | sndr | slow_cold sample 8 | - | 60.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr | slow_cold sample 9 | - | 60.9 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr | slow_cold sample 10 | - | 60.6 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 1 | - | 60.49 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 2 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 3 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 4 | - | 60.28 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 5 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 6 | - | 60.4 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 7 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 8 | - | 60.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 9 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr | fast_hot sample 10 | - | 60.27 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 1 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 2 | - | 60.48 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 3 | - | 60.58 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 4 | - | 60.39 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 5 | - | 60.53 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 6 | - | 60.46 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 7 | - | 60.47 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 8 | - | 60.18 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 9 | - | 60.48 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr | fast_hot sample 10 | - | 60.32 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -222,16 +222,16 @@ Each row at each corner, this run beside the schematic run (CI run on commit 8ba
 | ladse | sndr_stretch | slow_cold sample 8 | - | 60.59 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr_stretch | slow_cold sample 9 | - | 60.9 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | sndr_stretch | slow_cold sample 10 | - | 60.6 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 1 | - | 60.49 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 2 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 3 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 4 | - | 60.28 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 5 | - | 60.51 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 6 | - | 60.4 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 7 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 8 | - | 60.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 9 | - | 60.54 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
-| ladse | sndr_stretch | fast_hot sample 10 | - | 60.27 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 1 | - | 60.5 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 2 | - | 60.48 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 3 | - | 60.58 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 4 | - | 60.39 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 5 | - | 60.53 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 6 | - | 60.46 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 7 | - | 60.47 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 8 | - | 60.18 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 9 | - | 60.48 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
+| ladse | sndr_stretch | fast_hot sample 10 | - | 60.32 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic); extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | tt, sigma of 30 samples | 4.468 mV | 4.085 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | slow_cold, sigma of 30 samples | 4.581 mV | 4.046 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
 | ladse | offset_stretch | fast_hot, sigma of 30 samples | 6.2 mV | 5.546 mV | extracted ladse_bootsw, ladse_comp; other blocks schematic (schematic) |
@@ -316,9 +316,10 @@ leakage; routed 55.2 nA). The logic bench: 0 failures in 321,959 checks over 1,1
 reset test: 0 unknown output bits; the routed logic: no violation, setup slack +19.42 ns and hold
 slack +0.054 ns worst of the slow and fast corners with a 5 % derate.
 
-CI took 1666 s on 8 cores (against a 30-minute target: met) and 150 CPU-minutes (user and system
-time of the whole `.ci/run`, measured with `time`, nothing else running), against the 200 aimed at
-with the whole specification built: met. The converter's configuration runs with one core over the
+CI on 365a162 took 1632 s on 8 cores (against a 30-minute target: met) and 147 CPU-minutes (user
+8714 s and system 91 s of the whole `.ci/run`, measured with `/usr/bin/time`, nothing else running),
+against the 200 aimed at with the whole specification built: met; the tables above are that run's.
+The run on 0db6aca took 1666 s and 150 CPU-minutes. The converter's configuration runs with one core over the
 machine's (`-j 9` here), so that each of its three faults gets three cores and the model fault's
 three corners run side by side: its faults took 360 s, where the run on 7f725aa with eight gave
 578 s and 1828 s in all (144 CPU-minutes; every figure the same). A run on a27fb19, whose changes after 0db6aca

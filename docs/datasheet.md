@@ -521,20 +521,20 @@ Every row of the specification and the project's own rows, from the CI run named
 margin, and what it is simulated on. Written by `python3 -m ladse.results --datasheet`, not typed.
 
 <!-- rows:begin -->
-Configuration ladse_fe, CI run on commit 0db6aca (bash .ci/run in a clean clone, 2026-12-24); verdict PASS.
+Configuration ladse_fe, bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 365a162, 2026-12-24, in a clean clone with an empty HOME, 1632 s on 8 cores, 147 CPU-minutes; verdict PASS.
 
 | Row | Limit | Worst figure | At | Margin | Simulated on | State |
 |---|---|---|---|---|---|---|
 | offset | at most 5 mV | 4.918 mV | tt | +0.0818 mV | transistors: comparator and switches extracted, drivers schematic | met |
 
-Configuration ladse, CI run on commit 0db6aca (bash .ci/run in a clean clone, 2026-12-24); verdict OPEN.
+Configuration ladse, bash .ci/run (make check: the unit tests, make layout, signoff run signoff/ladse_fe.toml, then signoff run signoff/ladse.toml) on commit 365a162, 2026-12-24, in a clean clone with an empty HOME, 1632 s on 8 cores, 147 CPU-minutes; verdict OPEN.
 
 | Row | Limit | Worst figure | At | Margin | Simulated on | State |
 |---|---|---|---|---|---|---|
 | static_error | at most 2 LSB | 1 LSB | fast_hot | +1 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
-| noise | at most 0.4 LSB | 0.3764 LSB | fast_hot | +0.0236 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
+| noise | at most 0.4 LSB | 0.3765 LSB | fast_hot | +0.0235 LSB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
 | noise_gain | at least 5 dB | 5.376 dB | slow_cold | +0.376 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
-| sndr | at least 56 dB | 60.24 dB | fast_hot | +4.24 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
+| sndr | at least 56 dB | 60.18 dB | fast_hot | +4.18 dB | model (parameters from block runs: comparator and switches extracted, arrays and drivers schematic) | met |
 | offset | at most 5 mV | 5.546 mV | fast_hot | -0.546 mV | transistors: comparator and switches extracted, drivers schematic | not met |
 | pd_current | at most 100 nA | 49.9 nA | tt | +50.1 nA | transistors: comparator and switches extracted, arrays and drivers schematic | met |
 | wakeup | at most 2 LSB | 0 LSB | tt | +2 LSB | transistors: comparator and switches extracted, arrays and drivers schematic | met |
