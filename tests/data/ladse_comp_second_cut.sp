@@ -1,3 +1,4 @@
+* Test data: circuits/ladse_comp.sp as of the drawn second cut (commit f5d7adc), copied for tests/test_offset_parts.py
 * ladse_comp double-tail comparator
 .subckt ladse_comp INP INN CLK OUTP OUTN VDD VSS
 * make the clocks

@@ -2,6 +2,9 @@
 
 All runs on the schematic, `signoff sim signoff/ladse.toml ... --schematic` in the helper clone
 h_tail, 2026-12-24, each trial's file copied over circuits/ladse_comp.sp for its runs only.
+The nine-pin trials (VREF and PD) ran with the benches of commit 4b40964 (comp_noise, comp_tran,
+comp_offset, frontend.inc take the two pins) and the macro top of 8447d0f; the product went back
+to the seven-pin comparator at ea91e28, so a rerun needs those benches checked out first.
 Sigma, A1, C_D: comp_noise (an estimate from .noise), slow_cold / tt / fast_hot. k is
 sigma^2 x A1 x C_D / T (x1e3, LSB^2 fF / K): constant if sigma follows 1/(A1 C_D) alone.
 

@@ -3,6 +3,9 @@
 All runs are on the schematic (`--schematic`), in the helper clone h_noise, 2026-12-24. Each trial
 file here is a full copy of circuits/ladse_comp.sp with the changed devices commented; it was
 copied over circuits/ladse_comp.sp for its runs only (the comparator was restored after each).
+The nine-pin trials (VREF and PD) ran with the benches of commit 4b40964 (comp_noise, comp_tran,
+comp_offset, frontend.inc take the two pins) and the macro top of 8447d0f; the product went back
+to the seven-pin comparator at ea91e28, so a rerun needs those benches checked out first.
 Sigma, A1 and C_D come from comp_noise (an estimate from .noise), slow_cold / tt / fast_hot.
 k is sigma^2 x A1 x C_D / T (x1e3, LSB^2 fF / K): it stays constant only if sigma goes as
 1 / (A1 C_D). g is A1 / (gm1 x tint / C_D): the share of A1 that the integration explains.
