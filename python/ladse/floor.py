@@ -9,45 +9,28 @@ against (the count), evaluations and the smallest and largest DP - DN.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from .measure import MeasureError, TRIGGER_SPLIT_V, crossings, last_rise
+from .measure import (MeasureError, TRIGGER_SPLIT_V, crossings, last_rise, parse_wrdata, place,
+                      print_figures, read_lines)
 
-NAMES = ("vin_d", "v(clk)", "v(x1.dp)", "v(x1.dn)", "v(x1.xp)", "v(x1.xn)")
+NAMES = ("vin_d", "clk", "x1.dp", "x1.dn", "x1.xp", "x1.xn")   # v(x) read as x
 
 
 def read_runs(path):
     """The runs appended in one wrdata file, each with its own header line: a list of {name: array}."""
-    try:
-        with open(path, encoding="ascii") as f:
-            lines = [ln.split() for ln in f if ln.strip()]
-    except (OSError, UnicodeDecodeError) as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    runs, names, rows = [], None, []
-    for i, ln in enumerate(lines, start=1):
-        if ln and ln[0] == "time":
-            if names is not None:
-                runs.append((names, rows))
-            names, rows = ln, []
-            continue
-        if names is None or len(ln) != len(names):
-            raise MeasureError(f"{path}:{i}: a line that fits no header")
-        try:
-            rows.append([float(x) for x in ln])
-        except ValueError as e:
-            raise MeasureError(f"{path}:{i}: {e}") from e
-    if names is not None:
-        runs.append((names, rows))
-    out = []
-    for names, rows in runs:
-        if len(rows) < 3:
+    lines = read_lines(path)
+    heads = [i for i, ln in enumerate(lines) if ln[0] == "time"]
+    if not heads or heads[0] != 0:
+        raise MeasureError(f"{path}:1: a line that fits no header")
+    runs = []
+    for a, b in zip(heads, heads[1:] + [len(lines)]):
+        if b - a < 4:
             raise MeasureError(f"{path}: a run with no data rows")
-        a = np.array(rows)
-        out.append({n: a[:, j] for j, n in enumerate(names)})
-    return out
+        runs.append(parse_wrdata(lines[a], lines[a + 1:b], path, first=a + 2))
+    return runs
 
 
 def evaluation(t, clk, dp, dn, xp, xn):
@@ -98,16 +81,12 @@ def main(argv=None):
     ap.add_argument("file", help="the wrdata file; relative to $SIGNOFF_DIR when that is set")
     ap.add_argument("--evaluations", type=int, required=True)
     a = ap.parse_args(argv)
-    path = a.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        fig = measure(read_runs(path), a.evaluations)
+        fig = measure(read_runs(place(a.file)), a.evaluations)
     except MeasureError as e:
         print(f"floor: {e}", file=sys.stderr)
         return 1
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(fig)
     return 0
 
 

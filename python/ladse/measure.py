@@ -42,18 +42,20 @@ class MeasureError(Exception):
     """The record can't be measured: a missing vector, a garbled line, too few conversions."""
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file with a header of names; return {name: array}."""
+def read_lines(path):
+    """The non-blank lines of a text file, each split into fields."""
     try:
         with open(path, encoding="ascii") as f:
-            lines = [ln.split() for ln in f if ln.strip()]
+            return [ln.split() for ln in f if ln.strip()]
     except (OSError, UnicodeDecodeError) as e:
         raise MeasureError(f"cannot read {path}: {e}") from e
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data rows")
-    names = lines[0]
+
+
+def parse_wrdata(names, lines, path, first=2):
+    """{name: array} from a wrdata header and its rows (line numbers from first, for messages); names
+    lower-cased, v(x) taken as x."""
     rows = []
-    for i, ln in enumerate(lines[1:], start=2):
+    for i, ln in enumerate(lines, start=first):
         if len(ln) != len(names):
             raise MeasureError(f"{path}:{i}: {len(ln)} fields, header has {len(names)}")
         try:
@@ -74,6 +76,26 @@ def read_wrdata(path):
     if np.any(np.diff(out["time"]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return out
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file with a header of names; return {name: array}."""
+    lines = read_lines(path)
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data rows")
+    return parse_wrdata(lines[0], lines[1:], path)
+
+
+def place(path):
+    """A bench's file: relative to $SIGNOFF_DIR when that is set."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
+def print_figures(fig):
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def need(data, *names):
@@ -371,10 +393,6 @@ def main(argv=None):
     try:
         vdd = a.vdd if a.vdd is not None else env_float("SIGNOFF_VDD")
         vref = a.vref if a.vref is not None else env_float("SIGNOFF_VREF")
-        def place(path):
-            if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-                return os.path.join(os.environ["SIGNOFF_DIR"], path)
-            return path
         if a.bench == "halfstep":
             if not a.other:
                 raise MeasureError("halfstep needs --other, the second run's file")
@@ -390,8 +408,7 @@ def main(argv=None):
         for c in convs:
             print(f"# start {c['start'] * 1e6:9.4f} us held {c['held_v']:+.5f} V src {c['src_v']:+.5f} V "
                   f"k {c['k']:2d} raw {c['raw']:4d} dout {c['dout']:5d}")
-    for name, value in fig.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(fig)
     return 0
 
 
