@@ -65,7 +65,7 @@ drivers take the code bits from the logic's pins, the N side's through one kit i
 | VINP, VINN | in | 0 to 1.0 V each | +-1.0 V differential full scale |
 | CLK | in | 6.4 MHz | 32 cycles a conversion |
 | RST_N | in | low = reset | clears the logic at once; release synchronised |
-| PD | in | high = power-down | idles the analog part at once, clears the conversion and DRDY; release synchronised |
+| PD | in | high = power-down | idles the analog part at once, clears the conversion and DRDY; release synchronised. Stop CLK (held high or low) while PD is high; the power-down current holds only then. |
 | SIGMA_SEL[1:0] | in | static | table for comparator sigma 0.45, 0.55, 0.65, 0.75 LSB (docs/estimator_map.txt gives the rule) |
 | DOUT[12:0] | out | offset binary | 10 integer and 3 fractional bits |
 | RAW[9:0] | out | offset binary | plain SAR code of the same conversion |
@@ -294,13 +294,14 @@ Offset bench of ladse, each corner's samples: fast_hot mean -0.27 mV, rms 5.46 m
 In the same run: 143 unit tests passed; the front end's configuration ended SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck, LVS matched for both cells, its offset row 4.92 mV at tt on the
 extracted netlists), and the converter's SIGNOFF OPEN with only the four rows of the pending list
-failing (offset at fast_hot, comp_sigma_low at slow_cold, comp_memory at fast_hot, comp_kick). Its
-fault checks: the boot capacitor's strap over three of four units and the comparator's precharge
-width slip each failed LVS, as they must; the drivers' NG pull-up from VDD failed pd_current
-(107,509 nA); the ones counter's window slip failed logic_bench (8,950 failed checks); the
-comparator's tail at half width failed noise_gain (4.17 dB at slow_cold). The two configurations'
-offset samples are different draws of the same front end: their netlists order the devices
-otherwise, so a seed lands on other devices.
+failing (offset at fast_hot, comp_sigma_low at slow_cold, comp_memory at fast_hot, comp_kick). The
+offset row also fails at ff, 125 C, 1.08 V (fast transistors, hot, low supply), where stage 1's gain
+is lowest; CI's three corners do not include it. The fault checks: the boot capacitor's strap over
+three of four units and the comparator's precharge width slip each failed LVS, as they must; the
+drivers' NG pull-up from VDD failed pd_current (107,509 nA); the ones counter's window slip failed
+logic_bench (8,950 failed checks); the comparator's tail at half width failed noise_gain (4.17 dB at
+slow_cold). The two configurations' offset samples are different draws of the same front end: their
+netlists order the devices otherwise, so a seed lands on other devices.
 
 The model (parameters from block runs at each corner; SIGMA_SEL 01 by the rule from sigma at 27 C,
 1.2 V: 0.516 / 0.493 / 0.538 LSB at tt / ss / ff, no table holding the whole span): output noise at

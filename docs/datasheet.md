@@ -18,7 +18,7 @@ unless marked extracted; "est." marks a hand estimate.
 | VINP, VINN | in | 0 to 1.0 V each | +-1.0 V differential full scale, 1 LSB = VREF/512 = 1.95 mV (benches: 1 kOhm each) |
 | CLK | in | 6.4 MHz | real edges (at least 1 ns); 32 cycles a conversion |
 | RST_N | in | low = reset | clears the logic at once; release synchronised (two flip-flops) |
-| PD | in | high = power-down | idles the analog part at once, clears the conversion and DRDY; release synchronised |
+| PD | in | high = power-down | idles the analog part at once, clears the conversion and DRDY; release synchronised. Stop CLK (held high or low) while PD is high; the power-down current holds only then. |
 | SIGMA_SEL[1:0] | in | static | table for comparator sigma 0.45, 0.55, 0.65, 0.75 LSB (docs/estimator_map.txt gives the rule); the benches run 01 |
 | DOUT[12:0] | out | offset binary | 10 integer and 3 fractional bits: the input in 1/8 LSB |
 | RAW[9:0] | out | offset binary | plain SAR code of the same conversion |
@@ -81,10 +81,12 @@ cell), VDD, VSS. In hold (and so in power-down) MN_CB ties CB to VSS and MP_CT t
 static path keeps the boot capacitor at VDD however long the hold lasts; VG is held at VSS through
 MN_PROT and MN_PD, G3 at VDD, so MP_TOP is off. In track MN_KICK pulls G3 to CB, MP_TOP puts CT on
 VG; about 0.5 ns later MN_CB lets CB go and MN_BIN puts VIN on CB, so VG = VIN + VDD Cb/(Cb + Cp)
-and Vgs (about 0.85 VDD) does not depend on VIN. No gate-source, gate-drain or drain-source sees
-more than VDD; gate-to-bulk of the NMOS under inversion and MN_PROT's drain junction see VIN + VDD
-(channel or junction, not oxide). Known exception: for about 0.1 ns as the switch opens, MN_PROT
-sees up to VIN + VDD - 0.5 V drain-source, as the classic protect device does. Sizes:
+and Vgs (about 0.85 VDD) does not depend on VIN. Gate-to-bulk of the NMOS under inversion and
+MN_PROT's drain junction see VIN + VDD (channel or junction, not oxide). For about 0.1 ns as the
+switch opens, MN_PROT sees up to VIN + VDD - 0.5 V drain-source, as the classic protect device
+does. On the drawn cell, TRK's edges couple onto TRKD and TRKB, so MN_CB, MN_NA, MP_NA and the TRK
+inverter (MP_INV, MN_INV) see more than VDD for about 1 ns at each edge at fast_hot; no bench
+measures these voltages. Sizes:
 - MN_SW 4u/0.13u: Ron 533 Ohm worst (VIN = 1.0 V, body effect) at ss, 1.08 V, -40 C against the
   700 Ohm budget; no larger, so its injected charge stays small; 0.13u is the least leaky length
   (l = 0.18u leaks 3x more at ff, 125 C: the halo raises Vt at minimum length).
@@ -566,6 +568,9 @@ Configuration ladse, bash .ci/run (make check: the unit tests, make layout, sign
 | comp_wrong_decisions | at most 0 | 0 | tt | +0 | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | met |
 | comp_kick | at most 0.1 LSB | 0.264 LSB | fast_hot | -0.164 LSB | transistors (block decks run by the model bench): comparator and switches extracted, drivers schematic | not met |
 <!-- rows:end -->
+
+The offset row also fails at ff, 125 C, 1.08 V (fast transistors, hot, low supply), where stage 1's
+gain is lowest; CI's three corners do not include it.
 
 ## Routed logic
 
